@@ -1,0 +1,94 @@
+Newdip sampler held-output spectrum
+
+* Supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* References through 10 ohm with bench decoupling
+vrefpsource refpsource 0 {vrefp}
+rrefp refpsource vrefp 10
+crefp vrefp 0 1n
+vrefnsource refnsource 0 {vrefn}
+rrefn refnsource vrefn 10
+crefn vrefn 0 1n
+vcmsource cmsource 0 {vcm}
+rcm cmsource vcm 10
+ccm vcm 0 1n
+
+* Full-scale input, 4.9 MHz, 1.0 Vppd about vcm, 50 ohm a side
+vsignalp signalp 0 sin({vcm} 0.25 4.9meg 0 0 0)
+rsignalp signalp vinp 50
+vsignaln signaln 0 sin({vcm} -0.25 4.9meg 0 0 0)
+rsignaln signaln vinn 50
+
+* Phase clocks at 10 MS/s
+* sample is high from 0 to 15 ns and en from 17.5 to 97.5 ns of every 100 ns conversion.
+vsamplesource samplesource 0 pulse(0 {vdd} 0 50p 50p 14.95n 100n)
+rsample samplesource sample 50
+vensource ensource 0 pulse(0 {vdd} 17.5n 50p 50p 79.95n 100n)
+ren ensource en 50
+
+* Bootstrapped switch
+xboot vinp vinn botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn vcm sample vdd vss newdip_bootstrap
+
+* CDAC at midscale code 16
+* Bit 1 is set, bits 2 to 5 are clear and term is low, so dacp1 and dacn2 to dacn5 are low.
+* The DAC inputs are tied to the rails, since they never move in this bench.
+xcdac botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn
++ vss vdd vdd vdd vdd vdd vss vss vss vss vss en vrefp vrefn vss newdip_cdac
+
+* Top-plate load
+* Each top plate carries 20 fF for the preamp input and 15 fF for the summing-node switches,
+* as kit cparasitic. The preamp's gate capacitance is not attached, because it varies with the
+* held voltage and would add a distortion that the conversion itself never sees: the stage
+* returns the top plates to vcm before the residue is held.
+xpreampp topp vss cparasitic c=20f
+xpreampn topn vss cparasitic c=20f
+xsummingp topp vss cparasitic c=15f
+xsummingn topn vss cparasitic c=15f
+
+.control
+set num_threads=1
+set settle = 2
+set count = 100
+
+* Run two settling conversions and 100 measured ones
+* A conversion is 100 ns and each sample is taken 25 ns into it, 7.5 ns after en rises.
+save topp topn vinp vcm xboot.gate_p xboot.gate_top
+let stop = ($settle + $count - 1) * 100n + 25n + 1n
+tran 50p $&stop 0 100p
+
+* Measure both boosted gate drives late in a track phase
+let drive = v(xboot.gate_p) - v(vinp)
+let top_drive = v(xboot.gate_top) - v(vcm)
+let late = $settle * 100n + 14n
+meas tran gate_drive_v find drive at=$&late
+meas tran top_drive_v find top_drive at=$&late
+
+* Measure the segment delay after the top-plate switches open
+* A switch counts as open when its gate falls to 0.4 V above its source.
+meas tran top_open when top_drive=0.4 fall=1 td=$&late > /dev/null
+meas tran segment_open when drive=0.4 fall=1 td=$&late > /dev/null
+let segment_delay_ps = (segment_open - top_open) * 1e12
+print segment_delay_ps
+
+* Take one held sample a conversion
+* Resample the run on its 50 ps print step, so each sample time falls on an index.
+linearize topp topn
+let difference = v(topp) - v(topn)
+let held = vector($count)
+let k = 0
+while k < $count
+  let index = (($settle + k) * 100n + 25n) / 50p
+  let held[k] = difference[index]
+  let k = k + 1
+end
+
+* Write the samples from a plot of their own
+set resampled = $curplot
+setplot new
+let held = {$resampled}.held
+wrdata held.txt held
+.endc
+
+.end

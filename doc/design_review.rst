@@ -1,0 +1,114 @@
+Design review
+=============
+
+The stage plan was reviewed before design work by reading and arithmetic only. Each finding below names a case that fails, how serious it is, what the design does about it and the test or run that covers it. A second reading of the plan added the cases R1 to R5. Where a covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - serious
+     - Top-plate sampling stores the input on the top-plate parasitic, which the DAC cannot take back. Code 31 is reached at 0.417 V and level 63 leaves a residue of 0.8 to 0.97 V.
+     - Bottom-plate sampling. The top plates are held at vcm by switches that open first, each bottom plate tracks through its own bootstrapped segment, and the DAC drivers are tri-stated while sampling.
+     - Stage bench: levels 0 to 2 and 61 to 63 printed with code, dithered code and residue, every level printed, ``first_code31_mv`` and ``residue_max_v``. Run at typ in CI, and at slow, cold and fast by the corner rows.
+   * - DR2
+     - serious
+     - With top-plate sampling the preamp is overdriven while tracking, and its signal-dependent charge reaches Cf as an S-shaped error near -41 dBc.
+     - Bottom-plate sampling keeps the preamp inputs at vcm at the sampling instant and at the end of amplification.
+     - Stage bench ``error_lsb`` with the error plotted against the input (``stage_error.png`` in the run folder). The fixture that forces a code with and without the preamp is not built yet.
+   * - DR3
+     - serious
+     - A running clock in power-down lets 25 to 50 flip-flops draw 50 to 300 uA against the 10 uA limit.
+     - pd stops the clock at the root with the kit's clock-gate cell (``sg13g2_lgcp_1``) and holds the registers in reset, with a synchronised release.
+     - Icarus check ``pd_toggles`` (row ``powerdown_no_toggle``) and the powerdown bench. The gate-level powerdown run waits for synthesis and is pending.
+   * - DR4
+     - serious
+     - Back-end hold, amplifier disconnect and reset on one edge let the reset collapse the residue before the back-end opens.
+     - The back-end holds at R_19, the amplifier disconnects and resets at F_19, and the reset is released at F_8.
+     - Stage bench prints the amplifier output 0.2 ns before R_19 beside the held residue for every level, and ``hold_step_mv`` as their largest difference. The make target that moves the back-end edge is not built yet.
+   * - DR5
+     - serious
+     - Dropping only the flipped conversions from the gain estimate biases it by 2.5% and costs 4 dB of SNDR.
+     - The estimate uses codes 1 to 30 only, over a separate calibration run of 2^17 conversions.
+     - A model pytest with an ideal stage. It comes with the model, which is not built yet.
+   * - DR6
+     - serious
+     - Without a DC path at the summing nodes and the CMFB node, the loop bench's operating point is set by leakage and its phase margin is that of a triode stage.
+     - The loop deck replaces the open phases' switched capacitors by their T/C resistors, so both loops are closed at DC.
+     - Loop bench ``pm_deg`` and ``cm_pm_deg`` with the .op output common mode printed beside the transient's.
+   * - DR7
+     - serious
+     - The stage deck at 30 us per device and time point takes 24 CPU-minutes or more a corner, beyond signoff's 30-minute default.
+     - The stage bench sets ``minutes = 60``, and planted faults are aimed at short benches.
+     - CPU time of every bench read from the CI run's signoff logs.
+   * - DR8
+     - minor
+     - Clock to Q, an XOR into four mux selects, the mux and the buffer give 1.2 ns after the last decision.
+     - Bit 5 is latched already compared with the dither sign, so the path is clock to Q, mux and driver.
+     - The flow's ``decision_to_dac_ns``, not built yet.
+   * - DR9
+     - minor
+     - With 0.8 ns of logic and a 2 ns DAC, an 8-LSB step is 0.1 to 0.5 LSB short at the strobe.
+     - Clock to DAC pin 0.5 ns or less, DAC time constant 0.25 ns or less, preamp 0.15 ns or less, at slow.
+     - Make target with levels 2 mV beyond each threshold at slow, not built yet.
+   * - DR10
+     - minor
+     - beta is 0.080 to 0.086, not 0.1, which leaves 1.6 to 2.6% of settling error at 25 MHz and 60 dB.
+     - beta f_u of 33 MHz or more and DC gain of 66 dB or more at slow and cold.
+     - Loop bench unity-gain frequency and stage bench ``gain_error_pct``.
+   * - DR11
+     - minor
+     - The amplifier's offset was missing from the residue-range budget, which then reaches 512 mV.
+     - Amplifier input pair of 14 um^2 or more, 462 mV in all at 3 sigma.
+     - Make target with the 64 levels on five mismatch samples at cold and fast, not built yet.
+   * - DR12
+     - minor
+     - valid after ten conversions comes 1105 ns after pd falls.
+     - valid rises with the ninth conversion, about 905 ns after pd falls (see R4).
+     - Wakeup bench ``wake_ns`` at every corner. The release mid-cycle is in the bench and in the logic bench. A release on a clock edge in the wakeup bench is not built yet.
+   * - DR13
+     - minor
+     - A switch at 64 dB SFDR and a 4096-sample gain estimate leave SNDR below the 59 dB stretch row.
+     - The switch aims at 70 dB and the estimate runs over 2^17 conversions.
+     - Model ``sndr_db`` with estimated and true gain, not built yet.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - ID
+     - Case
+     - Fix
+     - Test or run
+   * - R1
+     - No pin marks R_19. The internal count restarts after each power-down and pd passes a synchroniser, so a back-end counting from pd can hold one cycle late, after the reset has closed.
+     - The registered output ``hold`` rises at R_19 of every conversion and falls at R_9. The benches' back-end switch is clocked from it alone.
+     - Logic bench ``hold_misalignments`` with pd released at ten offsets across one clock period (row ``hold_at_r19``).
+   * - R2
+     - Separate flip-flop copies of bit 5 can capture a late decision differently, so one block carries and the other does not.
+     - One flip-flop holds bit 5 compared with the sign. It drives both block muxes and both code bits, and the carry and end-code conditions are folded into the mux data before it.
+     - Logic bench ``dpcsn_failures`` over all codes and signs. The metastable case itself is not simulated.
+   * - R3
+     - A power-down resets the dither generator, so short bursts repeat the same signs and calibration does not converge.
+     - The generator is reset by rst_n alone and keeps its state while the clock is stopped.
+     - Logic bench ``lfsr_restarts`` (row ``dither_continues``).
+   * - R4
+     - valid may flag an eighth conversion whose residue is still settling.
+     - valid rises at R_19 of the ninth conversion after the release, together with that conversion's codes.
+     - Logic bench ``valid_misplacements`` and wakeup bench ``valid_unsettled``, which counts residues flagged valid but outside 1% of settled (row ``valid_settled``).
+   * - R5
+     - The range row sees each level with one dither sign only, so a late threshold can hide behind the sign that was drawn.
+     - ``residue_max_v`` takes the undithered residue of each level and reports the largest magnitude over every sign that its code allows.
+     - Pytest cases with a late threshold under both signs, and the stage bench at every corner.

@@ -1,0 +1,1 @@
+"""Newdip measurement code and stage model."""

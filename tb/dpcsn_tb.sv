@@ -1,0 +1,56 @@
+// DPCSN against code plus dither
+
+`timescale 1ns / 1ps
+
+module dpcsn_tb;
+
+    logic       clk = 1'b1;
+    logic       rst_n = 1'b0;
+    logic       last = 1'b0;
+    logic       decision;
+    logic [1:4] code_upper;
+    logic       sign;
+    logic       dither_en;
+    logic       code_lsb;
+    logic [1:5] code_new;
+    int         failures = 0;
+    int         cases = 0;
+
+    newdip_dpcsn dut (.*);
+
+    // Give the expected code after the dither
+    function automatic int expected(int code, bit positive, bit enabled);
+        if (!enabled) return code;
+        if (code == 31 && positive) return 30;
+        if (code == 0 && !positive) return 1;
+        return positive ? code + 1 : code - 1;
+    endfunction
+
+    initial begin
+        #5 rst_n = 1'b1;
+        for (int enabled = 0; enabled < 2; enabled++)
+            for (int positive = 0; positive < 2; positive++)
+                for (int code = 0; code < 32; code++) begin
+                    // Set up the code, then latch bit 5 on a falling edge
+                    code_upper = code[4:1];
+                    decision   = code[0];
+                    sign       = positive[0];
+                    dither_en  = enabled[0];
+                    last       = 1'b1;
+                    #2 clk = 1'b0;
+                    #1 last = 1'b0;
+                    #1 clk = 1'b1;
+                    #1;
+                    cases++;
+                    if (code_new != 5'(expected(code, positive[0], enabled[0])) || code_lsb != code[0]) begin
+                        failures++;
+                        $display("FAIL code %0d sign %0d dither_en %0d: code_new %0d, expected %0d, lsb %0d",
+                                 code, positive, enabled, code_new, expected(code, positive[0], enabled[0]), code_lsb);
+                    end
+                end
+        $display("dpcsn: %0d cases, %0d failures", cases, failures);
+        $display("dpcsn_failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

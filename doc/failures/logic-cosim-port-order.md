@@ -1,0 +1,13 @@
+# Logic silent under d_cosim
+
+## What was seen
+
+In the first ngspice run of the Verilator model, no output of the logic moved: sample, en and comp_clk stayed low for 300 ns while the clock and rst_n were driven.
+
+## Cause
+
+d_cosim maps the nodes of an instance's vector to the wrapper's bits from the top bit down. The first instance listed the inputs from bit 0 up, so the clock drove the comparator input and rst_n drove dither_en, and the logic never left reset.
+
+## Fix
+
+spice/newdip_stage.spice lists both vectors of the wrapper from the top bit down, in the order of the concatenation in rtl/newdip_cosim.sv. A run that brought every output to an analog node confirmed the order: sample rises at R_0, en at F_3, comp_clk at R_4 and amp at R_9.
