@@ -237,55 +237,55 @@ C {lab_pin.sym} 2820 1230 0 0 {name=l137 lab=sumn}
 C {lab_pin.sym} 2780 1200 0 0 {name=l138 lab=ampb}
 C {lab_pin.sym} 2820 1170 0 0 {name=l139 lab=inn}
 C {lab_pin.sym} 2820 1200 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset to vcm, complementary} 40 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M31 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset to vcm, wide for 0.4 V of gate drive at cold} 40 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1470 0 0 {name=l141 lab=sump}
 C {lab_pin.sym} -20 1500 0 0 {name=l142 lab=rst}
 C {lab_pin.sym} 20 1530 0 0 {name=l143 lab=vcm}
 C {lab_pin.sym} 20 1500 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset to vcm, complementary} 440 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M32 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset to vcm, wide for 0.4 V of gate drive at cold} 440 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1530 0 0 {name=l145 lab=vcm}
 C {lab_pin.sym} 380 1500 0 0 {name=l146 lab=rstb}
 C {lab_pin.sym} 420 1470 0 0 {name=l147 lab=sump}
 C {lab_pin.sym} 420 1500 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset to vcm, complementary} 840 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset to vcm, wide for 0.4 V of gate drive at cold} 840 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1470 0 0 {name=l149 lab=sumn}
 C {lab_pin.sym} 780 1500 0 0 {name=l150 lab=rst}
 C {lab_pin.sym} 820 1530 0 0 {name=l151 lab=vcm}
 C {lab_pin.sym} 820 1500 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M34 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset to vcm, complementary} 1240 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M34 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset to vcm, wide for 0.4 V of gate drive at cold} 1240 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1530 0 0 {name=l153 lab=vcm}
 C {lab_pin.sym} 1180 1500 0 0 {name=l154 lab=rstb}
 C {lab_pin.sym} 1220 1470 0 0 {name=l155 lab=sumn}
 C {lab_pin.sym} 1220 1500 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M35 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output reset to vcm, complementary} 1640 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M35 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output reset to vcm, wide for 0.4 V of gate drive at cold} 1640 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1470 0 0 {name=l157 lab=outp}
 C {lab_pin.sym} 1580 1500 0 0 {name=l158 lab=rst}
 C {lab_pin.sym} 1620 1530 0 0 {name=l159 lab=vcm}
 C {lab_pin.sym} 1620 1500 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M36 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output reset to vcm, complementary} 2040 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M36 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output reset to vcm, wide for 0.4 V of gate drive at cold} 2040 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1530 0 0 {name=l161 lab=vcm}
 C {lab_pin.sym} 1980 1500 0 0 {name=l162 lab=rstb}
 C {lab_pin.sym} 2020 1470 0 0 {name=l163 lab=outp}
 C {lab_pin.sym} 2020 1500 0 0 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M37 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output reset to vcm, complementary} 2440 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M37 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output reset to vcm, wide for 0.4 V of gate drive at cold} 2440 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 1470 0 0 {name=l165 lab=outn}
 C {lab_pin.sym} 2380 1500 0 0 {name=l166 lab=rst}
 C {lab_pin.sym} 2420 1530 0 0 {name=l167 lab=vcm}
 C {lab_pin.sym} 2420 1500 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=M38 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output reset to vcm, complementary} 2840 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=M38 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output reset to vcm, wide for 0.4 V of gate drive at cold} 2840 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 1530 0 0 {name=l169 lab=vcm}
 C {lab_pin.sym} 2780 1500 0 0 {name=l170 lab=rstb}
 C {lab_pin.sym} 2820 1470 0 0 {name=l171 lab=outn}
 C {lab_pin.sym} 2820 1500 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M39 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {equalizes the output drivers in reset} 40 1720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1770 0 0 {name=l173 lab=mid1}
 C {lab_pin.sym} -20 1800 0 0 {name=l174 lab=rst}

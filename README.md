@@ -13,9 +13,49 @@ Newdip is the first stage of a 10-bit, 10 MS/s pipelined SAR ADC on IHP SG13G2, 
  [newdip_bias: constant gm, start-up, pd] --> vbn, vbp
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | input | Differential input, 1.0 Vppd about vcm |
+| vrefp, vrefn, vcm | input | References (0.9 V and 0.4 V) and common mode (0.65 V) from the system |
+| clk | input | Bit clock, 200 MHz, 20 cycles a conversion |
+| rst_n | input | Asynchronous reset, active low; also resets the dither generator |
+| pd | input | Power-down, active high; stops the logic clock and opens every analog branch |
+| dither_en | input | Dither on when high; with it low the dithered code equals the code |
+| resp, resn | output | Residue, 8 (Vin - (code_new - 15.5) LSB), LSB = 31.25 mV |
+| code1 to code5 | output | Code of the conversion, MSB first |
+| code_new1 to code_new5 | output | Dithered code that the DAC applied |
+| dither | output | High when the applied dither was +1 |
+| valid | output | High from the ninth conversion after pd or rst_n is released |
+| hold | output | Rises at R_19 of every conversion and falls at R_9; the back-end holds the residue on its rising edge |
+| vdd, vddd, vss | supply | Analog supply, logic supply, ground |
+
+The codes, dither and valid change at R_19, with the hold edge of the conversion that they describe. The benches clock their back-end switch from hold alone.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from a whole `signoff run signoff/newdip.toml` on this version at the four corners of `signoff/newdip.limits.toml`. The worst corner is named where the row runs at several.
+
+| Row | Limit | Result | Worst corner |
+|---|---|---|---|
+| Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 95.5 dB | slow |
+| Residue range over 64 levels, both dither signs | 0.5 V or less | 0.313 V | fast |
+| Comparator offset sigma, 30 mismatch samples | 4 mV or less | 1.87 mV | typ only |
+| Power at 10 MS/s | 4 mW or less | 0.78 mW, logic not included | typ only |
+| Power-down current | 10 uA or less | 0.41 uA, logic not included | fast, 100 C |
+| Wake time to a settled, valid residue | 1000 ns or less | 908 ns | every corner |
+| Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.026 LSB | fast |
+| Residue gain error before calibration (stretch) | 3% or less | 0.36% | slow |
+| Amplifier phase margin, differential and common mode | 60 and 45 degrees or more | 63.5 and 60.3 degrees | fast |
+| Bias start-up from zero current | 300 ns or less | 261 ns | cold |
+| DPCSN failures, unknown outputs after reset | 0 | 0 and 0 | Icarus |
+
+The power and power-down figures leave out the logic, which runs as its d_cosim model and draws no current until the synthesised kit-cell netlist replaces it. The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
+
+![Reconstruction error against the input](doc/plots/stage_error_typ.png)
+
+The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. It was drawn by `benches/stage_post.py` in the stage bench at typ (`signoff sim signoff/newdip.toml stage --corner typ`) on the schematic.
 
 Rows that are not met, and the parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
