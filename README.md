@@ -33,6 +33,22 @@ Newdip is the first stage of a 10-bit, 10 MS/s pipelined SAR ADC on IHP SG13G2, 
 
 The codes, dither and valid change at R_19, with the hold edge of the conversion that they describe. The benches clock their back-end switch from hold alone.
 
+## Phases
+
+A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that starts cycle k and F_k the falling edge in its middle.
+
+| Edge | Event |
+|---|---|
+| R_0 | sample rises: top plates to vcm, bottom plates track the input |
+| R_3 | sample falls: the top-plate switches open and set the sampling instant, the segments open about 0.3 ns later |
+| F_3 | en rises and the DAC drivers apply code 16 |
+| R_4 to R_8 | comp_clk strobes the comparator for the first half of each cycle |
+| F_4 to F_7 | bits 1 to 4 are latched and the next trial bit is set |
+| F_8 | bit 5 is latched, the dithered code and the half-LSB step reach the DAC, amp_rst falls |
+| R_9 | amp rises and the summing-node switches close, hold falls |
+| R_19 | hold rises and the back-end holds the residue; code, code_new, dither and valid change |
+| F_19 | amp falls, amp_rst rises and en falls, so the drivers release the bottom plates before the next sample |
+
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from a whole `signoff run signoff/newdip.toml` on this version at the four corners of `signoff/newdip.limits.toml`. The worst corner is named where the row runs at several.
@@ -48,7 +64,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from a who
 | Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.026 LSB | fast |
 | Residue gain error before calibration (stretch) | 3% or less | 0.36% | slow |
 | Amplifier phase margin, differential and common mode | 60 and 45 degrees or more | 63.5 and 60.3 degrees | fast |
-| Bias start-up from zero current | 300 ns or less | 261 ns | cold |
+| Bias start-up from zero current | 300 ns or less | 255 ns | cold |
 | DPCSN failures, unknown outputs after reset | 0 | 0 and 0 | Icarus |
 
 The power and power-down figures leave out the logic, which runs as its d_cosim model and draws no current until the synthesised kit-cell netlist replaces it. The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
