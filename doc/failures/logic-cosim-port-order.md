@@ -11,3 +11,7 @@ d_cosim maps the nodes of an instance's vector to the wrapper's bits from the to
 ## Fix
 
 spice/newdip_stage.spice lists both vectors of the wrapper from the top bit down, in the order of the concatenation in rtl/newdip_cosim.sv. A run that brought every output to an analog node confirmed the order: sample rises at R_0, en at F_3, comp_clk at R_4 and amp at R_9.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the logic's d_cosim model, with the analog blocks as schematics where the stage was simulated.

@@ -11,3 +11,7 @@ The dither generator is reset by rst_n alone. In the stage benches rst_n is low 
 ## Fix
 
 The generator reloads its seed when it finds itself at zero, on its next step. The sequence then runs in the Verilator model too, and the logic benches still pass.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the logic's d_cosim model, with the analog blocks as schematics where the stage was simulated.

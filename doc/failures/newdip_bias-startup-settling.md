@@ -17,3 +17,7 @@ Both bias nodes carry about 1 pF of mirror gates and settle through the diodes' 
 ## Fix
 
 No decoupling is added. The start-up device discharges vbp into vss and is 0.5 um wide. settle_ns is 219 ns at typ, 261 ns at cold, 260 ns at slow and 215 ns at fast. The remaining ringing follows the residue amplifier's first-stage common-mode sense node, whose 1 Mohm resistors settle in about 70 ns.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the schematic, made while the block was designed.

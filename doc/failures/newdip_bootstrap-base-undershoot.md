@@ -15,3 +15,7 @@ Each booster now has a second base pull-down (MHp, MHn, MHT) driven by late_hold
 ## Still open
 
 The top booster's base still falls to -0.41 V, and the weak long-channel inverters C, F and G are kicked up to 0.37 V past a rail by the gates they drive. In the typical run the worst devices are MPG (drain-source 1.57 V), MSTT and MHT (gate-source 1.49 V) and MND (gate-source 1.36 V), each for a few hundred picoseconds. A start pulse that releases the base hold later, and small load capacitors on the delay nodes in place of long channels, are the next changes to try.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the schematic, made while the block was designed.

@@ -15,3 +15,7 @@ At cold the gate drive of the transmission gate at vcm is about 0.43 V on the NM
 The top switches are now 4 um NMOS devices whose shared gate is boosted to vcm plus about 0.9 of vdd by a booster of the same topology as the segment boosters, with vcm as its input. The top plates then sit within 1.5 mV of vcm at the sampling edge at cold, and the bench gives 97 dB SFDR at cold.
 
 You can see the effect without a full run by printing v(topp) and v(topn) just before R_3 in a ten-conversion run at cold.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the schematic, made while the block was designed.

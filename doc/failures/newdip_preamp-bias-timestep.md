@@ -11,3 +11,7 @@ The cause is not proven. In the failing decks vbn was set only by the ideal 10 u
 ## Fix
 
 The bench current source has 10 Mohm of output resistance, which moves the bias current by 78 nA (0.8%). With it all 30 mismatch samples at typ and the typ, slow, cold and fast corners ran to the end. Because the fix is empirical, run the mismatch samples again after you change the preamp or the bench, and treat a recurrence as this fault rather than as a design failure.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the schematic, made while the block was designed.

@@ -21,3 +21,7 @@ With the hold capacitors set directly, the control node follows the outputs thro
 ## Fix
 
 Half of each output load sits on the control node. In reset, with the outputs held at vcm, a switch puts the control node at vbp, so the hold capacitors hold vcm - vbp after every reset and no refresh capacitor is needed. The hold capacitors are 100 fF, which raises the divider to about 0.4 by calculation. The tail has 15 fingers so that the first-stage loads and the output drivers carry their nominal currents at typ. The switched output common mode at the end of amplification is now within 45 mV of the .op value at every corner.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the schematic, made while the block was designed.

@@ -11,3 +11,7 @@ At a fixed gate voltage the kit's lv models do not scale current with width alon
 ## Fix
 
 Every bias mirror is drawn in fingers of the bias diode's own width, 2 um for NMOS copies of vbn and 4 um for PMOS copies of vbp, with ng equal to the ratio. A 30 um NMOS with ng = 15 then carries exactly 15 times the current of the 2 um diode in simulation. Other blocks that mirror vbn or vbp need the same rule.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the schematic, made while the block was designed.

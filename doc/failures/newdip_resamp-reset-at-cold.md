@@ -10,4 +10,4 @@ The reset switches to vcm have about 0.4 V of gate drive at cold, so at their fi
 
 ## Fix
 
-The summing-node and output reset switches are four times wider (8 and 16 um NMOS, 16 and 32 um PMOS), and the first-stage equaliser is 4 um. In an 8-conversion run at cold the voltage across Cf at F_8 fell below 10 uV, and the residues came within 0.5 mV of ideal.
+The summing-node and output reset switches are four times wider (8 and 16 um NMOS, 16 and 32 um PMOS), and the first-stage equaliser is 4 um. In an 8-conversion run of the stage deck at cold on the schematic, the voltage across Cf at F_8 fell below 10 uV, and the residues came within 0.5 mV of ideal.

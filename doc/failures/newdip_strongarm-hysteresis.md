@@ -11,3 +11,7 @@ Each latch node drove one NAND input, and the other input of that NAND was the h
 ## Fix
 
 An inverter now buffers each latch node, and the SR latch is a NOR pair driven by the inverters. Both inverters sit in the same state at every rising clock edge, because the latch nodes are reset high, so the latch nodes see equal loads whatever the SR latch holds. With this change the up and down crossings agree to within 0.25 mV, about one step of the ramp.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the schematic, made while the block was designed.

@@ -11,3 +11,7 @@ With the clock low both latch nodes are reset high, so both NOR inputs from the 
 ## Fix
 
 A bench that holds the clock low, such as the power-down bench, must set the SR latch state with `.ic` on one output of the comparator (for example `.ic v(xcomparator.outp)=0`). With that line the same run drew 46 nA. The comparator bench sets `.ic v(outp)=0` for the same reason, although its first strobe would resolve the latch anyway.
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the schematic, made while the block was designed.

@@ -11,3 +11,7 @@ At DC the stage has bistable latches (the StrongARM's SR latch), floating boost 
 ## Fix
 
 The stage, power, powerdown and wakeup benches start from power-on (`.tran ... uic`): every node starts at zero, the logic is held in reset by rst_n, and the bias generator starts itself. The first conversion is not used. At the typical corner the second conversion already gives the ideal residue within 0.2 mV (-0.3124 V against -0.3125 V at level 0).
+
+## Source of the figures
+
+The figures in this note come from ngspice runs of the stage deck on the schematic, made while the stage was put together.
