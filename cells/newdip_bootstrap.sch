@@ -180,6 +180,7 @@ C {lab_pin.sym} 1420 -970 0 0 {name=l125 lab=vcm}
 C {lab_pin.sym} 1420 -1000 0 0 {name=l126 lab=vss}
 T {top switch, boosted, linear near vcm} 1440 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1000 0 0 {name=MTn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MTp: top switch, boosted, linear near vcm} 1640 -1080 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -1030 0 0 {name=l127 lab=topn}
 C {lab_pin.sym} 1580 -1000 0 0 {name=l128 lab=gate_top}
 C {lab_pin.sym} 1620 -970 0 0 {name=l129 lab=vcm}
@@ -289,87 +290,105 @@ C {lab_pin.sym} 2220 730 0 0 {name=l197 lab=vinp}
 C {lab_pin.sym} 2220 700 0 0 {name=l198 lab=vss}
 T {segment, 1 of 32 units of width} 2240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CBn model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+T {n half, as CBp: segment booster cap, 500 fF for 0.88 of vdd on the gate} 40 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1170 0 0 {name=l199 lab=boost_n}
 C {lab_pin.sym} 0 1230 0 0 {name=l200 lab=base_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MCn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {n half, as MCp: recharges the boost cap in hold} 240 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1230 0 0 {name=l201 lab=boost_n}
 C {lab_pin.sym} 180 1200 0 0 {name=l202 lab=gate_n}
 C {lab_pin.sym} 220 1170 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l204 lab=boost_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MPn l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {n half, as MPp: passes boost to the gate} 440 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1230 0 0 {name=l205 lab=gate_n}
 C {lab_pin.sym} 380 1200 0 0 {name=l206 lab=pass_gate_n}
 C {lab_pin.sym} 420 1170 0 0 {name=l207 lab=boost_n}
 C {lab_pin.sym} 420 1200 0 0 {name=l208 lab=boost_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MUn l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {n half, as MUp: weak pass-gate pull-up} 640 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1230 0 0 {name=l209 lab=pass_gate_n}
 C {lab_pin.sym} 580 1200 0 0 {name=l210 lab=gate_n}
 C {lab_pin.sym} 620 1170 0 0 {name=l211 lab=boost_n}
 C {lab_pin.sym} 620 1200 0 0 {name=l212 lab=boost_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MIn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MIp: takes the boost base to the input} 840 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1170 0 0 {name=l213 lab=base_n}
 C {lab_pin.sym} 780 1200 0 0 {name=l214 lab=gate_n}
 C {lab_pin.sym} 820 1230 0 0 {name=l215 lab=vinn}
 C {lab_pin.sym} 820 1200 0 0 {name=l216 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MKn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MKp: holds the pass gate at the input} 1040 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1170 0 0 {name=l217 lab=pass_gate_n}
 C {lab_pin.sym} 980 1200 0 0 {name=l218 lab=gate_n}
 C {lab_pin.sym} 1020 1230 0 0 {name=l219 lab=base_n}
 C {lab_pin.sym} 1020 1200 0 0 {name=l220 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MSTn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MSTp: starts the pass gate} 1240 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1170 0 0 {name=l221 lab=pass_gate_n}
 C {lab_pin.sym} 1180 1200 0 0 {name=l222 lab=track}
 C {lab_pin.sym} 1220 1230 0 0 {name=l223 lab=base_n}
 C {lab_pin.sym} 1220 1200 0 0 {name=l224 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MBn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MBp: grounds the boost base in hold} 240 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1570 0 0 {name=l225 lab=base_n}
 C {lab_pin.sym} 180 1600 0 0 {name=l226 lab=hold}
 C {lab_pin.sym} 220 1630 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 220 1600 0 0 {name=l228 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=MHn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MHp: holds the base low while the gate charges} 1040 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1570 0 0 {name=l229 lab=base_n}
 C {lab_pin.sym} 980 1600 0 0 {name=l230 lab=late_hold}
 C {lab_pin.sym} 1020 1630 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 1020 1600 0 0 {name=l232 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MRn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MRp: protects the pull-down from the boosted gate} 440 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1570 0 0 {name=l233 lab=gate_n}
 C {lab_pin.sym} 380 1600 0 0 {name=l234 lab=vdd}
 C {lab_pin.sym} 420 1630 0 0 {name=l235 lab=pulldown_n}
 C {lab_pin.sym} 420 1600 0 0 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MOn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MOp: gate pull-down} 640 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1570 0 0 {name=l237 lab=pulldown_n}
 C {lab_pin.sym} 580 1600 0 0 {name=l238 lab=hold}
 C {lab_pin.sym} 620 1630 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 620 1600 0 0 {name=l240 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1600 0 0 {name=CWn model=cparasitic C=5f spiceprefix=X}
+T {n half, as CWp: gate route along six segments} 840 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1570 0 0 {name=l241 lab=gate_n}
 C {lab_pin.sym} 800 1630 0 0 {name=l242 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MSn1 l=0.13u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MSp1: segment, 16 of 32 units of width} 1240 1820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1870 0 0 {name=l243 lab=botn1}
 C {lab_pin.sym} 1180 1900 0 0 {name=l244 lab=gate_n}
 C {lab_pin.sym} 1220 1930 0 0 {name=l245 lab=vinn}
 C {lab_pin.sym} 1220 1900 0 0 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1900 0 0 {name=MSn2 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MSp2: segment, 8 of 32 units of width} 1440 1820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 1870 0 0 {name=l247 lab=botn2}
 C {lab_pin.sym} 1380 1900 0 0 {name=l248 lab=gate_n}
 C {lab_pin.sym} 1420 1930 0 0 {name=l249 lab=vinn}
 C {lab_pin.sym} 1420 1900 0 0 {name=l250 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1900 0 0 {name=MSn3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MSp3: segment, 4 of 32 units of width} 1640 1820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1870 0 0 {name=l251 lab=botn3}
 C {lab_pin.sym} 1580 1900 0 0 {name=l252 lab=gate_n}
 C {lab_pin.sym} 1620 1930 0 0 {name=l253 lab=vinn}
 C {lab_pin.sym} 1620 1900 0 0 {name=l254 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1900 0 0 {name=MSn4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MSp4: segment, 2 of 32 units of width} 1840 1820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1870 0 0 {name=l255 lab=botn4}
 C {lab_pin.sym} 1780 1900 0 0 {name=l256 lab=gate_n}
 C {lab_pin.sym} 1820 1930 0 0 {name=l257 lab=vinn}
 C {lab_pin.sym} 1820 1900 0 0 {name=l258 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MSn5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MSp5: segment, 1 of 32 units of width} 2040 1820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1870 0 0 {name=l259 lab=botn5}
 C {lab_pin.sym} 1980 1900 0 0 {name=l260 lab=gate_n}
 C {lab_pin.sym} 2020 1930 0 0 {name=l261 lab=vinn}
 C {lab_pin.sym} 2020 1900 0 0 {name=l262 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1900 0 0 {name=MSn6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {n half, as MSp6: segment, 1 of 32 units of width} 2240 1820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 1870 0 0 {name=l263 lab=botn6}
 C {lab_pin.sym} 2180 1900 0 0 {name=l264 lab=gate_n}
 C {lab_pin.sym} 2220 1930 0 0 {name=l265 lab=vinn}

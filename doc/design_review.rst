@@ -1,7 +1,7 @@
 Design review
 =============
 
-The stage plan was reviewed before design work by reading and arithmetic only. Each finding below names a case that fails, how serious it is, what the design does about it and the test or run that covers it. A second reading of the plan added the cases R1 to R5. Where a covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The stage plan was reviewed before design work by reading and arithmetic only. Each finding below names a case that fails, how serious it is, what the design does about it and the test or run that covers it. A second reading of the plan added the cases R1 to R5. Where a covering test is not built yet, the row says so and the item stands in ``signoff/pending``. The figures in the failing cases come from that arithmetic on the plan, not from a simulation.
 
 Findings of the first review
 ----------------------------

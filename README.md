@@ -51,7 +51,7 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from a whole `signoff run signoff/newdip.toml` on this version at the four corners of `signoff/newdip.limits.toml`. The worst corner is named where the row runs at several.
+Every figure below comes from the schematic, since no layout is drawn yet. They were printed by the whole `signoff run signoff/newdip.toml` that `.ci/run` made in a clean clone, at the four corners of `signoff/newdip.limits.toml`, on the commit that widened the amplifier's reset switches. Later commits changed documents only. The worst corner is named where the row runs at several.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The power and power-down figures leave out the logic, which runs as its d_cosim 
 
 ![Reconstruction error against the input](doc/plots/stage_error_typ.png)
 
-The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. It was drawn by `benches/stage_post.py` in the stage bench at typ (`signoff sim signoff/newdip.toml stage --corner typ`) on the schematic.
+The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. It was drawn by `benches/stage_post.py` in the typical-corner run of `signoff sim signoff/newdip.toml stage wakeup loop --corner cold,slow,fast,typ` on the schematic, on the same circuits as the CI run, whose typical error (0.0152 LSB) it matches.
 
 Rows that are not met, and the parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
