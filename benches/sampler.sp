@@ -1,7 +1,9 @@
 Newdip sampler held-output spectrum
 
 * Supplies
-vdd vdd 0 {vdd}
+* The run starts at power-on from zero with uic, which gives every node a defined start
+* where the operating point of the switch's boost loops would not converge.
+vdd vdd 0 pwl(0 0 2n {vdd})
 vss vss 0 0
 
 * References through 10 ohm with bench decoupling
@@ -56,7 +58,7 @@ set count = 100
 * A conversion is 100 ns and each sample is taken 25 ns into it, 7.5 ns after en rises.
 save topp topn vinp vcm xboot.gate_p xboot.gate_top
 let stop = ($settle + $count - 1) * 100n + 25n + 1n
-tran 50p $&stop 0 100p
+tran 50p $&stop 0 100p uic
 
 * Measure both boosted gate drives late in a track phase
 let drive = v(xboot.gate_p) - v(vinp)

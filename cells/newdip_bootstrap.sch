@@ -24,35 +24,35 @@ C {iopin.sym} -600 240 0 0 {name=p17 lab=vcm}
 C {ipin.sym} -600 280 0 0 {name=p18 lab=sample}
 C {iopin.sym} -600 320 0 0 {name=p19 lab=vdd}
 C {iopin.sym} -600 360 0 0 {name=p20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MPA l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -970 0 0 {name=l21 lab=sample_bar}
 C {lab_pin.sym} -20 -1000 0 0 {name=l22 lab=sample}
 C {lab_pin.sym} 20 -1030 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 -1000 0 0 {name=l24 lab=vdd}
-T {input buffer, holds the top booster} 40 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MNA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input buffer, holds the top booster, small so its input edge kicks sample_bar under 0.1 V} 40 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 0 {name=l25 lab=sample_bar}
 C {lab_pin.sym} -20 -800 0 0 {name=l26 lab=sample}
 C {lab_pin.sym} 20 -770 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 -800 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1000 0 0 {name=MPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1000 0 0 {name=MPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -970 0 0 {name=l29 lab=top_track}
 C {lab_pin.sym} 180 -1000 0 0 {name=l30 lab=sample_bar}
 C {lab_pin.sym} 220 -1030 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 220 -1000 0 0 {name=l32 lab=vdd}
-T {starts the top booster} 240 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=MNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {starts the top booster, narrow so top_track is not kicked past a rail} 240 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=MNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -830 0 0 {name=l33 lab=top_track}
 C {lab_pin.sym} 180 -800 0 0 {name=l34 lab=sample_bar}
 C {lab_pin.sym} 220 -770 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 220 -800 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1000 0 0 {name=MPC l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1000 0 0 {name=MPC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -970 0 0 {name=l37 lab=delay_true}
 C {lab_pin.sym} 380 -1000 0 0 {name=l38 lab=sample_bar}
 C {lab_pin.sym} 420 -1030 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 420 -1000 0 0 {name=l40 lab=vdd}
-T {long channel, sets the segment delay} 440 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -800 0 0 {name=MNC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, sets the segment delay with CD} 440 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -800 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 0 {name=l41 lab=delay_true}
 C {lab_pin.sym} 380 -800 0 0 {name=l42 lab=sample_bar}
 C {lab_pin.sym} 420 -770 0 0 {name=l43 lab=vss}
@@ -79,32 +79,32 @@ C {lab_pin.sym} 820 -830 0 0 {name=l57 lab=track}
 C {lab_pin.sym} 780 -800 0 0 {name=l58 lab=hold}
 C {lab_pin.sym} 820 -770 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 820 -800 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1000 0 0 {name=MPF l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1000 0 0 {name=MPF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -970 0 0 {name=l61 lab=late_hold}
 C {lab_pin.sym} 980 -1000 0 0 {name=l62 lab=track}
 C {lab_pin.sym} 1020 -1030 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1020 -1000 0 0 {name=l64 lab=vdd}
-T {keeps the segment boost bases low until the gates rise} 1040 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -800 0 0 {name=MNF l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, keeps the segment boost bases low until the gates rise, delay from CF} 1040 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -800 0 0 {name=MNF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -830 0 0 {name=l65 lab=late_hold}
 C {lab_pin.sym} 980 -800 0 0 {name=l66 lab=track}
 C {lab_pin.sym} 1020 -770 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1020 -800 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=MPG l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=MPG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -970 0 0 {name=l69 lab=top_late_hold}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l70 lab=top_track}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l72 lab=vdd}
-T {keeps the top boost base low until its gate rises} 1240 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=MNG l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, keeps the top boost base low until its gate rises, delay from CG} 1240 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=MNG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 0 {name=l73 lab=top_late_hold}
 C {lab_pin.sym} 1180 -800 0 0 {name=l74 lab=top_track}
 C {lab_pin.sym} 1220 -770 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1220 -800 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 -800 0 0 {name=CD model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -800 0 0 {name=CD model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -830 0 0 {name=l77 lab=delay_true}
 C {lab_pin.sym} 1400 -770 0 0 {name=l78 lab=vss}
-T {delay load, 10 fF, also damps the kick from D} 1420 -860 0 0 0.2 0.2 {}
+T {delay load, 18 fF, also damps the kick from D} 1420 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CBT model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2570 0 0 {name=l79 lab=boost_top}
 C {lab_pin.sym} 0 2630 0 0 {name=l80 lab=base_top}
@@ -145,30 +145,30 @@ C {lab_pin.sym} 1180 2600 0 0 {name=l102 lab=top_track}
 C {lab_pin.sym} 1220 2630 0 0 {name=l103 lab=base_top}
 C {lab_pin.sym} 1220 2600 0 0 {name=l104 lab=vss}
 T {starts the pass gate} 1240 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=MBT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=MBT l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2970 0 0 {name=l105 lab=base_top}
 C {lab_pin.sym} 180 3000 0 0 {name=l106 lab=sample_bar}
 C {lab_pin.sym} 220 3030 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 220 3000 0 0 {name=l108 lab=vss}
-T {grounds the boost base in hold} 240 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3000 0 0 {name=MHT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {grounds the boost base in hold, 3u keeps it within 0.1 V of vss} 240 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3000 0 0 {name=MHT l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2970 0 0 {name=l109 lab=base_top}
 C {lab_pin.sym} 980 3000 0 0 {name=l110 lab=top_late_hold}
 C {lab_pin.sym} 1020 3030 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1020 3000 0 0 {name=l112 lab=vss}
-T {holds the base low while the gate charges} 1040 2940 0 0 0.2 0.2 {}
+T {holds the base low while the gate charges, 3u as MHp} 1040 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MRT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2970 0 0 {name=l113 lab=gate_top}
 C {lab_pin.sym} 380 3000 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 420 3030 0 0 {name=l115 lab=pulldown_top}
 C {lab_pin.sym} 420 3000 0 0 {name=l116 lab=vss}
 T {protects the pull-down from the boosted gate} 440 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MOT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MOT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2970 0 0 {name=l117 lab=pulldown_top}
 C {lab_pin.sym} 580 3000 0 0 {name=l118 lab=sample_bar}
 C {lab_pin.sym} 620 3030 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 620 3000 0 0 {name=l120 lab=vss}
-T {gate pull-down} 640 2940 0 0 0.2 0.2 {}
+T {gate pull-down, 1u so its edge does not kick the gate below vss} 640 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 3000 0 0 {name=CWT model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 800 2970 0 0 {name=l121 lab=gate_top}
 C {lab_pin.sym} 800 3030 0 0 {name=l122 lab=vss}
@@ -244,11 +244,11 @@ C {lab_pin.sym} 420 430 0 0 {name=l167 lab=pulldown_p}
 C {lab_pin.sym} 420 400 0 0 {name=l168 lab=vss}
 T {protects the pull-down from the boosted gate} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MOp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 0 {name=l169 lab=pulldown_p}
+C {lab_pin.sym} 620 370 0 0 {name=l169 lab=stack_p}
 C {lab_pin.sym} 580 400 0 0 {name=l170 lab=hold}
 C {lab_pin.sym} 620 430 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l172 lab=vss}
-T {gate pull-down} 640 340 0 0 0.2 0.2 {}
+T {gate pull-down, lower half of a NAND of hold and late_hold} 640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=CWp model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l173 lab=gate_p}
 C {lab_pin.sym} 800 430 0 0 {name=l174 lab=vss}
@@ -348,8 +348,8 @@ C {lab_pin.sym} 380 1600 0 0 {name=l234 lab=vdd}
 C {lab_pin.sym} 420 1630 0 0 {name=l235 lab=pulldown_n}
 C {lab_pin.sym} 420 1600 0 0 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MOn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {n half, as MOp: gate pull-down} 640 1520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1570 0 0 {name=l237 lab=pulldown_n}
+T {n half, as MOp: gate pull-down, lower half of a NAND of hold and late_hold} 640 1520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1570 0 0 {name=l237 lab=stack_n}
 C {lab_pin.sym} 580 1600 0 0 {name=l238 lab=hold}
 C {lab_pin.sym} 620 1630 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 620 1600 0 0 {name=l240 lab=vss}
@@ -393,3 +393,47 @@ C {lab_pin.sym} 2220 1870 0 0 {name=l263 lab=botn6}
 C {lab_pin.sym} 2180 1900 0 0 {name=l264 lab=gate_n}
 C {lab_pin.sym} 2220 1930 0 0 {name=l265 lab=vinn}
 C {lab_pin.sym} 2220 1900 0 0 {name=l266 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 -800 0 0 {name=CF model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -830 0 0 {name=ln1 lab=late_hold}
+C {lab_pin.sym} 1600 -770 0 0 {name=ln2 lab=vss}
+T {delay load of late_hold, 18 fF, damps the kicks from F and the base holds} 1620 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -800 0 0 {name=CG model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -830 0 0 {name=ln3 lab=top_late_hold}
+C {lab_pin.sym} 1800 -770 0 0 {name=ln4 lab=vss}
+T {delay load of top_late_hold, 13 fF, damps the kicks from G and MHT} 1820 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MLp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 370 0 0 {name=ln5 lab=pulldown_p}
+C {lab_pin.sym} 2580 400 0 0 {name=ln6 lab=late_hold}
+C {lab_pin.sym} 2620 430 0 0 {name=ln7 lab=stack_p}
+C {lab_pin.sym} 2620 400 0 0 {name=ln8 lab=vss}
+T {upper half of the pull-down NAND, opens the gate discharge only after late_hold, once the base has taken the gate down to vdd} 2640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MQp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 430 0 0 {name=ln9 lab=pulldown_p}
+C {lab_pin.sym} 2780 400 0 0 {name=ln10 lab=hold}
+C {lab_pin.sym} 2820 370 0 0 {name=ln11 lab=vdd}
+C {lab_pin.sym} 2820 400 0 0 {name=ln12 lab=vdd}
+T {holds the pull-down node at vdd in track, so MRp sees at most vin} 2840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 400 0 0 {name=MWp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 430 0 0 {name=ln13 lab=pulldown_p}
+C {lab_pin.sym} 2980 400 0 0 {name=ln14 lab=late_hold}
+C {lab_pin.sym} 3020 370 0 0 {name=ln15 lab=vdd}
+C {lab_pin.sym} 3020 400 0 0 {name=ln16 lab=vdd}
+T {holds the pull-down node at vdd until late_hold rises} 3040 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1600 0 0 {name=MLn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1570 0 0 {name=ln17 lab=pulldown_n}
+C {lab_pin.sym} 2580 1600 0 0 {name=ln18 lab=late_hold}
+C {lab_pin.sym} 2620 1630 0 0 {name=ln19 lab=stack_n}
+C {lab_pin.sym} 2620 1600 0 0 {name=ln20 lab=vss}
+T {n half, as MLp: upper half of the pull-down NAND, opens the gate discharge only after late_hold, once the base has taken the gate down to vdd} 2640 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1600 0 0 {name=MQn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1630 0 0 {name=ln21 lab=pulldown_n}
+C {lab_pin.sym} 2780 1600 0 0 {name=ln22 lab=hold}
+C {lab_pin.sym} 2820 1570 0 0 {name=ln23 lab=vdd}
+C {lab_pin.sym} 2820 1600 0 0 {name=ln24 lab=vdd}
+T {n half, as MQp: holds the pull-down node at vdd in track, so MRp sees at most vin} 2840 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1600 0 0 {name=MWn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1630 0 0 {name=ln25 lab=pulldown_n}
+C {lab_pin.sym} 2980 1600 0 0 {name=ln26 lab=late_hold}
+C {lab_pin.sym} 3020 1570 0 0 {name=ln27 lab=vdd}
+C {lab_pin.sym} 3020 1600 0 0 {name=ln28 lab=vdd}
+T {n half, as MWp: holds the pull-down node at vdd until late_hold rises} 3040 1540 0 0 0.2 0.2 {}

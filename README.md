@@ -40,7 +40,7 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 | Edge | Event |
 |---|---|
 | R_0 | sample rises: top plates to vcm, bottom plates track the input |
-| R_3 | sample falls: the top-plate switches open and set the sampling instant, the segments open about 0.3 ns later |
+| R_3 | sample falls: the top-plate switches open and set the sampling instant, the segments open 0.7 ns (typ) to 1.2 ns (cold) later |
 | F_3 | en rises and the DAC drivers apply code 16 |
 | R_4 to R_8 | comp_clk strobes the comparator for the first half of each cycle |
 | F_4 to F_7 | bits 1 to 4 are latched and the next trial bit is set |
