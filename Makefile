@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist levels test check bench stage signoff clean
+.PHONY: all netlist levels test check bench stage signoff clean review-dr2 review-dr4 review-dr12
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -81,6 +81,26 @@ signoff: all
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# Review runs outside CI
+REVIEW := benches/review/review.toml
+REVIEW_CORNERS := typ,slow,cold,fast
+
+# Force the code and amplify, with and without the comparator on the top plates (DR2)
+review-dr2: all
+	$(PYTHON) benches/review/make_fixture_sources.py build/review/fixture_sources.inc
+	signoff sim $(REVIEW) fixture_preamp --corner $(REVIEW_CORNERS) -j 4
+	signoff sim $(REVIEW) fixture_bare --corner $(REVIEW_CORNERS) -j 4
+	$(PYTHON) benches/review/fixture_compare.py typ slow cold fast
+
+# Move the back-end edge by 0.3 ns either way at slow and fast (DR4)
+review-dr4: all
+	signoff sim $(REVIEW) backend_edge --corner slow,fast --at backend_shift_ns=-0.3,0,0.3 -j 6
+	$(PYTHON) benches/review/backend_edge_compare.py slow fast
+
+# Release power-down on a rising clock edge (DR12)
+review-dr12: all
+	signoff sim $(REVIEW) wakeup --corner $(REVIEW_CORNERS) --at release_ns=202.5 -j 4
 
 clean:
 	rm -rf build

@@ -5,7 +5,9 @@ Newdip wake-up from power-down
 .include "$ROOT/benches/supplies.inc"
 
 * Power-down released at 200 ns, on a falling clock edge
-vpd_source pd_source 0 pwl(0 {vdd} 200n {vdd} 200.05n 0)
+* A review run sets release_ns = 202.5 to release it on a rising edge.
+.param release_ns = 200
+vpd_source pd_source 0 pwl(0 {vdd} {release_ns*1n} {vdd} {release_ns*1n+50p} 0)
 rpd pd_source pd 50
 
 * Input a quarter LSB into the bin of code 19 through 50 ohm
