@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist levels test check bench stage signoff clean
+.PHONY: all netlist schematic-check levels test check bench stage signoff clean
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -25,6 +25,10 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no .subckt"; rm -f $@; exit 1; }
+
+# Compare each cell's netlist with its reference, by port order, device and topology
+schematic-check: netlist
+	$(PYTHON) scripts/check_netlists.py $(CELLS)
 
 # Logic sources
 RTL := rtl/newdip_sar.sv rtl/newdip_dpcsn.sv rtl/newdip_lfsr.sv rtl/newdip_clock_gate.sv
@@ -64,7 +68,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Build everything and run the project's own tests
-check: all test logic-bench
+check: all test logic-bench schematic-check
 
 # Run one bench at one corner, as in make bench BENCH=loop CORNER=slow
 bench: all
