@@ -4,370 +4,562 @@ K {}
 V {}
 S {}
 E {}
-T {Residue amplifier} -1200 -700 0 0 0.6 0.6 {}
-C {ipin.sym} -1200 -400 0 0 {name=p900 lab=inp}
-C {ipin.sym} -1200 -360 0 0 {name=p901 lab=inn}
-C {opin.sym} -1200 -320 0 0 {name=p902 lab=outp}
-C {opin.sym} -1200 -280 0 0 {name=p903 lab=outn}
-C {ipin.sym} -1200 -240 0 0 {name=p904 lab=amp}
-C {ipin.sym} -1200 -200 0 0 {name=p905 lab=rst}
-C {ipin.sym} -1200 -160 0 0 {name=p906 lab=vcm}
-C {ipin.sym} -1200 -120 0 0 {name=p907 lab=vbn}
-C {ipin.sym} -1200 -80 0 0 {name=p908 lab=vbp}
-C {ipin.sym} -1200 -40 0 0 {name=p909 lab=pd}
-C {iopin.sym} -1200 0 0 0 {name=p910 lab=vdd}
-C {iopin.sym} -1200 40 0 0 {name=p911 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair, 20 um^2 for 1.2 mV sigma} 40 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=fold1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sump}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair, 20 um^2 for 1.2 mV sigma} 440 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fold2}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=sumn}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=1u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, 15 fingers of the vbn diode, 130 uA at its low drain voltage} 840 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=tail}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vbn}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=tailcut}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum length, cut switch for power-down} 1240 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=tailcut}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=pdb}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=1u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {folding source, 11 fingers of the vbp diode, 104 uA at its low drain voltage} 1640 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 30 0 0 {name=l17 lab=fold1}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbp}
-C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M6 l=1u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {folding source, 11 fingers of the vbp diode, 104 uA at its low drain voltage} 2040 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=fold2}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbp}
-C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M7 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {folded cascode, 40 uA at 0.25 V below vdd} 2440 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 30 0 0 {name=l25 lab=mid1}
-C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=vcasp}
-C {lab_pin.sym} 2420 -30 0 0 {name=l27 lab=fold1}
-C {lab_pin.sym} 2420 0 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M8 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {folded cascode, 40 uA at 0.25 V below vdd} 2840 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 30 0 0 {name=l29 lab=mid2}
-C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=vcasp}
-C {lab_pin.sym} 2820 -30 0 0 {name=l31 lab=fold2}
-C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {first-stage load, diode for common mode through R and C} 40 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 0 {name=l33 lab=sink1}
-C {lab_pin.sym} -20 300 0 0 {name=l34 lab=cmsense}
-C {lab_pin.sym} 20 330 0 0 {name=l35 lab=sinkcut}
-C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M10 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {first-stage load, diode for common mode through R and C} 440 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 270 0 0 {name=l37 lab=sink2}
-C {lab_pin.sym} 380 300 0 0 {name=l38 lab=cmsense}
-C {lab_pin.sym} 420 330 0 0 {name=l39 lab=sinkcut}
-C {lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M11 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum length, cut switch for power-down} 840 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 270 0 0 {name=l41 lab=sinkcut}
-C {lab_pin.sym} 780 300 0 0 {name=l42 lab=pdb}
-C {lab_pin.sym} 820 330 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 820 300 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=R1 w=0.5u l=338u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {common-mode sense, 1 Mohm keeps the first-stage gain} 1240 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 270 0 0 {name=l45 lab=mid1}
-C {lab_pin.sym} 1200 330 0 0 {name=l46 lab=cmsense}
-C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=R2 w=0.5u l=338u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {common-mode sense, 1 Mohm keeps the first-stage gain} 1640 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 270 0 0 {name=l47 lab=mid2}
-C {lab_pin.sym} 1600 330 0 0 {name=l48 lab=cmsense}
-C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C1 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-T {20 fF, bypass for the common-mode sense} 2040 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 270 0 0 {name=l49 lab=mid1}
-C {lab_pin.sym} 2000 330 0 0 {name=l50 lab=cmsense}
-C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C2 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-T {20 fF, bypass for the common-mode sense} 2440 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 270 0 0 {name=l51 lab=mid2}
-C {lab_pin.sym} 2400 330 0 0 {name=l52 lab=cmsense}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=M12 l=0.3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {first-stage load cascode, gate at vcm, for gain} 2840 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 270 0 0 {name=l53 lab=mid1}
-C {lab_pin.sym} 2780 300 0 0 {name=l54 lab=vcm}
-C {lab_pin.sym} 2820 330 0 0 {name=l55 lab=sink1}
-C {lab_pin.sym} 2820 300 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M13 l=0.3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {first-stage load cascode, gate at vcm, for gain} 40 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 0 {name=l57 lab=mid2}
-C {lab_pin.sym} -20 600 0 0 {name=l58 lab=vcm}
-C {lab_pin.sym} 20 630 0 0 {name=l59 lab=sink2}
-C {lab_pin.sym} 20 600 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1u/1u diode at 10 uA, folding node 0.25 V below vdd} 440 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 630 0 0 {name=l61 lab=vcasp}
-C {lab_pin.sym} 380 600 0 0 {name=l62 lab=vcasp}
-C {lab_pin.sym} 420 570 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 420 600 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M15 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of the vbn diode, 10 uA} 840 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 0 {name=l65 lab=vcasp}
-C {lab_pin.sym} 780 600 0 0 {name=l66 lab=vbn}
-C {lab_pin.sym} 820 630 0 0 {name=l67 lab=biascut}
-C {lab_pin.sym} 820 600 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum length, cut switch for power-down} 1240 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l69 lab=biascut}
-C {lab_pin.sym} 1180 600 0 0 {name=l70 lab=pdb}
-C {lab_pin.sym} 1220 630 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1220 600 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M17 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output driver, 2x the first-stage load, 80 uA for the second pole} 1640 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 570 0 0 {name=l73 lab=casc_p}
-C {lab_pin.sym} 1580 600 0 0 {name=l74 lab=mid2}
-C {lab_pin.sym} 1620 630 0 0 {name=l75 lab=outcut}
-C {lab_pin.sym} 1620 600 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=M18 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output driver, 2x the first-stage load, 80 uA for the second pole} 2040 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 570 0 0 {name=l77 lab=casc_n}
-C {lab_pin.sym} 1980 600 0 0 {name=l78 lab=mid1}
-C {lab_pin.sym} 2020 630 0 0 {name=l79 lab=outcut}
-C {lab_pin.sym} 2020 600 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M19 l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output cascode, gate at vcm, wide for the output swing} 2440 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 570 0 0 {name=l81 lab=outp}
-C {lab_pin.sym} 2380 600 0 0 {name=l82 lab=vcm}
-C {lab_pin.sym} 2420 630 0 0 {name=l83 lab=casc_p}
-C {lab_pin.sym} 2420 600 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=M20 l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output cascode, gate at vcm, wide for the output swing} 2840 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 570 0 0 {name=l85 lab=outn}
-C {lab_pin.sym} 2780 600 0 0 {name=l86 lab=vcm}
-C {lab_pin.sym} 2820 630 0 0 {name=l87 lab=casc_n}
-C {lab_pin.sym} 2820 600 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M21 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum length, cut switch for power-down} 40 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 870 0 0 {name=l89 lab=outcut}
-C {lab_pin.sym} -20 900 0 0 {name=l90 lab=pdb}
-C {lab_pin.sym} 20 930 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 20 900 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M22 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output load, 4 fingers of the vbp diode} 440 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 930 0 0 {name=l93 lab=outp}
-C {lab_pin.sym} 380 900 0 0 {name=l94 lab=vbp}
-C {lab_pin.sym} 420 870 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 420 900 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M23 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output load set by the CMFB, 4 fingers of the vbp diode} 840 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 930 0 0 {name=l97 lab=outp}
-C {lab_pin.sym} 780 900 0 0 {name=l98 lab=vctrl}
-C {lab_pin.sym} 820 870 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 820 900 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M24 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output load, 4 fingers of the vbp diode} 1240 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 930 0 0 {name=l101 lab=outn}
-C {lab_pin.sym} 1180 900 0 0 {name=l102 lab=vbp}
-C {lab_pin.sym} 1220 870 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 1220 900 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=M25 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output load set by the CMFB, 4 fingers of the vbp diode} 1640 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 930 0 0 {name=l105 lab=outn}
-C {lab_pin.sym} 1580 900 0 0 {name=l106 lab=vctrl}
-C {lab_pin.sym} 1620 870 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 1620 900 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {turns the output loads off in power-down} 2040 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 930 0 0 {name=l109 lab=vctrl}
-C {lab_pin.sym} 1980 900 0 0 {name=l110 lab=pdb}
-C {lab_pin.sym} 2020 870 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 2020 900 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {Miller capacitor, 150 fF, sets beta f_u near 50 MHz} 2440 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 870 0 0 {name=l113 lab=outp}
-C {lab_pin.sym} 2400 930 0 0 {name=l114 lab=zero_p}
-C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {Miller capacitor, 150 fF, sets beta f_u near 50 MHz} 2840 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2800 870 0 0 {name=l115 lab=outn}
-C {lab_pin.sym} 2800 930 0 0 {name=l116 lab=zero_n}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R3 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {nulling resistor, about 1/gm of the driver} 40 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1170 0 0 {name=l117 lab=zero_p}
-C {lab_pin.sym} 0 1230 0 0 {name=l118 lab=mid2}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R4 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {nulling resistor, about 1/gm of the driver} 440 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1170 0 0 {name=l119 lab=zero_n}
-C {lab_pin.sym} 400 1230 0 0 {name=l120 lab=mid1}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C5 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
-T {Cf, 4 Cu of 15 fF} 840 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1170 0 0 {name=l121 lab=sump}
-C {lab_pin.sym} 800 1230 0 0 {name=l122 lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=C6 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
-T {Cf, 4 Cu of 15 fF} 1240 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 1170 0 0 {name=l123 lab=sumn}
-C {lab_pin.sym} 1200 1230 0 0 {name=l124 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {summing-node switch, wide for 0.4 V of drive at cold} 1640 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1170 0 0 {name=l125 lab=inp}
-C {lab_pin.sym} 1580 1200 0 0 {name=l126 lab=amp}
-C {lab_pin.sym} 1620 1230 0 0 {name=l127 lab=sump}
-C {lab_pin.sym} 1620 1200 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=M28 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {summing-node switch, wide for 0.4 V of drive at cold} 2040 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1230 0 0 {name=l129 lab=sump}
-C {lab_pin.sym} 1980 1200 0 0 {name=l130 lab=ampb}
-C {lab_pin.sym} 2020 1170 0 0 {name=l131 lab=inp}
-C {lab_pin.sym} 2020 1200 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=M29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {summing-node switch, wide for 0.4 V of drive at cold} 2440 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1170 0 0 {name=l133 lab=inn}
-C {lab_pin.sym} 2380 1200 0 0 {name=l134 lab=amp}
-C {lab_pin.sym} 2420 1230 0 0 {name=l135 lab=sumn}
-C {lab_pin.sym} 2420 1200 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=M30 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {summing-node switch, wide for 0.4 V of drive at cold} 2840 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 1230 0 0 {name=l137 lab=sumn}
-C {lab_pin.sym} 2780 1200 0 0 {name=l138 lab=ampb}
-C {lab_pin.sym} 2820 1170 0 0 {name=l139 lab=inn}
-C {lab_pin.sym} 2820 1200 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M31 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset to vcm, wide for 0.4 V of gate drive at cold} 40 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1470 0 0 {name=l141 lab=sump}
-C {lab_pin.sym} -20 1500 0 0 {name=l142 lab=rst}
-C {lab_pin.sym} 20 1530 0 0 {name=l143 lab=vcm}
-C {lab_pin.sym} 20 1500 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M32 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset to vcm, wide for 0.4 V of gate drive at cold} 440 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1530 0 0 {name=l145 lab=vcm}
-C {lab_pin.sym} 380 1500 0 0 {name=l146 lab=rstb}
-C {lab_pin.sym} 420 1470 0 0 {name=l147 lab=sump}
-C {lab_pin.sym} 420 1500 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset to vcm, wide for 0.4 V of gate drive at cold} 840 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1470 0 0 {name=l149 lab=sumn}
-C {lab_pin.sym} 780 1500 0 0 {name=l150 lab=rst}
-C {lab_pin.sym} 820 1530 0 0 {name=l151 lab=vcm}
-C {lab_pin.sym} 820 1500 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M34 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset to vcm, wide for 0.4 V of gate drive at cold} 1240 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1530 0 0 {name=l153 lab=vcm}
-C {lab_pin.sym} 1180 1500 0 0 {name=l154 lab=rstb}
-C {lab_pin.sym} 1220 1470 0 0 {name=l155 lab=sumn}
-C {lab_pin.sym} 1220 1500 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M35 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output reset to vcm, wide for 0.4 V of gate drive at cold} 1640 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1470 0 0 {name=l157 lab=outp}
-C {lab_pin.sym} 1580 1500 0 0 {name=l158 lab=rst}
-C {lab_pin.sym} 1620 1530 0 0 {name=l159 lab=vcm}
-C {lab_pin.sym} 1620 1500 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M36 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output reset to vcm, wide for 0.4 V of gate drive at cold} 2040 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1530 0 0 {name=l161 lab=vcm}
-C {lab_pin.sym} 1980 1500 0 0 {name=l162 lab=rstb}
-C {lab_pin.sym} 2020 1470 0 0 {name=l163 lab=outp}
-C {lab_pin.sym} 2020 1500 0 0 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M37 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output reset to vcm, wide for 0.4 V of gate drive at cold} 2440 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1470 0 0 {name=l165 lab=outn}
-C {lab_pin.sym} 2380 1500 0 0 {name=l166 lab=rst}
-C {lab_pin.sym} 2420 1530 0 0 {name=l167 lab=vcm}
-C {lab_pin.sym} 2420 1500 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=M38 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output reset to vcm, wide for 0.4 V of gate drive at cold} 2840 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 1530 0 0 {name=l169 lab=vcm}
-C {lab_pin.sym} 2780 1500 0 0 {name=l170 lab=rstb}
-C {lab_pin.sym} 2820 1470 0 0 {name=l171 lab=outn}
-C {lab_pin.sym} 2820 1500 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M39 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {equalizes the output drivers in reset} 40 1720 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1770 0 0 {name=l173 lab=mid1}
-C {lab_pin.sym} -20 1800 0 0 {name=l174 lab=rst}
-C {lab_pin.sym} 20 1830 0 0 {name=l175 lab=mid2}
-C {lab_pin.sym} 20 1800 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=C7 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
-T {CMFB hold, 100 fF, set to vcm - vbp in reset} 440 1720 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1770 0 0 {name=l177 lab=outp}
-C {lab_pin.sym} 400 1830 0 0 {name=l178 lab=vctrl}
-C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=C8 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
-T {CMFB hold, 100 fF, set to vcm - vbp in reset} 840 1720 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1770 0 0 {name=l179 lab=outn}
-C {lab_pin.sym} 800 1830 0 0 {name=l180 lab=vctrl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {refreshes the hold capacitors in reset, complementary} 1240 1720 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1770 0 0 {name=l181 lab=vctrl}
-C {lab_pin.sym} 1180 1800 0 0 {name=l182 lab=rst}
-C {lab_pin.sym} 1220 1830 0 0 {name=l183 lab=vbp}
-C {lab_pin.sym} 1220 1800 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {refreshes the hold capacitors in reset, complementary} 1640 1720 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1830 0 0 {name=l185 lab=vbp}
-C {lab_pin.sym} 1580 1800 0 0 {name=l186 lab=rstb}
-C {lab_pin.sym} 1620 1770 0 0 {name=l187 lab=vctrl}
-C {lab_pin.sym} 1620 1800 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inverter for the complement} 2040 1720 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1830 0 0 {name=l189 lab=pdb}
-C {lab_pin.sym} 1980 1800 0 0 {name=l190 lab=pd}
-C {lab_pin.sym} 2020 1770 0 0 {name=l191 lab=vdd}
-C {lab_pin.sym} 2020 1800 0 0 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverter for the complement} 2440 1720 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 1770 0 0 {name=l193 lab=pdb}
-C {lab_pin.sym} 2380 1800 0 0 {name=l194 lab=pd}
-C {lab_pin.sym} 2420 1830 0 0 {name=l195 lab=vss}
-C {lab_pin.sym} 2420 1800 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1800 0 0 {name=M44 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inverter for the complement} 2840 1720 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 1830 0 0 {name=l197 lab=ampb}
-C {lab_pin.sym} 2780 1800 0 0 {name=l198 lab=amp}
-C {lab_pin.sym} 2820 1770 0 0 {name=l199 lab=vdd}
-C {lab_pin.sym} 2820 1800 0 0 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverter for the complement} 40 2020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2070 0 0 {name=l201 lab=ampb}
-C {lab_pin.sym} -20 2100 0 0 {name=l202 lab=amp}
-C {lab_pin.sym} 20 2130 0 0 {name=l203 lab=vss}
-C {lab_pin.sym} 20 2100 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=M46 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inverter for the complement} 440 2020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 2130 0 0 {name=l205 lab=rstb}
-C {lab_pin.sym} 380 2100 0 0 {name=l206 lab=rst}
-C {lab_pin.sym} 420 2070 0 0 {name=l207 lab=vdd}
-C {lab_pin.sym} 420 2100 0 0 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inverter for the complement} 840 2020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 2070 0 0 {name=l209 lab=rstb}
-C {lab_pin.sym} 780 2100 0 0 {name=l210 lab=rst}
-C {lab_pin.sym} 820 2130 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 820 2100 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-T {summing-node wire estimate} 1240 2020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 2070 0 0 {name=l213 lab=sump}
-C {lab_pin.sym} 1200 2130 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-T {summing-node wire estimate} 1640 2020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 2070 0 0 {name=l215 lab=sumn}
-C {lab_pin.sym} 1600 2130 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-T {output wire estimate} 2040 2020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 2070 0 0 {name=l217 lab=outp}
-C {lab_pin.sym} 2000 2130 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-T {output wire estimate} 2440 2020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 2070 0 0 {name=l219 lab=outn}
-C {lab_pin.sym} 2400 2130 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 2100 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-T {first-stage output wire estimate} 2840 2020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2800 2070 0 0 {name=l221 lab=mid2}
-C {lab_pin.sym} 2800 2130 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
-T {first-stage output wire estimate} 40 2320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2370 0 0 {name=l223 lab=mid1}
-C {lab_pin.sym} 0 2430 0 0 {name=l224 lab=vss}
+T {Residue amplifier: folded cascode, Miller second stage, SC common-mode feedback} -2660 -920 0 0 0.6 0.6 {}
+T {M5, M6: folding sources, 11 fingers of the
+vbp diode, 104 uA at their low drain voltage} -330 -760 0 0 0.2 0.2 {}
+T {M7, M8: folded cascodes,
+40 uA at 0.25 V below vdd} -460 -650 0 1 0.2 0.2 {}
+T {M1, M2: input pair,
+20 um^2 for 1.2 mV sigma} -110 -580 0 0 0.2 0.2 {}
+T {M3: tail, 15 fingers of the vbn diode,
+130 uA at its low drain voltage} 60 -360 0 0 0.2 0.2 {}
+T {M12, M13: first-stage load
+cascodes, gate at vcm, for gain} -640 -420 0 1 0.2 0.2 {}
+T {M9, M10: first-stage loads, diodes for
+the common mode through R and C} -640 -200 0 1 0.2 0.2 {}
+T {R1, R2: common-mode sense,
+1 Mohm keeps the first-stage gain} -130 -180 0 0 0.2 0.2 {}
+T {C1, C2: 20 fF, bypass
+for the common-mode sense} -130 -140 0 0 0.2 0.2 {}
+T {M22, M24: output loads,
+4 fingers of the vbp diode} -870 -770 0 0 0.2 0.2 {}
+T {M23, M25: output loads set by the
+CMFB, 4 fingers of the vbp diode} -1300 -770 0 0 0.2 0.2 {}
+T {M19, M20: output cascodes, gate at
+vcm, wide for the output swing} -990 -470 0 1 0.2 0.2 {}
+T {M17, M18: output drivers, 2x the first-stage
+load, 80 uA for the second pole} -960 -250 0 1 0.2 0.2 {}
+T {C3, C4: Miller, 150 fF,
+sets beta f_u near 50 MHz} -690 -680 0 0 0.2 0.2 {}
+T {R3, R4: nulling resistors,
+about 1/gm of the driver} -830 -120 0 0 0.2 0.2 {}
+T {C13, C14: first-stage
+output wire estimates} -640 -190 0 0 0.2 0.2 {}
+T {M4, M11, M16, M21: minimum length,
+cut switches for power-down} -600 280 0 0 0.2 0.2 {}
+T {M14: 1u/1u diode at 10 uA,
+folding node 0.25 V below vdd} 1460 -760 0 0 0.2 0.2 {}
+T {M15: copy of the
+vbn diode, 10 uA} 1460 -420 0 0 0.2 0.2 {}
+T {M35 to M38: output reset to vcm,
+wide for 0.4 V of gate drive at cold} 1660 -560 0 0 0.2 0.2 {}
+T {C11, C12: output
+wire estimates} 2500 -120 0 0 0.2 0.2 {}
+T {C7, C8: CMFB hold, 100 fF,
+set to vcm - vbp in reset} 2280 20 0 0 0.2 0.2 {}
+T {M26: turns the output
+loads off in power-down} 1580 -90 0 0 0.2 0.2 {}
+T {M40, M41: refresh the hold capacitors
+in reset, complementary} 1680 350 0 0 0.2 0.2 {}
+T {M39: equalizes the output
+drivers in reset} 2500 190 0 0 0.2 0.2 {}
+T {M27 to M30: summing-node switches,
+wide for 0.4 V of drive at cold} -2040 -670 0 0 0.2 0.2 {}
+T {C9, C10: summing-node
+wire estimates} -1880 -240 0 0 0.2 0.2 {}
+T {M31 to M34: reset to vcm, wide
+for 0.4 V of gate drive at cold} -1700 -160 0 0 0.2 0.2 {}
+T {C5, C6: Cf,
+4 Cu of 15 fF} -1380 -150 0 0 0.2 0.2 {}
+T {M42 to M47: inverters
+for the complements} -2640 -790 0 0 0.2 0.2 {}
+C {ipin.sym} -2620 -560 0 0 {name=p1 lab=inp}
+C {ipin.sym} -2620 -120 0 0 {name=p2 lab=inn}
+C {opin.sym} 2680 -420 0 0 {name=p3 lab=outp}
+C {opin.sym} 2680 -320 0 0 {name=p4 lab=outn}
+C {ipin.sym} -2620 -480 0 0 {name=p5 lab=amp}
+C {ipin.sym} -2620 -440 0 0 {name=p6 lab=rst}
+C {ipin.sym} -2620 240 0 0 {name=p7 lab=vcm}
+C {ipin.sym} -2620 280 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -2620 320 0 0 {name=p9 lab=vbp}
+C {ipin.sym} -2620 -520 0 0 {name=p10 lab=pd}
+C {iopin.sym} -2660 -820 0 1 {name=p11 lab=vdd}
+C {iopin.sym} -2660 420 0 1 {name=p12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -470 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -470 0 1 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -350 0 0 {name=M3 l=1u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 0 0 {name=M4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -700 0 0 {name=M5 l=1u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -700 0 1 {name=M6 l=1u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -560 0 0 {name=M7 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -560 0 1 {name=M8 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -200 0 1 {name=M9 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -200 0 0 {name=M10 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 0 {name=M11 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -280 -290 0 1 {name=R1 w=0.5u l=338u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 280 -290 0 0 {name=R2 w=0.5u l=338u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -220 -290 0 0 {name=C1 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 -290 0 1 {name=C2 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 -400 0 0 {name=M12 l=0.3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -400 0 1 {name=M13 l=0.3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -680 0 1 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -480 0 1 {name=M15 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 200 0 1 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -330 0 0 {name=M17 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -920 -330 0 1 {name=M18 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -520 0 1 {name=M19 l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 -520 0 0 {name=M20 l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 200 0 0 {name=M21 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -700 0 1 {name=M22 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -700 0 1 {name=M23 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -960 -700 0 0 {name=M24 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1180 -700 0 0 {name=M25 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -620 0 1 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 -620 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 -490 0 0 {name=R3 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -490 0 1 {name=R4 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -1400 -200 0 0 {name=C5 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1400 240 0 0 {name=C6 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2020 -500 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1780 -500 0 1 {name=M28 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2020 -60 0 0 {name=M29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1780 -60 0 1 {name=M30 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1720 -350 0 0 {name=M31 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1480 -350 0 1 {name=M32 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1720 90 0 0 {name=M33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1480 90 0 1 {name=M34 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -360 0 0 {name=M35 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -360 0 1 {name=M36 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -260 0 0 {name=M37 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -260 0 1 {name=M38 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 240 0 0 {name=M39 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2120 -60 0 0 {name=C7 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 40 0 0 {name=C8 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 180 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 180 0 1 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2520 -700 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2520 -600 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2360 -700 0 0 {name=M44 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2360 -600 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 -700 0 0 {name=M46 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2200 -600 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -1900 -330 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -1900 110 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2040 -330 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2620 -230 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 -330 0 1 {name=C13 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -560 -330 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
+N -2660 -820 2760 -820 {}
+N -2660 420 2760 420 {}
+N -400 -700 -390 -700 {}
+N -390 -700 -390 -730 {}
+N -390 -730 -400 -730 {}
+N 400 -700 390 -700 {}
+N 390 -700 390 -730 {}
+N 390 -730 400 -730 {}
+N -400 -560 -390 -560 {}
+N -390 -560 -390 -610 {}
+N 400 -560 390 -560 {}
+N 390 -560 390 -610 {}
+N -400 -730 -400 -820 {}
+N 400 -730 400 -820 {}
+N -400 -670 -400 -590 {}
+N 400 -670 400 -590 {}
+N -440 -700 -470 -700 {}
+N 440 -700 470 -700 {}
+N -440 -560 -470 -560 {}
+N 440 -560 470 -560 {}
+N -140 -470 -130 -470 {}
+N -130 -470 -130 -420 {}
+N 140 -470 130 -470 {}
+N 130 -470 130 -420 {}
+N -140 -500 -140 -640 {}
+N -140 -640 -400 -640 {}
+N 140 -500 140 -640 {}
+N 140 -640 400 -640 {}
+N -140 -440 -140 -410 {}
+N -140 -410 0 -410 {}
+N 140 -440 140 -410 {}
+N 140 -410 0 -410 {}
+N -180 -470 -210 -470 {}
+N 180 -470 210 -470 {}
+N 0 -350 10 -350 {}
+N 10 -350 10 -300 {}
+N 0 -410 0 -380 {}
+N -40 -350 -70 -350 {}
+N -400 -400 -390 -400 {}
+N -390 -400 -390 -350 {}
+N 400 -400 390 -400 {}
+N 390 -400 390 -350 {}
+N -400 -200 -410 -200 {}
+N -410 -200 -410 -150 {}
+N 400 -200 410 -200 {}
+N 410 -200 410 -150 {}
+N -400 -530 -400 -430 {}
+N 400 -530 400 -430 {}
+N -400 -370 -400 -230 {}
+N 400 -370 400 -230 {}
+N -440 -400 -470 -400 {}
+N 440 -400 470 -400 {}
+N -360 -200 360 -200 {}
+N -400 -460 -220 -460 {}
+N -220 -460 -220 -320 {}
+N 400 -460 220 -460 {}
+N 220 -460 220 -320 {}
+N -280 -460 -280 -320 {}
+N 280 -460 280 -320 {}
+N -280 -260 -280 -200 {}
+N 280 -260 280 -200 {}
+N -220 -260 -220 -200 {}
+N 220 -260 220 -200 {}
+N -940 -700 -930 -700 {}
+N -930 -700 -930 -730 {}
+N -930 -730 -940 -730 {}
+N 940 -700 930 -700 {}
+N 930 -700 930 -730 {}
+N 930 -730 940 -730 {}
+N -1160 -700 -1150 -700 {}
+N -1150 -700 -1150 -730 {}
+N -1150 -730 -1160 -730 {}
+N 1160 -700 1150 -700 {}
+N 1150 -700 1150 -730 {}
+N 1150 -730 1160 -730 {}
+N -940 -730 -940 -820 {}
+N 940 -730 940 -820 {}
+N -1160 -730 -1160 -820 {}
+N 1160 -730 1160 -820 {}
+N -980 -700 -1010 -700 {}
+N 980 -700 1010 -700 {}
+N -1200 -700 -1230 -700 {}
+N 1200 -700 1230 -700 {}
+N -1160 -670 -1160 -630 {}
+N -1160 -630 -940 -630 {}
+N 1160 -670 1160 -630 {}
+N 1160 -630 940 -630 {}
+N -940 -520 -930 -520 {}
+N -930 -520 -930 -470 {}
+N 940 -520 930 -520 {}
+N 930 -520 930 -470 {}
+N -940 -330 -950 -330 {}
+N -950 -330 -950 -280 {}
+N 940 -330 950 -330 {}
+N 950 -330 950 -280 {}
+N -940 -670 -940 -550 {}
+N 940 -670 940 -550 {}
+N -940 -490 -940 -360 {}
+N 940 -490 940 -360 {}
+N -980 -520 -1010 -520 {}
+N 980 -520 1010 -520 {}
+N -400 -440 -700 -440 {}
+N -700 -440 -700 -330 {}
+N -700 -330 -900 -330 {}
+N 400 -440 700 -440 {}
+N 700 -440 700 -330 {}
+N 700 -330 900 -330 {}
+N -940 -660 -700 -660 {}
+N -700 -660 -700 -650 {}
+N 940 -660 700 -660 {}
+N 700 -660 700 -650 {}
+N -700 -590 -700 -520 {}
+N 700 -590 700 -520 {}
+N -700 -460 -700 -440 {}
+N 700 -460 700 -440 {}
+N -940 -590 -1000 -590 {}
+N 940 -590 1000 -590 {}
+N -560 -440 -560 -360 {}
+N 560 -440 560 -360 {}
+N 0 200 10 200 {}
+N 10 200 10 230 {}
+N 10 230 0 230 {}
+N 200 200 210 200 {}
+N 210 200 210 230 {}
+N 210 230 200 230 {}
+N -200 200 -190 200 {}
+N -190 200 -190 230 {}
+N -190 230 -200 230 {}
+N 0 -320 0 170 {}
+N -400 -170 -400 -120 {}
+N -400 -120 400 -120 {}
+N 400 -120 400 -170 {}
+N 200 -120 200 170 {}
+N -940 -300 -940 -40 {}
+N -940 -40 940 -40 {}
+N 940 -40 940 -300 {}
+N -200 -40 -200 170 {}
+N 0 230 0 420 {}
+N -40 200 -70 200 {}
+N 200 230 200 420 {}
+N 160 200 130 200 {}
+N -200 230 -200 420 {}
+N -240 200 -270 200 {}
+N 1420 -680 1410 -680 {}
+N 1410 -680 1410 -710 {}
+N 1410 -710 1420 -710 {}
+N 1420 -480 1410 -480 {}
+N 1410 -480 1410 -430 {}
+N 1420 200 1410 200 {}
+N 1410 200 1410 230 {}
+N 1410 230 1420 230 {}
+N 1420 -710 1420 -820 {}
+N 1420 -650 1420 -510 {}
+N 1460 -680 1460 -600 {}
+N 1460 -600 1420 -600 {}
+N 1420 -600 1360 -600 {}
+N 1460 -480 1490 -480 {}
+N 1420 -450 1420 170 {}
+N 1420 230 1420 420 {}
+N 1460 200 1490 200 {}
+N 1640 -420 2680 -420 {}
+N 2160 -320 2680 -320 {}
+N 1700 -360 1710 -360 {}
+N 1710 -360 1710 -310 {}
+N 1900 -360 1890 -360 {}
+N 1890 -360 1890 -410 {}
+N 1700 -420 1700 -390 {}
+N 1900 -420 1900 -390 {}
+N 1700 -420 1900 -420 {}
+N 1700 -330 1700 -270 {}
+N 1700 -270 1900 -270 {}
+N 1900 -270 1900 -330 {}
+N 1800 -270 1800 -240 {}
+N 1660 -360 1630 -360 {}
+N 1940 -360 1970 -360 {}
+N 2040 -420 2040 -360 {}
+N 2300 -260 2310 -260 {}
+N 2310 -260 2310 -210 {}
+N 2500 -260 2490 -260 {}
+N 2490 -260 2490 -310 {}
+N 2300 -320 2300 -290 {}
+N 2500 -320 2500 -290 {}
+N 2300 -320 2500 -320 {}
+N 2300 -230 2300 -170 {}
+N 2300 -170 2500 -170 {}
+N 2500 -170 2500 -230 {}
+N 2400 -170 2400 -140 {}
+N 2260 -260 2230 -260 {}
+N 2540 -260 2570 -260 {}
+N 2620 -320 2620 -260 {}
+N 2120 -420 2120 -90 {}
+N 2200 -320 2200 10 {}
+N 2120 -30 2120 120 {}
+N 2200 70 2200 120 {}
+N 1560 120 2200 120 {}
+N 1560 0 1570 0 {}
+N 1570 0 1570 -30 {}
+N 1570 -30 1560 -30 {}
+N 1560 -30 1560 -820 {}
+N 1560 30 1560 120 {}
+N 1520 0 1490 0 {}
+N 1720 180 1730 180 {}
+N 1730 180 1730 230 {}
+N 1920 180 1910 180 {}
+N 1910 180 1910 130 {}
+N 1720 120 1720 150 {}
+N 1920 120 1920 150 {}
+N 1720 120 1920 120 {}
+N 1720 210 1720 270 {}
+N 1720 270 1920 270 {}
+N 1920 270 1920 210 {}
+N 1820 270 1820 300 {}
+N 1680 180 1650 180 {}
+N 1960 180 1990 180 {}
+N 2400 240 2410 240 {}
+N 2410 240 2410 290 {}
+N 2400 210 2400 150 {}
+N 2400 270 2400 340 {}
+N 2360 240 2330 240 {}
+N -2000 -500 -1990 -500 {}
+N -1990 -500 -1990 -450 {}
+N -1800 -500 -1810 -500 {}
+N -1810 -500 -1810 -550 {}
+N -2000 -560 -2000 -530 {}
+N -1800 -560 -1800 -530 {}
+N -2000 -560 -1800 -560 {}
+N -2000 -470 -2000 -410 {}
+N -2000 -410 -1800 -410 {}
+N -1800 -410 -1800 -470 {}
+N -2040 -500 -2070 -500 {}
+N -1760 -500 -1730 -500 {}
+N -2620 -560 -2000 -560 {}
+N -1800 -410 -1340 -410 {}
+N -1900 -410 -1900 -360 {}
+N -1700 -350 -1690 -350 {}
+N -1690 -350 -1690 -300 {}
+N -1500 -350 -1510 -350 {}
+N -1510 -350 -1510 -400 {}
+N -1700 -410 -1700 -380 {}
+N -1500 -410 -1500 -380 {}
+N -1700 -410 -1500 -410 {}
+N -1700 -320 -1700 -260 {}
+N -1700 -260 -1500 -260 {}
+N -1500 -260 -1500 -320 {}
+N -1600 -260 -1600 -230 {}
+N -1740 -350 -1770 -350 {}
+N -1460 -350 -1430 -350 {}
+N -1400 -410 -1400 -230 {}
+N -2000 -60 -1990 -60 {}
+N -1990 -60 -1990 -10 {}
+N -1800 -60 -1810 -60 {}
+N -1810 -60 -1810 -110 {}
+N -2000 -120 -2000 -90 {}
+N -1800 -120 -1800 -90 {}
+N -2000 -120 -1800 -120 {}
+N -2000 -30 -2000 30 {}
+N -2000 30 -1800 30 {}
+N -1800 30 -1800 -30 {}
+N -2040 -60 -2070 -60 {}
+N -1760 -60 -1730 -60 {}
+N -2620 -120 -2000 -120 {}
+N -1800 30 -1340 30 {}
+N -1900 30 -1900 80 {}
+N -1700 90 -1690 90 {}
+N -1690 90 -1690 140 {}
+N -1500 90 -1510 90 {}
+N -1510 90 -1510 40 {}
+N -1700 30 -1700 60 {}
+N -1500 30 -1500 60 {}
+N -1700 30 -1500 30 {}
+N -1700 120 -1700 180 {}
+N -1700 180 -1500 180 {}
+N -1500 180 -1500 120 {}
+N -1600 180 -1600 210 {}
+N -1740 90 -1770 90 {}
+N -1460 90 -1430 90 {}
+N -1400 30 -1400 210 {}
+N -2500 -700 -2490 -700 {}
+N -2490 -700 -2490 -730 {}
+N -2490 -730 -2500 -730 {}
+N -2500 -600 -2490 -600 {}
+N -2490 -600 -2490 -570 {}
+N -2490 -570 -2500 -570 {}
+N -2500 -730 -2500 -820 {}
+N -2500 -670 -2500 -630 {}
+N -2540 -700 -2540 -600 {}
+N -2500 -570 -2500 420 {}
+N -2620 -520 -2540 -520 {}
+N -2540 -520 -2540 -600 {}
+N -2500 -650 -2460 -650 {}
+N -2340 -700 -2330 -700 {}
+N -2330 -700 -2330 -730 {}
+N -2330 -730 -2340 -730 {}
+N -2340 -600 -2330 -600 {}
+N -2330 -600 -2330 -570 {}
+N -2330 -570 -2340 -570 {}
+N -2340 -730 -2340 -820 {}
+N -2340 -670 -2340 -630 {}
+N -2380 -700 -2380 -600 {}
+N -2340 -570 -2340 420 {}
+N -2620 -480 -2380 -480 {}
+N -2380 -480 -2380 -600 {}
+N -2340 -650 -2300 -650 {}
+N -2180 -700 -2170 -700 {}
+N -2170 -700 -2170 -730 {}
+N -2170 -730 -2180 -730 {}
+N -2180 -600 -2170 -600 {}
+N -2170 -600 -2170 -570 {}
+N -2170 -570 -2180 -570 {}
+N -2180 -730 -2180 -820 {}
+N -2180 -670 -2180 -630 {}
+N -2220 -700 -2220 -600 {}
+N -2180 -570 -2180 420 {}
+N -2620 -440 -2220 -440 {}
+N -2220 -440 -2220 -600 {}
+N -2180 -650 -2140 -650 {}
+C {lab_pin.sym} -390 -610 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 390 -610 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} -470 -700 0 0 {name=l3 lab=vbp}
+C {lab_pin.sym} 470 -700 0 1 {name=l4 lab=vbp}
+C {lab_pin.sym} -470 -560 0 0 {name=l5 lab=vcasp}
+C {lab_pin.sym} 470 -560 0 1 {name=l6 lab=vcasp}
+C {lab_wire.sym} -400 -610 0 0 {name=l7 lab=fold1}
+C {lab_wire.sym} 400 -610 0 0 {name=l8 lab=fold2}
+C {lab_pin.sym} -130 -420 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 130 -420 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} -210 -470 0 0 {name=l11 lab=sump}
+C {lab_pin.sym} 210 -470 0 1 {name=l12 lab=sumn}
+C {lab_pin.sym} 10 -300 0 1 {name=l13 lab=vss}
+C {lab_wire.sym} 0 -395 0 0 {name=l14 lab=tail}
+C {lab_pin.sym} -70 -350 0 0 {name=l15 lab=vbn}
+C {lab_pin.sym} -390 -350 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 390 -350 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} -410 -150 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 410 -150 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} -470 -400 0 0 {name=l20 lab=vcm}
+C {lab_pin.sym} 470 -400 0 1 {name=l21 lab=vcm}
+C {lab_wire.sym} -400 -360 0 0 {name=l22 lab=sink1}
+C {lab_wire.sym} 400 -360 0 0 {name=l23 lab=sink2}
+C {lab_wire.sym} -400 -500 0 0 {name=l24 lab=mid1}
+C {lab_wire.sym} 400 -500 0 0 {name=l25 lab=mid2}
+C {lab_wire.sym} -320 -200 0 0 {name=l26 lab=cmsense}
+C {lab_pin.sym} -1010 -700 0 0 {name=l27 lab=vbp}
+C {lab_pin.sym} 1010 -700 0 1 {name=l28 lab=vbp}
+C {lab_pin.sym} -1230 -700 0 0 {name=l29 lab=vctrl}
+C {lab_pin.sym} 1230 -700 0 1 {name=l30 lab=vctrl}
+C {lab_pin.sym} -930 -470 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 930 -470 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} -950 -280 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 950 -280 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} -1010 -520 0 0 {name=l35 lab=vcm}
+C {lab_pin.sym} 1010 -520 0 1 {name=l36 lab=vcm}
+C {lab_wire.sym} -940 -400 0 0 {name=l37 lab=casc_n}
+C {lab_wire.sym} 940 -400 0 0 {name=l38 lab=casc_p}
+C {lab_wire.sym} -700 -560 0 0 {name=l39 lab=zero_n}
+C {lab_wire.sym} 700 -560 0 0 {name=l40 lab=zero_p}
+C {lab_pin.sym} -1000 -590 0 0 {name=l41 lab=outn}
+C {lab_pin.sym} 1000 -590 0 1 {name=l42 lab=outp}
+C {lab_pin.sym} -560 -300 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 560 -300 0 1 {name=l44 lab=vss}
+C {lab_wire.sym} 0 100 0 0 {name=l45 lab=tailcut}
+C {lab_wire.sym} 260 -120 0 0 {name=l46 lab=sinkcut}
+C {lab_wire.sym} -300 -40 0 0 {name=l47 lab=outcut}
+C {lab_pin.sym} -70 200 0 0 {name=l48 lab=pdb}
+C {lab_pin.sym} 130 200 0 0 {name=l49 lab=pdb}
+C {lab_pin.sym} -270 200 0 0 {name=l50 lab=pdb}
+C {lab_pin.sym} 1410 -430 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1360 -600 0 0 {name=l52 lab=vcasp}
+C {lab_pin.sym} 1490 -480 0 1 {name=l53 lab=vbn}
+C {lab_wire.sym} 1420 0 0 0 {name=l54 lab=biascut}
+C {lab_pin.sym} 1490 200 0 1 {name=l55 lab=pdb}
+C {lab_pin.sym} 1640 -420 0 0 {name=l56 lab=outp}
+C {lab_pin.sym} 2160 -320 0 0 {name=l57 lab=outn}
+C {lab_pin.sym} 1710 -310 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 1890 -410 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1800 -240 0 1 {name=l60 lab=vcm}
+C {lab_pin.sym} 1630 -360 0 0 {name=l61 lab=rst}
+C {lab_pin.sym} 1970 -360 0 1 {name=l62 lab=rstb}
+C {lab_pin.sym} 2040 -300 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 2310 -210 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 2490 -310 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 2400 -140 0 1 {name=l66 lab=vcm}
+C {lab_pin.sym} 2230 -260 0 0 {name=l67 lab=rst}
+C {lab_pin.sym} 2570 -260 0 1 {name=l68 lab=rstb}
+C {lab_pin.sym} 2620 -200 0 1 {name=l69 lab=vss}
+C {lab_wire.sym} 1640 120 0 0 {name=l70 lab=vctrl}
+C {lab_pin.sym} 1490 0 0 0 {name=l71 lab=pdb}
+C {lab_pin.sym} 1730 230 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 1910 130 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1820 300 0 1 {name=l74 lab=vbp}
+C {lab_pin.sym} 1650 180 0 0 {name=l75 lab=rst}
+C {lab_pin.sym} 1990 180 0 1 {name=l76 lab=rstb}
+C {lab_pin.sym} 2410 290 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 2400 150 0 1 {name=l78 lab=mid1}
+C {lab_pin.sym} 2400 340 0 1 {name=l79 lab=mid2}
+C {lab_pin.sym} 2330 240 0 0 {name=l80 lab=rst}
+C {lab_pin.sym} -1990 -450 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} -1810 -550 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} -2070 -500 0 0 {name=l83 lab=amp}
+C {lab_pin.sym} -1730 -500 0 1 {name=l84 lab=ampb}
+C {lab_pin.sym} -1340 -410 0 1 {name=l85 lab=sump}
+C {lab_pin.sym} -1900 -300 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} -1690 -300 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} -1510 -400 0 0 {name=l88 lab=vdd}
+C {lab_pin.sym} -1600 -230 0 1 {name=l89 lab=vcm}
+C {lab_pin.sym} -1770 -350 0 0 {name=l90 lab=rst}
+C {lab_pin.sym} -1430 -350 0 1 {name=l91 lab=rstb}
+C {lab_pin.sym} -1400 -170 0 1 {name=l92 lab=outp}
+C {lab_pin.sym} -1990 -10 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} -1810 -110 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} -2070 -60 0 0 {name=l95 lab=amp}
+C {lab_pin.sym} -1730 -60 0 1 {name=l96 lab=ampb}
+C {lab_pin.sym} -1340 30 0 1 {name=l97 lab=sumn}
+C {lab_pin.sym} -1900 140 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} -1690 140 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} -1510 40 0 0 {name=l100 lab=vdd}
+C {lab_pin.sym} -1600 210 0 1 {name=l101 lab=vcm}
+C {lab_pin.sym} -1770 90 0 0 {name=l102 lab=rst}
+C {lab_pin.sym} -1430 90 0 1 {name=l103 lab=rstb}
+C {lab_pin.sym} -1400 270 0 1 {name=l104 lab=outn}
+C {lab_pin.sym} -2460 -650 0 1 {name=l105 lab=pdb}
+C {lab_pin.sym} -2300 -650 0 1 {name=l106 lab=ampb}
+C {lab_pin.sym} -2140 -650 0 1 {name=l107 lab=rstb}

@@ -1,0 +1,48 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -90 80 -90 80 90 -80 90 -80 -90 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=inp dir=in}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=inn dir=in}
+B 5 97.5 -12.5 102.5 -7.5 {name=outp dir=out}
+B 5 97.5 7.5 102.5 12.5 {name=outn dir=out}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=amp dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=rst dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=vcm dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=vbn dir=in}
+B 5 -102.5 47.5 -97.5 52.5 {name=vbp dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=pd dir=in}
+B 5 -2.5 -112.5 2.5 -107.5 {name=vdd dir=inout}
+B 5 -2.5 107.5 2.5 112.5 {name=vss dir=inout}
+L 4 -100 -70 -80 -70 {}
+T {inp} -75 -76 0 0 0.2 0.2 {}
+L 4 -100 -50 -80 -50 {}
+T {inn} -75 -56 0 0 0.2 0.2 {}
+L 4 80 -10 100 -10 {}
+T {outp} 75 -16 0 1 0.2 0.2 {}
+L 4 80 10 100 10 {}
+T {outn} 75 4 0 1 0.2 0.2 {}
+L 4 -100 -30 -80 -30 {}
+T {amp} -75 -36 0 0 0.2 0.2 {}
+L 4 -100 -10 -80 -10 {}
+T {rst} -75 -16 0 0 0.2 0.2 {}
+L 4 -100 10 -80 10 {}
+T {vcm} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+T {vbn} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+T {vbp} -75 44 0 0 0.2 0.2 {}
+L 4 -100 70 -80 70 {}
+T {pd} -75 64 0 0 0.2 0.2 {}
+L 4 0 -110 0 -90 {}
+T {vdd} -8 -86 0 0 0.2 0.2 {}
+L 4 0 90 0 110 {}
+T {vss} -8 72 0 0 0.2 0.2 {}
+T {@symname} -80 -140 0 0 0.25 0.25 {}
+T {@name} -80 120 0 0 0.25 0.25 {}
