@@ -86,7 +86,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 | Command | What it does |
 |---|---|
 | `make stage` | Runs the stage bench at the typical corner and prints its figures |
-| `make check` | Builds the netlists, the d_cosim model and the stage levels, and runs the pytest cases and the logic benches |
+| `make check` | Builds the netlists, the d_cosim model and the stage levels, and runs the pytest cases, the logic benches and the schematic check |
+| `make schematic-check` | Compares each cell's netlist with its reference in `tests/cases/netlists/`: port order, device names, models and sizes, and topology through netgen |
 | `make bench BENCH=loop CORNER=slow` | Runs one bench at one corner |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 
@@ -96,12 +97,12 @@ CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and
 
 | Folder | Contents |
 |---|---|
-| `cells/` | The six leaf cells as xschem schematics, with the reason for each size beside the device |
+| `cells/` | The six leaf cells as wired xschem schematics, with the reason for each size beside the device, and a symbol for each whose pin order is the `.subckt` port order |
 | `spice/` | The hand-written top level `newdip_stage` |
 | `rtl/` | The logic in SystemVerilog and the d_cosim wrapper |
 | `tb/` | Self-checking Icarus benches of the logic |
 | `benches/` | ngspice benches and their post scripts |
 | `newdip/` | Measurement code in Python |
-| `tests/` | pytest cases, bench inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `tests/` | pytest cases, bench inputs and reference netlists in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
 | `doc/` | The design review and notes on design failures |
