@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {Comparator preamplifier} -800 -440 0 0 0.6 0.6 {}
-T {input pair, 25 um^2 at L = 0.25 um, 1.35 mV sigma with the loads} -560 -40 0 0 0.2 0.2 {}
-T {input pair, as M1} 200 -40 0 0 0.2 0.2 {}
-T {load, 2.65 kohm, 0.30 V drop at 114 uA} -560 -250 0 0 0.2 0.2 {}
-T {load, 2.65 kohm, 0.30 V drop at 114 uA} 200 -250 0 0 0.2 0.2 {}
-T {tail, 28 units of the bias diode, 228 uA} 60 120 0 0 0.2 0.2 {}
-T {minimum length, cut switch for power-down, 14 mV drop} 60 230 0 0 0.2 0.2 {}
-T {output wire estimate} 330 80 0 0 0.2 0.2 {}
-T {pd inverter, minimum size} -760 20 0 0 0.2 0.2 {}
+T {M1: input pair, 25 um^2 at L = 0.25 um, 1.35 mV sigma with the loads} -560 -40 0 0 0.2 0.2 {}
+T {M2: input pair, as M1} 200 -40 0 0 0.2 0.2 {}
+T {R1: load, 2.65 kohm, 0.30 V drop at 114 uA} -560 -250 0 0 0.2 0.2 {}
+T {R2: load, 2.65 kohm, 0.30 V drop at 114 uA} 200 -250 0 0 0.2 0.2 {}
+T {M3: tail, 28 units of the bias diode, 228 uA} 60 120 0 0 0.2 0.2 {}
+T {M4: minimum length, cut switch for power-down, 14 mV drop} 60 230 0 0 0.2 0.2 {}
+T {C1, C2: output wire estimates} 330 80 0 0 0.2 0.2 {}
+T {M5, M6: pd inverter, minimum size} -760 20 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} 300 0 0 1 {name=p2 lab=inn}
 C {opin.sym} 520 -60 0 0 {name=p3 lab=outp}

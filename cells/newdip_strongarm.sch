@@ -7,7 +7,7 @@ E {}
 T {StrongARM latch with SR output latch} -780 -540 0 0 0.6 0.6 {}
 T {M1, M2: input pair, 1.5 um^2,
 offset divided by the preamp gain} -560 -60 0 0 0.2 0.2 {}
-T {clocked tail, minimum length} 110 150 0 0 0.2 0.2 {}
+T {M3: clocked tail, minimum length} 110 150 0 0 0.2 0.2 {}
 T {M4 to M7: latch,
 L = 0.2 um against
 length mismatch} -90 -380 0 0 0.2 0.2 {}
@@ -15,12 +15,12 @@ T {M8 to M11: reset to vdd, minimum size} -600 -260 0 0 0.2 0.2 {}
 T {C1, C2: wire estimate} -520 -150 0 0 0.2 0.2 {}
 T {M12 to M15: buffers, hide the SR state from the latch} 700 -450 0 0 0.2 0.2 {}
 T {M16 to M23: SR latch NOR gates, 2x pmos for the series pull-up} 1060 -450 0 0 0.2 0.2 {}
-T {output wire estimate} 1580 150 0 0 0.2 0.2 {}
+T {C3, C4: output wire estimates} 1580 150 0 0 0.2 0.2 {}
 C {ipin.sym} -640 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} 640 0 0 1 {name=p2 lab=inn}
 C {ipin.sym} -640 160 0 0 {name=p3 lab=clk}
-C {opin.sym} 1700 -40 0 0 {name=p4 lab=outp}
-C {opin.sym} 1700 -10 0 0 {name=p5 lab=outn}
+C {opin.sym} 1760 -40 0 0 {name=p4 lab=outp}
+C {opin.sym} 1760 -10 0 0 {name=p5 lab=outn}
 C {iopin.sym} -780 -420 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -780 260 0 1 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 0 {name=M1 l=0.25u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -48,10 +48,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1420 80 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 80 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -280 -140 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 280 -140 0 1 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1640 60 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1680 60 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-N -780 -420 1760 -420 {}
-N -780 260 1760 260 {}
+C {sg13g2_pr/cap_cpara.sym} 1620 60 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1700 60 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+N -780 -420 1820 -420 {}
+N -780 260 1820 260 {}
 N -160 0 -150 0 {}
 N -150 0 -150 50 {}
 N 160 0 150 0 {}
@@ -185,21 +185,21 @@ N 1400 -220 1400 80 {}
 N 820 -300 1340 -300 {}
 N 1340 -300 1340 -100 {}
 N 1340 -100 1400 -100 {}
-N 1120 -40 1700 -40 {}
+N 1120 -40 1760 -40 {}
 N 1400 -340 1370 -340 {}
 N 1370 -340 1370 -40 {}
 N 1520 80 1500 80 {}
 N 1500 80 1500 -40 {}
-N 1440 -10 1700 -10 {}
+N 1440 -10 1760 -10 {}
 N 1080 -340 1060 -340 {}
 N 1060 -340 1060 170 {}
 N 1060 170 1470 170 {}
 N 1470 170 1470 -10 {}
 N 1200 80 1200 170 {}
-N 1640 -40 1640 30 {}
-N 1680 -10 1680 30 {}
-N 1640 90 1640 260 {}
-N 1680 90 1680 260 {}
+N 1620 -40 1620 30 {}
+N 1700 -10 1700 30 {}
+N 1620 90 1620 260 {}
+N 1700 90 1700 260 {}
 C {lab_pin.sym} -150 50 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 150 50 0 0 {name=l2 lab=vss}
 C {lab_wire.sym} 0 110 0 0 {name=l3 lab=tail}
