@@ -1,26 +1,26 @@
 * Reference netlist of newdip_bootstrap
-* Written by xschem 3.4.7 (make netlist) from cells/newdip_bootstrap.sch as it stood at commit 9db87f6,
-* where the cell was a grid of devices joined by net labels. The schematic check compares
-* the netlist of the redrawn cell with this one; change it only with the cell itself.
+* Written by xschem 3.4.7 (make netlist) from cells/newdip_bootstrap.sch as it stood at commit 7e114d4,
+* the repaired switch, where the cell was a grid of devices joined by net labels. The schematic
+* check compares the netlist of the redrawn cell with this one; change it only with the cell itself.
 .subckt newdip_bootstrap vinp vinn botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn vcm sample
 + vdd vss
 *.PININFO vinp:B vinn:B botp1:B botp2:B botp3:B botp4:B botp5:B botp6:B botn1:B botn2:B botn3:B botn4:B botn5:B botn6:B topp:B
 *+ topn:B vcm:B sample:I vdd:B vss:B
-XMPA sample_bar sample vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XMNA sample_bar sample vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMPB top_track sample_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMNB top_track sample_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMPC delay_true sample_bar vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
-XMNC delay_true sample_bar vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XMPA sample_bar sample vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMNA sample_bar sample vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMPB top_track sample_bar vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMNB top_track sample_bar vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMPC delay_true sample_bar vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNC delay_true sample_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPD hold delay_true vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMND hold delay_true vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMPE track hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMNE track hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMPF late_hold track vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1
-XMNF late_hold track vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
-XMPG top_late_hold top_track vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1
-XMNG top_late_hold top_track vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
-XCD delay_true vss cap_cmim w=2.5u l=2.5u m=1
+XMPF late_hold track vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNF late_hold track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMPG top_late_hold top_track vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNG top_late_hold top_track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XCD delay_true vss cap_cmim w=3.5u l=3.5u m=1
 XCBT boost_top base_top cap_cmim w=11.5u l=11.5u m=1
 XMCT boost_top gate_top vdd boost_top sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMPT gate_top pass_gate_top boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -28,10 +28,10 @@ XMUT pass_gate_top gate_top boost_top boost_top sg13_lv_pmos w=0.3u l=0.26u ng=1
 XMIT base_top gate_top vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMKT pass_gate_top gate_top base_top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMSTT pass_gate_top top_track base_top vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMBT base_top sample_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMHT base_top top_late_hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMBT base_top sample_bar vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XMHT base_top top_late_hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMRT gate_top vdd pulldown_top vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMOT pulldown_top sample_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMOT pulldown_top sample_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XCWT gate_top vss cparasitic C=3f
 XMTp topp gate_top vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMTn topn gate_top vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
@@ -45,7 +45,7 @@ XMSTp pass_gate_p track base_p vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMBp base_p hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMHp base_p late_hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMRp gate_p vdd pulldown_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMOp pulldown_p hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMOp stack_p hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XCWp gate_p vss cparasitic C=5f
 XMSp1 botp1 gate_p vinp vss sg13_lv_nmos w=9.6u l=0.13u ng=1 m=1
 XMSp2 botp2 gate_p vinp vss sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1
@@ -63,7 +63,7 @@ XMSTn pass_gate_n track base_n vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMBn base_n hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMHn base_n late_hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMRn gate_n vdd pulldown_n vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMOn pulldown_n hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMOn stack_n hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XCWn gate_n vss cparasitic C=5f
 XMSn1 botn1 gate_n vinn vss sg13_lv_nmos w=9.6u l=0.13u ng=1 m=1
 XMSn2 botn2 gate_n vinn vss sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1
@@ -71,4 +71,12 @@ XMSn3 botn3 gate_n vinn vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 XMSn4 botn4 gate_n vinn vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XMSn5 botn5 gate_n vinn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMSn6 botn6 gate_n vinn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XCF late_hold vss cap_cmim w=3.5u l=3.5u m=1
+XCG top_late_hold vss cap_cmim w=3u l=3u m=1
+XMLp pulldown_p late_hold stack_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMQp pulldown_p hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMWp pulldown_p late_hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMLn pulldown_n late_hold stack_n vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMQn pulldown_n hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMWn pulldown_n late_hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 .ends
