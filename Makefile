@@ -19,7 +19,8 @@ netlist: $(NETLISTS)
 
 # Netlist one leaf cell
 # xschem can exit 1 without a netlist when HOME has no .xschem folder, so make it first.
-build/netlist/%.spice: cells/%.sch
+# The symbol beside the schematic sets the order of the .subckt ports.
+build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
