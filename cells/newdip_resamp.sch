@@ -54,25 +54,25 @@ in reset, complementary} 1680 350 0 0 0.2 0.2 {}
 T {M39: equalizes the output
 drivers in reset} 2500 190 0 0 0.2 0.2 {}
 T {M27 to M30: summing-node switches,
-wide for 0.4 V of drive at cold} -2040 -670 0 0 0.2 0.2 {}
+wide for 0.4 V of drive at cold} -2040 -590 0 0 0.2 0.2 {}
 T {C9, C10: summing-node
-wire estimates} -1880 -240 0 0 0.2 0.2 {}
+wire estimates} -1880 -160 0 0 0.2 0.2 {}
 T {M31 to M34: reset to vcm, wide
-for 0.4 V of gate drive at cold} -1700 -160 0 0 0.2 0.2 {}
+for 0.4 V of gate drive at cold} -1700 -80 0 0 0.2 0.2 {}
 T {C5, C6: Cf,
-4 Cu of 15 fF} -1380 -150 0 0 0.2 0.2 {}
+4 Cu of 15 fF} -1380 -70 0 0 0.2 0.2 {}
 T {M42 to M47: inverters
 for the complements} -2640 -790 0 0 0.2 0.2 {}
-C {ipin.sym} -2620 -560 0 0 {name=p1 lab=inp}
-C {ipin.sym} -2620 -120 0 0 {name=p2 lab=inn}
+C {ipin.sym} -2620 -480 0 0 {name=p1 lab=inp}
+C {ipin.sym} -2620 -60 0 0 {name=p2 lab=inn}
 C {opin.sym} 2680 -420 0 0 {name=p3 lab=outp}
 C {opin.sym} 2680 -320 0 0 {name=p4 lab=outn}
-C {ipin.sym} -2620 -480 0 0 {name=p5 lab=amp}
-C {ipin.sym} -2620 -440 0 0 {name=p6 lab=rst}
+C {ipin.sym} -2620 -560 0 0 {name=p5 lab=amp}
+C {ipin.sym} -2620 -530 0 0 {name=p6 lab=rst}
 C {ipin.sym} -2620 240 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -2620 280 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -2620 320 0 0 {name=p9 lab=vbp}
-C {ipin.sym} -2620 -520 0 0 {name=p10 lab=pd}
+C {ipin.sym} -2620 -590 0 0 {name=p10 lab=pd}
 C {iopin.sym} -2660 -820 0 1 {name=p11 lab=vdd}
 C {iopin.sym} -2660 420 0 1 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -470 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -109,16 +109,16 @@ C {sg13g2_pr/cap_cmim.sym} 700 -620 0 1 {name=C3 model=cap_cmim w=10u l=10u m=1 
 C {sg13g2_pr/cap_cmim.sym} -700 -620 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 -490 0 0 {name=R3 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 -490 0 1 {name=R4 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -1400 -200 0 0 {name=C5 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1400 240 0 0 {name=C6 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2020 -500 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1780 -500 0 1 {name=M28 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2020 -60 0 0 {name=M29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1780 -60 0 1 {name=M30 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1720 -350 0 0 {name=M31 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1480 -350 0 1 {name=M32 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1720 90 0 0 {name=M33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1480 90 0 1 {name=M34 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1400 -120 0 0 {name=C5 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1400 300 0 0 {name=C6 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2020 -420 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1780 -420 0 1 {name=M28 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2020 0 0 0 {name=M29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1780 0 0 1 {name=M30 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1720 -270 0 0 {name=M31 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1480 -270 0 1 {name=M32 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1720 150 0 0 {name=M33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1480 150 0 1 {name=M34 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -360 0 0 {name=M35 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -360 0 1 {name=M36 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -260 0 0 {name=M37 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -134,8 +134,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -2360 -700 0 0 {name=M44 l=0.13u w=4u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} -2360 -600 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2200 -700 0 0 {name=M46 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2200 -600 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1900 -330 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1900 110 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -1900 -250 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -1900 170 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2040 -330 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2620 -230 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 560 -330 0 1 {name=C13 model=cparasitic C=3f spiceprefix=X}
@@ -359,64 +359,64 @@ N 2410 240 2410 290 {}
 N 2400 210 2400 150 {}
 N 2400 270 2400 340 {}
 N 2360 240 2330 240 {}
-N -2000 -500 -1990 -500 {}
-N -1990 -500 -1990 -450 {}
-N -1800 -500 -1810 -500 {}
-N -1810 -500 -1810 -550 {}
-N -2000 -560 -2000 -530 {}
-N -1800 -560 -1800 -530 {}
-N -2000 -560 -1800 -560 {}
-N -2000 -470 -2000 -410 {}
-N -2000 -410 -1800 -410 {}
-N -1800 -410 -1800 -470 {}
-N -2040 -500 -2070 -500 {}
-N -1760 -500 -1730 -500 {}
-N -2620 -560 -2000 -560 {}
-N -1800 -410 -1340 -410 {}
-N -1900 -410 -1900 -360 {}
-N -1700 -350 -1690 -350 {}
-N -1690 -350 -1690 -300 {}
-N -1500 -350 -1510 -350 {}
-N -1510 -350 -1510 -400 {}
-N -1700 -410 -1700 -380 {}
-N -1500 -410 -1500 -380 {}
-N -1700 -410 -1500 -410 {}
-N -1700 -320 -1700 -260 {}
-N -1700 -260 -1500 -260 {}
-N -1500 -260 -1500 -320 {}
-N -1600 -260 -1600 -230 {}
-N -1740 -350 -1770 -350 {}
-N -1460 -350 -1430 -350 {}
-N -1400 -410 -1400 -230 {}
-N -2000 -60 -1990 -60 {}
-N -1990 -60 -1990 -10 {}
-N -1800 -60 -1810 -60 {}
-N -1810 -60 -1810 -110 {}
-N -2000 -120 -2000 -90 {}
-N -1800 -120 -1800 -90 {}
-N -2000 -120 -1800 -120 {}
-N -2000 -30 -2000 30 {}
-N -2000 30 -1800 30 {}
-N -1800 30 -1800 -30 {}
-N -2040 -60 -2070 -60 {}
-N -1760 -60 -1730 -60 {}
-N -2620 -120 -2000 -120 {}
-N -1800 30 -1340 30 {}
-N -1900 30 -1900 80 {}
-N -1700 90 -1690 90 {}
-N -1690 90 -1690 140 {}
-N -1500 90 -1510 90 {}
-N -1510 90 -1510 40 {}
-N -1700 30 -1700 60 {}
-N -1500 30 -1500 60 {}
-N -1700 30 -1500 30 {}
-N -1700 120 -1700 180 {}
-N -1700 180 -1500 180 {}
-N -1500 180 -1500 120 {}
-N -1600 180 -1600 210 {}
-N -1740 90 -1770 90 {}
-N -1460 90 -1430 90 {}
-N -1400 30 -1400 210 {}
+N -2000 -420 -1990 -420 {}
+N -1990 -420 -1990 -370 {}
+N -1800 -420 -1810 -420 {}
+N -1810 -420 -1810 -470 {}
+N -2000 -480 -2000 -450 {}
+N -1800 -480 -1800 -450 {}
+N -2000 -480 -1800 -480 {}
+N -2000 -390 -2000 -330 {}
+N -2000 -330 -1800 -330 {}
+N -1800 -330 -1800 -390 {}
+N -2040 -420 -2070 -420 {}
+N -1760 -420 -1730 -420 {}
+N -2620 -480 -2000 -480 {}
+N -1800 -330 -1340 -330 {}
+N -1900 -330 -1900 -280 {}
+N -1700 -270 -1690 -270 {}
+N -1690 -270 -1690 -220 {}
+N -1500 -270 -1510 -270 {}
+N -1510 -270 -1510 -320 {}
+N -1700 -330 -1700 -300 {}
+N -1500 -330 -1500 -300 {}
+N -1700 -330 -1500 -330 {}
+N -1700 -240 -1700 -180 {}
+N -1700 -180 -1500 -180 {}
+N -1500 -180 -1500 -240 {}
+N -1600 -180 -1600 -150 {}
+N -1740 -270 -1770 -270 {}
+N -1460 -270 -1430 -270 {}
+N -1400 -330 -1400 -150 {}
+N -2000 0 -1990 0 {}
+N -1990 0 -1990 50 {}
+N -1800 0 -1810 0 {}
+N -1810 0 -1810 -50 {}
+N -2000 -60 -2000 -30 {}
+N -1800 -60 -1800 -30 {}
+N -2000 -60 -1800 -60 {}
+N -2000 30 -2000 90 {}
+N -2000 90 -1800 90 {}
+N -1800 90 -1800 30 {}
+N -2040 0 -2070 0 {}
+N -1760 0 -1730 0 {}
+N -2620 -60 -2000 -60 {}
+N -1800 90 -1340 90 {}
+N -1900 90 -1900 140 {}
+N -1700 150 -1690 150 {}
+N -1690 150 -1690 200 {}
+N -1500 150 -1510 150 {}
+N -1510 150 -1510 100 {}
+N -1700 90 -1700 120 {}
+N -1500 90 -1500 120 {}
+N -1700 90 -1500 90 {}
+N -1700 180 -1700 240 {}
+N -1700 240 -1500 240 {}
+N -1500 240 -1500 180 {}
+N -1600 240 -1600 270 {}
+N -1740 150 -1770 150 {}
+N -1460 150 -1430 150 {}
+N -1400 90 -1400 270 {}
 N -2500 -700 -2490 -700 {}
 N -2490 -700 -2490 -730 {}
 N -2490 -730 -2500 -730 {}
@@ -427,8 +427,8 @@ N -2500 -730 -2500 -820 {}
 N -2500 -670 -2500 -630 {}
 N -2540 -700 -2540 -600 {}
 N -2500 -570 -2500 420 {}
-N -2620 -520 -2540 -520 {}
-N -2540 -520 -2540 -600 {}
+N -2620 -590 -2540 -590 {}
+N -2540 -590 -2540 -600 {}
 N -2500 -650 -2460 -650 {}
 N -2340 -700 -2330 -700 {}
 N -2330 -700 -2330 -730 {}
@@ -440,8 +440,8 @@ N -2340 -730 -2340 -820 {}
 N -2340 -670 -2340 -630 {}
 N -2380 -700 -2380 -600 {}
 N -2340 -570 -2340 420 {}
-N -2620 -480 -2380 -480 {}
-N -2380 -480 -2380 -600 {}
+N -2620 -560 -2380 -560 {}
+N -2380 -560 -2380 -600 {}
 N -2340 -650 -2300 -650 {}
 N -2180 -700 -2170 -700 {}
 N -2170 -700 -2170 -730 {}
@@ -453,8 +453,8 @@ N -2180 -730 -2180 -820 {}
 N -2180 -670 -2180 -630 {}
 N -2220 -700 -2220 -600 {}
 N -2180 -570 -2180 420 {}
-N -2620 -440 -2220 -440 {}
-N -2220 -440 -2220 -600 {}
+N -2620 -530 -2220 -530 {}
+N -2220 -530 -2220 -600 {}
 N -2180 -650 -2140 -650 {}
 C {lab_pin.sym} -390 -610 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 390 -610 0 0 {name=l2 lab=vdd}
@@ -536,30 +536,30 @@ C {lab_pin.sym} 2410 290 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 2400 150 0 1 {name=l78 lab=mid1}
 C {lab_pin.sym} 2400 340 0 1 {name=l79 lab=mid2}
 C {lab_pin.sym} 2330 240 0 0 {name=l80 lab=rst}
-C {lab_pin.sym} -1990 -450 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} -1810 -550 0 0 {name=l82 lab=vdd}
-C {lab_pin.sym} -2070 -500 0 0 {name=l83 lab=amp}
-C {lab_pin.sym} -1730 -500 0 1 {name=l84 lab=ampb}
-C {lab_pin.sym} -1340 -410 0 1 {name=l85 lab=sump}
-C {lab_pin.sym} -1900 -300 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} -1690 -300 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} -1510 -400 0 0 {name=l88 lab=vdd}
-C {lab_pin.sym} -1600 -230 0 1 {name=l89 lab=vcm}
-C {lab_pin.sym} -1770 -350 0 0 {name=l90 lab=rst}
-C {lab_pin.sym} -1430 -350 0 1 {name=l91 lab=rstb}
-C {lab_pin.sym} -1400 -170 0 1 {name=l92 lab=outp}
-C {lab_pin.sym} -1990 -10 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} -1810 -110 0 0 {name=l94 lab=vdd}
-C {lab_pin.sym} -2070 -60 0 0 {name=l95 lab=amp}
-C {lab_pin.sym} -1730 -60 0 1 {name=l96 lab=ampb}
-C {lab_pin.sym} -1340 30 0 1 {name=l97 lab=sumn}
-C {lab_pin.sym} -1900 140 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} -1690 140 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} -1510 40 0 0 {name=l100 lab=vdd}
-C {lab_pin.sym} -1600 210 0 1 {name=l101 lab=vcm}
-C {lab_pin.sym} -1770 90 0 0 {name=l102 lab=rst}
-C {lab_pin.sym} -1430 90 0 1 {name=l103 lab=rstb}
-C {lab_pin.sym} -1400 270 0 1 {name=l104 lab=outn}
+C {lab_pin.sym} -1990 -370 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} -1810 -470 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} -2070 -420 0 0 {name=l83 lab=amp}
+C {lab_pin.sym} -1730 -420 0 1 {name=l84 lab=ampb}
+C {lab_pin.sym} -1340 -330 0 1 {name=l85 lab=sump}
+C {lab_pin.sym} -1900 -220 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} -1690 -220 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} -1510 -320 0 0 {name=l88 lab=vdd}
+C {lab_pin.sym} -1600 -150 0 1 {name=l89 lab=vcm}
+C {lab_pin.sym} -1770 -270 0 0 {name=l90 lab=rst}
+C {lab_pin.sym} -1430 -270 0 1 {name=l91 lab=rstb}
+C {lab_pin.sym} -1400 -90 0 1 {name=l92 lab=outp}
+C {lab_pin.sym} -1990 50 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} -1810 -50 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} -2070 0 0 0 {name=l95 lab=amp}
+C {lab_pin.sym} -1730 0 0 1 {name=l96 lab=ampb}
+C {lab_pin.sym} -1340 90 0 1 {name=l97 lab=sumn}
+C {lab_pin.sym} -1900 200 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} -1690 200 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} -1510 100 0 0 {name=l100 lab=vdd}
+C {lab_pin.sym} -1600 270 0 1 {name=l101 lab=vcm}
+C {lab_pin.sym} -1770 150 0 0 {name=l102 lab=rst}
+C {lab_pin.sym} -1430 150 0 1 {name=l103 lab=rstb}
+C {lab_pin.sym} -1400 330 0 1 {name=l104 lab=outn}
 C {lab_pin.sym} -2460 -650 0 1 {name=l105 lab=pdb}
 C {lab_pin.sym} -2300 -650 0 1 {name=l106 lab=ampb}
 C {lab_pin.sym} -2140 -650 0 1 {name=l107 lab=rstb}
