@@ -10,6 +10,7 @@ from newdip.records import RecordError, read_table  # noqa: E402
 
 RUNS = Path("build/signoff/review.sim.backend_edge/spec/backend_edge")
 SHIFTS = ("-0.3", "0.0", "0.3")
+SETTLING = 1
 GAIN = 8
 TEN_BIT_LSB = 1.0 / 1024
 
@@ -33,10 +34,11 @@ def main():
             for conversion in range(len(nominal)):
                 values = "  ".join(f"{shifted[shift][conversion]:+.5f}" for shift in SHIFTS)
                 print(f"  conversion {conversion}: {values}")
+            # Skip the first conversion after power-on, whose residue is still moving
             for shift in ("-0.3", "0.3"):
-                moved = max(abs(shifted[shift] - nominal)) / GAIN / TEN_BIT_LSB
+                moved = max(abs(shifted[shift] - nominal)[SETTLING:]) / GAIN / TEN_BIT_LSB
                 worst = max(worst, moved)
-                print(f"  largest move at {shift} ns: {moved:.4f} LSB (10-bit, input-referred)")
+                print(f"  largest move at {shift} ns after conversion 0: {moved:.4f} LSB (10-bit, input-referred)")
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

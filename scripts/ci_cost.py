@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""CPU time of the simulations in signoff's run folders."""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def run_seconds(folder):
+    """Wall time of one single-thread ngspice run, from its deck and log timestamps."""
+    deck, log = folder / "run.sp", folder / "run.log"
+    return max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
+
+
+def main():
+    roots = [Path(argument) for argument in sys.argv[1:]] or [Path("build/signoff")]
+    totals = defaultdict(float)
+    counts = defaultdict(int)
+    longest = defaultdict(float)
+
+    # Add up every run folder by configuration and bench
+    for root in roots:
+        if not root.is_dir():
+            print(f"ci cost: {root} is missing", file=sys.stderr)
+            return 1
+        for deck in root.rglob("run.sp"):
+            folder = deck.parent
+            if not (folder / "run.log").is_file():
+                print(f"ci cost: {folder} has no run.log", file=sys.stderr)
+                return 1
+            key = (folder.relative_to(root).parts[0], folder.parent.name)
+            seconds = run_seconds(folder)
+            totals[key] += seconds
+            counts[key] += 1
+            longest[key] = max(longest[key], seconds)
+
+    if not totals:
+        print("ci cost: no run folders found", file=sys.stderr)
+        return 1
+
+    # Report the benches, the most costly first
+    print(f"{'folder':<28} {'bench':<22} {'runs':>5} {'CPU s':>9} {'longest s':>10}")
+    for key in sorted(totals, key=totals.get, reverse=True):
+        print(f"{key[0]:<28} {key[1]:<22} {counts[key]:>5} {totals[key]:>9.0f} {longest[key]:>10.0f}")
+    print(f"simulation CPU: {sum(totals.values()) / 60:.1f} minutes in {sum(counts.values())} runs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
