@@ -169,10 +169,6 @@ C {lab_pin.sym} 580 3000 0 0 {name=l118 lab=sample_bar}
 C {lab_pin.sym} 620 3030 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 620 3000 0 0 {name=l120 lab=vss}
 T {gate pull-down} 640 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 3000 0 0 {name=CWT model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 2970 0 0 {name=l121 lab=gate_top}
-C {lab_pin.sym} 800 3030 0 0 {name=l122 lab=vss}
-T {gate route to both top switches} 820 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1000 0 0 {name=MTp l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -1030 0 0 {name=l123 lab=topp}
 C {lab_pin.sym} 1380 -1000 0 0 {name=l124 lab=gate_top}
@@ -249,10 +245,6 @@ C {lab_pin.sym} 580 400 0 0 {name=l170 lab=hold}
 C {lab_pin.sym} 620 430 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l172 lab=vss}
 T {gate pull-down} 640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=CWp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l173 lab=gate_p}
-C {lab_pin.sym} 800 430 0 0 {name=l174 lab=vss}
-T {gate route along six segments} 820 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MSp1 l=0.13u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 0 {name=l175 lab=botp1}
 C {lab_pin.sym} 1180 700 0 0 {name=l176 lab=gate_p}
@@ -353,10 +345,6 @@ C {lab_pin.sym} 620 1570 0 0 {name=l237 lab=pulldown_n}
 C {lab_pin.sym} 580 1600 0 0 {name=l238 lab=hold}
 C {lab_pin.sym} 620 1630 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 620 1600 0 0 {name=l240 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1600 0 0 {name=CWn model=cparasitic C=5f spiceprefix=X}
-T {n half, as CWp: gate route along six segments} 840 1520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1570 0 0 {name=l241 lab=gate_n}
-C {lab_pin.sym} 800 1630 0 0 {name=l242 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MSn1 l=0.13u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {n half, as MSp1: segment, 16 of 32 units of width} 1240 1820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1870 0 0 {name=l243 lab=botn1}
