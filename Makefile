@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist levels test check bench stage signoff clean
+.PHONY: all netlist levels layout test check bench stage signoff clean
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -59,12 +59,29 @@ levels: tests/cases/stage_levels.inc
 tests/cases/stage_levels.inc: newdip/levels.py scripts/make_stage_levels.py
 	$(PYTHON) scripts/make_stage_levels.py $@
 
+# Draw the bootstrapped switch in Magic and write its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/newdip_bootstrap.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/newdip_bootstrap.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "layout: drawing newdip_bootstrap in Magic"
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+
+# Picture of the drawn switch
+doc/plots/newdip_bootstrap_layout.png: $(LAYOUT) scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
+
 # Measurement and model tests
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Build everything and run the project's own tests
-check: all test logic-bench
+check: all layout test logic-bench
 
 # Run one bench at one corner, as in make bench BENCH=loop CORNER=slow
 bench: all

@@ -1,0 +1,418 @@
+# Newdip bootstrapped switch layout
+
+# The p half is drawn at x < 0. Every drawing procedure also draws its mirror
+# image about the cell's vertical centre line x = 0, so the n half is the p half
+# mirrored, net for net. Devices that the halves share are split into a mirrored
+# pair of half-width devices, and the capacitors of the shared booster sit on x = 0.
+
+set cellname newdip_bootstrap
+set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/$cellname.gds"}]
+set mirror_names {vinp vinn topp topn botp1 botn1 botp2 botn2 botp3 botn3 botp4 botn4 botp5 botn5 botp6 botn6}
+
+drc off
+snap internal
+load $cellname -silent
+box values 0 0 0 0
+
+# Round to the 5 nm grid
+proc g {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Paint one box, in um
+proc rect {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# Paint a box and its mirror image
+proc wire {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# Cut of a via, 0.2 um with its 5 nm borders
+proc cut {type x y} {
+    wire $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Label a port on metal, and its mirror under the mirrored name
+proc pin {name layer x y} {
+    global mirror_names
+    set other $name
+    foreach {p n} $mirror_names {
+        if {$name eq $p} {set other $n}
+        if {$name eq $n} {set other $p}
+    }
+    foreach {at text} [list $x $name [expr {-$x}] $other] {
+        rect $layer [expr {$at - 0.1}] [expr {$y - 0.1}] [expr {$at + 0.1}] [expr {$y + 0.1}]
+        label $text c $layer
+        port make
+        if {$at == 0} break
+    }
+}
+
+# Measure a generated cell: its channel, contacts and gate pads
+proc measure {cell type} {
+    global cellname
+    load $cell -silent
+    set found {}
+    foreach layer [list ${type}fet ${type}dc pc] {
+        box values -100um -100um 100um 100um
+        select clear
+        select area $layer
+        lappend found [select bbox]
+    }
+    select clear
+    load $cellname -silent
+    return $found
+}
+
+# Place a kit device with its right contact at x, and its mirror; returns its left contact
+# Gate pads are at the bottom only; contacts are numbered from the left.
+proc device {name type w l nf right y} {
+    global devices generated
+    set key [list $type $w $l $nf]
+    if {![info exists generated($key)]} {
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $nf topc 0 botc 1 \
+                      conn_gates 0 viasrc 0 viadrn 0 viagate 0 doports 0 guard 0]
+        set generated($key) [list $cell {*}[measure $cell [string index $type 0]]]
+    }
+    lassign $generated($key) cell channel contacts pads
+    set gx [expr {([lindex $channel 0] + [lindex $channel 2]) / 2.0}]
+    set gy [expr {([lindex $channel 1] + [lindex $channel 3]) / 2.0}]
+    set pitch [expr {([lindex $contacts 2] - [lindex $contacts 0] - 0.16) / $nf}]
+    set x [expr {$right - $nf * $pitch / 2.0}]
+    foreach at [list $x [expr {-$x}]] {
+        box values 0 0 0 0
+        getcell $cell child [g $gx]um [g $gy]um parent [g $at]um [g $y]um
+    }
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$x - $nf * $pitch / 2.0 + $k * $pitch}]}
+    set devices($name) [dict create x $x y $y contacts $xs pitch $pitch \
+        bottom [expr {$y - $gy + [lindex $contacts 1]}] top [expr {$y - $gy + [lindex $contacts 3]}] \
+        pad [expr {$y - $gy + ([lindex $pads 1] + [lindex $pads 3]) / 2.0}]]
+    return [lindex $xs 0]
+}
+
+proc get {name key} {
+    global devices
+    return [dict get $devices($name) $key]
+}
+
+# Take contact k of a device on metal 2 to a metal 3 track at y, above or below it
+proc up {name k y} {
+    set x [lindex [get $name contacts] $k]
+    set bottom [get $name bottom]
+    set top [get $name top]
+    set yv [expr {max(($bottom + $top) / 2.0, $bottom + 0.145)}]
+    wire m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {max($top, $yv + 0.145, $bottom + 0.36)}]
+    cut via1 $x $yv
+    wire m2 [expr {$x - 0.145}] [expr {$yv - 0.105}] [expr {$x + 0.145}] [expr {$yv + 0.105}]
+    wire m2 [expr {$x - 0.1}] [expr {min($yv, $y - 0.145)}] [expr {$x + 0.1}] [expr {max($yv, $y + 0.145)}]
+    cut via2 $x $y
+    return $x
+}
+
+# Take the gates of a device down on metal 2 to a metal 3 track at y, from finger f
+proc down {name y {f 0} {at {}}} {
+    set pitch [get $name pitch]
+    set pads {}
+    foreach x [lrange [get $name contacts] 0 end-1] {lappend pads [expr {$x + $pitch / 2.0}]}
+    set pad [get $name pad]
+    set yv [expr {min($pad, [get $name bottom] - 0.29)}]
+    if {[llength $pads] > 1} {
+        wire m1 [expr {[lindex $pads 0] - 0.13}] [expr {$pad - 0.08}] [expr {[lindex $pads end] + 0.13}] [expr {$pad + 0.08}]
+    }
+    set x [expr {$at eq {} ? [lindex $pads $f] : $at}]
+    wire m1 [expr {$x - 0.145}] [expr {$yv - 0.215}] [expr {$x + 0.145}] [expr {max($yv + 0.105, $pad)}]
+    cut via1 $x $yv
+    wire m2 [expr {$x - 0.145}] [expr {$yv - 0.105}] [expr {$x + 0.145}] [expr {$yv + 0.105}]
+    wire m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] $yv
+    cut via2 $x $y
+    return $x
+}
+
+# Metal 3 track at y through the given x positions
+proc track {y args} {
+    set args [lsort -real $args]
+    set x1 [expr {[lindex $args 0] - 0.145}]
+    set x2 [expr {max([lindex $args end] + 0.145, $x1 + 0.75)}]
+    wire m3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
+# Metal 4 trunk at x joining metal 3 tracks at the given y positions
+proc trunk {x args} {
+    set args [lsort -real $args]
+    wire m4 [expr {$x - 0.1}] [expr {[lindex $args 0] - 0.145}] [expr {$x + 0.1}] [expr {[lindex $args end] + 0.145}]
+    foreach y $args {cut via3 $x $y}
+    return $x
+}
+
+# Substrate or well tap strip, with its metal 1
+proc tap {kind x1 y1 x2 y2} {
+    set diffusion [dict get {p psd n nsd} $kind]
+    set contact [dict get {p psc n nsc} $kind]
+    wire $diffusion $x1 $y1 $x2 $y2
+    wire $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    wire m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.07}] [expr {$x2 - 0.02}] [expr {$y2 - 0.07}]
+}
+
+# Guard ring of substrate taps around a box
+proc ring {x1 y1 x2 y2} {
+    tap p $x1 $y1 $x2 [expr {$y1 + 0.36}]
+    tap p $x1 [expr {$y2 - 0.36}] $x2 $y2
+    tap p $x1 $y1 [expr {$x1 + 0.36}] $y2
+    tap p [expr {$x2 - 0.36}] $y1 $x2 $y2
+}
+
+# Tap strip taken on metal 2 to a metal 3 track at y
+proc strap {x y1 y2 y} {
+    set yv [expr {($y1 + $y2) / 2.0}]
+    wire m1 [expr {$x - 0.145}] [expr {$yv - 0.105}] [expr {$x + 0.145}] [expr {$yv + 0.105}]
+    cut via1 $x $yv
+    set y1 [expr {min($yv, $y) - 0.145}]
+    wire m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {max(max($yv, $y) + 0.145, $y1 + 0.75)}]
+    cut via2 $x $y
+    return $x
+}
+
+# Several contacts up to one track; returns their x positions
+proc ups {y args} {
+    set xs {}
+    foreach {name k} $args {lappend xs [up $name $k $y]}
+    return $xs
+}
+
+# Several gates down to one track; returns their x positions
+proc downs {y args} {
+    set xs {}
+    foreach name $args {lappend xs [down $name $y]}
+    return $xs
+}
+
+# MIM capacitor centred at x, y; returns the plates' trunk x positions
+# The top plate leaves on a TopMetal1 strap to a TopVia1 island, the bottom plate on a
+# Metal5 tab; each lands a Via4 at y = top of the bottom plate plus 'rise'.
+proc capacitor {name side x y top_x bottom_x} {
+    global devices
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side doports 0]
+    foreach at [expr {$x == 0 ? {0} : [list $x [expr {-$x}]]}] {
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [g $at]um [g $y]um
+    }
+    set edge [expr {$y + $side / 2.0 + 0.6}]
+    set island [expr {$edge + 1.4}]
+    wire m6 [expr {$top_x - 0.82}] [expr {$edge - 1.6}] [expr {$top_x + 0.82}] [expr {$island + 0.63}]
+    wire m5 [expr {$top_x - 0.31}] [expr {$island - 0.81}] [expr {$top_x + 0.31}] [expr {$island + 0.31}]
+    wire via5 [expr {$top_x - 0.31}] [expr {$island - 0.31}] [expr {$top_x + 0.31}] [expr {$island + 0.31}]
+    cut via4 $top_x [expr {$island - 0.56}]
+    wire m5 [expr {$bottom_x - 0.3}] [expr {$edge - 0.1}] [expr {$bottom_x + 0.3}] [expr {$edge + 0.7}]
+    cut via4 $bottom_x [expr {$edge + 0.45}]
+    set devices($name) [dict create top [list $top_x [expr {$island - 0.56}]] bottom [list $bottom_x [expr {$edge + 0.45}]]]
+}
+
+# Metal 4 trunk from a capacitor plate up to metal 3 tracks
+proc plate {name which args} {
+    lassign [get $name $which] x y
+    wire m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {[lindex [lsort -real $args] end] + 0.145}]
+    foreach at $args {cut via3 $x $at}
+    return $x
+}
+
+# Floorplan heights
+set track_pitch 0.42
+set c0 12.6          ;# gate channel of the booster row
+set row_b 17.26      ;# booster row
+set c1 19.12         ;# source and drain channel of the booster row
+set row_s 25.2       ;# segment row
+set c2 [expr {$row_s + 1.6}]
+proc c0 {i} {global c0 track_pitch; expr {$c0 + $i * $track_pitch}}
+proc c1 {i} {global c1 track_pitch; expr {$c1 + $i * $track_pitch}}
+
+# Top booster, half-width pairs about the centre line
+set x [device MCT pmos 0.5 0.13 1 -0.6 $row_b]              ;# boost_top charger
+set x [device MPT pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# pass device
+set x [device MUT pmos 0.15 0.26 1 [expr {$x - 0.9}] $row_b]  ;# pass gate pull-up
+set x [device MIT nmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]   ;# input device
+set x [device MKT nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]  ;# pass gate keeper
+set x [device MSTT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]  ;# start device
+set x [device MBT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# base pull-down
+set x [device MHT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# late base hold
+set x [device MRT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# pull-down protection
+set x [device MOT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# gate pull-down
+set top_end $x
+
+# Segment booster of the p half
+set x [expr {$top_end - 14.0}]
+set x [device MOp nmos 1 0.13 2 $x $row_b]                   ;# gate pull-down
+set x [device MRp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]     ;# pull-down protection
+set x [device MHp nmos 1 0.13 3 [expr {$x - 0.9}] $row_b]     ;# late base hold
+set x [device MBp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]     ;# base pull-down
+set x [device MSTp nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]    ;# start device
+set x [device MKp nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# pass gate keeper
+set x [device MIp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]     ;# input device
+set x [device MUp pmos 0.3 0.26 1 [expr {$x - 2.0}] $row_b]   ;# pass gate pull-up
+set x [device MPp pmos 1 0.13 4 [expr {$x - 0.9}] $row_b]     ;# pass device
+set x [device MCp pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# boost_p charger
+set p_end $x
+
+# Segments: one row of 0.6 um fingers, 16, 8, 4, 2, 1 and 1 for segments 1 to 6
+set x [expr {$p_end + 1.0 + 32 * 0.51}]
+set seg_end [device MSp nmos 0.6 0.13 32 $x $row_s]
+
+# Dummy fingers at both ends of the segment row, every terminal on vss
+set x [device MDp1 nmos 0.6 0.13 1 [expr {[lindex [get MSp contacts] 0] - 0.9}] $row_s]
+set x [device MDp2 nmos 0.6 0.13 1 [expr {[lindex [get MSp contacts] end] + 0.9 + 0.51}] $row_s]
+
+# Top switch, drain topp and source vcm
+set x [device MTp nmos 1 0.13 4 -1.3 $row_s]
+
+# Guard rings: segment row, top switch
+set ring_bottom [expr {$row_s - 1.5}]
+set ring_top [expr {$row_s + 1.2}]
+set seg_left [expr {[lindex [get MDp1 contacts] 0] - 0.9}]
+set seg_right [expr {[lindex [get MDp2 contacts] end] + 0.9}]
+ring $seg_left $ring_bottom $seg_right $ring_top
+ring -4.4 $ring_bottom 0.18 $ring_top
+
+# Dummy terminals to the ring
+foreach name {MDp1 MDp2} {
+    foreach x [get $name contacts] {
+        wire m1 [expr {$x - 0.13}] [get $name bottom] [expr {$x + 0.13}] [expr {$ring_top - 0.2}]
+    }
+    set x [expr {[lindex [get $name contacts] 0] + [get $name pitch] / 2.0}]
+    wire m1 [expr {$x - 0.13}] [expr {$ring_bottom + 0.2}] [expr {$x + 0.13}] [get $name pad]
+}
+
+# Channel heights of the segment row
+set s_vinp [c1 9]
+set s_gate [c1 10]
+set s_vss [c1 11]
+set bar $c2
+set s_vcm [expr {$c2 + $track_pitch}]
+
+# Segment drains up to the bottom-plate bars, sources down to vinp
+set contacts [get MSp contacts]
+foreach {segment first last} {5 0 0 1 2 16 2 18 24 3 26 28 4 30 30 6 32 32} {
+    set xs {}
+    for {set k $first} {$k <= $last} {incr k 2} {lappend xs [up MSp $k $bar]}
+    track $bar {*}$xs
+    pin botp$segment m3 [lindex $xs 0] $bar
+}
+set xs {}
+for {set k 1} {$k <= 31} {incr k 2} {lappend xs [up MSp $k $s_vinp]}
+track $s_vinp {*}$xs [set vinp_trunk [expr {[lindex $contacts 1] - 0.2}]]
+pin vinp m3 [lindex $xs end] $s_vinp
+track $s_gate [down MSp $s_gate 0 [lindex $contacts 2]] [set gate_trunk [expr {[lindex $contacts 2] + 0.6}]]
+
+# Top switch: drains to topp, sources to vcm, gate to gate_top
+track $bar {*}[ups $bar MTp 0 MTp 2 MTp 4]
+pin topp m3 [lindex [get MTp contacts] 0] $bar
+track $s_vcm {*}[ups $s_vcm MTp 1 MTp 3] 0
+pin vcm m3 0 $s_vcm
+track $s_vinp [down MTp $s_vinp 0 [lindex [get MTp contacts] 2]] [set top_gate_trunk -0.6]
+
+# Ring taps to vss
+track $s_vss [strap [expr {$seg_left + 0.18}] $ring_bottom [expr {$ring_bottom + 0.36}] $s_vss] 0
+strap 0 $ring_bottom [expr {$ring_bottom + 0.36}] $s_vss
+
+# Top booster: sources and drains
+track [c1 0] {*}[ups [c1 0] MBT 1 MHT 1 MOT 1] 0
+track [c1 1] {*}[ups [c1 1] MCT 1] 0
+track [c1 2] {*}[ups [c1 2] MCT 0 MPT 1 MUT 1] 0
+track [c1 3] {*}[ups [c1 3] MPT 0 MRT 0] 0
+track [c1 4] {*}[ups [c1 4] MUT 0 MKT 0 MSTT 0] 0
+track [c1 5] {*}[ups [c1 5] MIT 0 MKT 1 MSTT 1 MBT 0 MHT 0] 0
+track [c1 6] {*}[ups [c1 6] MIT 1] 0
+track [c1 7] {*}[ups [c1 7] MRT 1 MOT 0] 0
+
+# Top booster: gates
+track [c0 0] [down MRT [c0 0]] 0
+track [c0 1] {*}[downs [c0 1] MCT MUT MIT MKT] 0
+track [c0 2] [down MPT [c0 2]] 0
+track [c0 6] {*}[downs [c0 6] MBT MOT] 0
+track [c0 7] [down MSTT [c0 7]] 0
+track [c0 8] [down MHT [c0 8]] 0
+
+# Segment booster: sources and drains
+set cap_x [expr {($p_end + $top_end - 14.0) / 2.0}]
+set cap_top_x [expr {$p_end + 3.7}]
+set cap_bottom_x [expr {$cap_x + 3.0}]
+track [c1 0] {*}[ups [c1 0] MOp 1 MHp 1 MHp 3 MBp 1]
+track [c1 1] {*}[ups [c1 1] MCp 0]
+track [c1 2] {*}[ups [c1 2] MCp 1 MPp 1 MPp 3 MUp 1] $cap_top_x
+track [c1 3] {*}[ups [c1 3] MPp 0 MPp 2 MPp 4 MRp 0 MRp 2] $gate_trunk
+track [c1 4] {*}[ups [c1 4] MUp 0 MKp 0 MSTp 0]
+track [c1 5] {*}[ups [c1 5] MIp 0 MIp 2 MKp 1 MSTp 1 MBp 0 MBp 2 MHp 0 MHp 2] $cap_bottom_x
+track [c1 6] {*}[ups [c1 6] MIp 1] $vinp_trunk
+track [c1 7] {*}[ups [c1 7] MRp 1 MOp 0 MOp 2]
+
+# Segment booster: gates
+track [c0 0] [down MRp [c0 0]]
+track [c0 1] {*}[downs [c0 1] MCp MUp MIp MKp] $gate_trunk
+track [c0 2] [down MPp [c0 2]]
+track [c0 3] {*}[downs [c0 3] MBp MOp]
+track [c0 4] [down MSTp [c0 4]]
+track [c0 5] [down MHp [c0 5]]
+
+# Trunks between the channels
+trunk $gate_trunk [c0 1] [c1 3] $s_gate
+trunk $vinp_trunk [c1 6] $s_vinp
+trunk $top_gate_trunk [c0 1] [c1 3] $s_vinp
+set x [lindex [get MPp contacts] 0]
+track [c0 2] [expr {$x + 0.3}]
+track [c1 4] [expr {$x + 0.3}]
+trunk [expr {$x + 0.3}] [c0 2] [c1 4]
+trunk 0 [c0 2] [c1 4]
+trunk -1.8 [c1 6] $s_vcm
+
+# Taps above the booster row: substrate to vss, wells to their boost nodes
+set tap_bottom [expr {$row_b + 0.9}]
+set tap_top [expr {$row_b + 1.26}]
+proc well {first last} {
+    global row_b tap_top
+    set x1 [expr {[lindex [get $first contacts] 0] - 0.8}]
+    set x2 [expr {$last eq {} ? -$x1 : [lindex [get $last contacts] end] + 0.8}]
+    wire nwell $x1 [expr {$row_b - 0.9}] $x2 [expr {$tap_top + 0.3}]
+    return [list $x1 $x2]
+}
+lassign [well MUT {}] x1 x2
+tap n [expr {$x1 + 0.4}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
+strap 0 $tap_bottom $tap_top [c1 2]
+lassign [well MCp MUp] x1 x2
+tap n [expr {$x1 + 0.4}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
+track [c1 2] [strap [expr {$x1 + 0.7}] $tap_bottom $tap_top [c1 2]]
+set x1 [expr {[lindex [get MOT contacts] 0] - 0.5}]
+set x2 [expr {[lindex [get MIT contacts] end] + 0.5}]
+tap p $x1 $tap_bottom $x2 $tap_top
+strap [expr {([lindex [get MHT contacts] 0] + [lindex [get MRT contacts] end]) / 2.0}] $tap_bottom $tap_top [c1 0]
+set x1 [expr {[lindex [get MIp contacts] 0] - 0.5}]
+set x2 [expr {[lindex [get MOp contacts] end] + 0.5}]
+tap p $x1 $tap_bottom $x2 $tap_top
+strap [expr {([lindex [get MBp contacts] 0] + [lindex [get MHp contacts] end]) / 2.0}] $tap_bottom $tap_top [c1 0]
+
+# Supplies along the whole row
+track [c1 0] [expr {$p_end - 0.5}] 0
+track [c1 1] $p_end 0
+track [c0 0] $p_end 0
+trunk [expr {$p_end + 0.4}] [c0 0] [c1 1]
+track $s_vss [expr {$p_end - 0.5}]
+trunk [expr {$p_end - 0.5}] [c1 0] $s_vss
+pin vdd m3 $p_end [c1 1]
+pin vss m3 $p_end [c1 0]
+
+# Boost capacitors: segment booster, top booster, and the delay capacitor on the centre line
+capacitor CBp 18.2 $cap_x 0 $cap_top_x $cap_bottom_x
+plate CBp top [c1 2]
+plate CBp bottom [c1 5]
+capacitor CBT 11.5 0 -2.66 -4.5 -2.5
+plate CBT top [c1 2]
+plate CBT bottom [c1 5]
+track [c1 2] -4.5
+track [c1 5] -4.5
+
+# Write the GDS
+gds write $output
+puts "layout: wrote $output"
+quit -noprompt
