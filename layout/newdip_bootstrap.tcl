@@ -100,6 +100,11 @@ proc get {name key} {
     return [dict get $devices($name) $key]
 }
 
+# Midway between a device and its right-hand neighbour
+proc between {left right} {
+    return [expr {([lindex [get $left contacts] end] + [lindex [get $right contacts] 0]) / 2.0}]
+}
+
 # Take contact k of a device on metal 2 to a metal 3 track at y, above or below it
 proc up {name k y} {
     set x [lindex [get $name contacts] $k]
@@ -223,9 +228,9 @@ proc plate {name which args} {
 # Floorplan heights
 set track_pitch 0.42
 set c0 12.6          ;# gate channel of the booster row
-set row_b 17.26      ;# booster row
+set row_b 17.68      ;# booster row
 set c1 19.12         ;# source and drain channel of the booster row
-set row_s 25.2       ;# segment row
+set row_s 25.62      ;# segment row
 set c2 [expr {$row_s + 1.6}]
 proc c0 {i} {global c0 track_pitch; expr {$c0 + $i * $track_pitch}}
 proc c1 {i} {global c1 track_pitch; expr {$c1 + $i * $track_pitch}}
@@ -243,8 +248,25 @@ set x [device MRT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# pull-down prote
 set x [device MOT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# gate pull-down
 set top_end $x
 
+# Control: sample inverter, top-plate track, delay chain and late holds, half-width pairs
+set x [device MPA pmos 0.75 0.13 2 [expr {$x - 2.0}] $row_b]  ;# sample_bar
+set x [device MPB pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# top_track
+set x [device MPC pmos 0.5 0.5 1 [expr {$x - 0.9}] $row_b]    ;# delay_true, long channel
+set x [device MPD pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# hold
+set x [device MPE pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# track
+set x [device MPF pmos 0.3 0.5 1 [expr {$x - 0.9}] $row_b]    ;# late_hold, weak
+set x [device MPG pmos 0.3 0.5 1 [expr {$x - 0.9}] $row_b]    ;# top_late_hold, weak
+set x [device MNA nmos 0.75 0.13 1 [expr {$x - 2.0}] $row_b]
+set x [device MNB nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MNC nmos 0.25 0.5 1 [expr {$x - 0.9}] $row_b]
+set x [device MND nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MNE nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MNF nmos 0.15 0.5 1 [expr {$x - 0.9}] $row_b]
+set x [device MNG nmos 0.15 0.5 1 [expr {$x - 0.9}] $row_b]
+set control_end $x
+
 # Segment booster of the p half
-set x [expr {$top_end - 14.0}]
+set x [expr {$control_end - 0.9}]
 set x [device MOp nmos 1 0.13 2 $x $row_b]                   ;# gate pull-down
 set x [device MRp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]     ;# pull-down protection
 set x [device MHp nmos 1 0.13 3 [expr {$x - 0.9}] $row_b]     ;# late base hold
@@ -320,7 +342,7 @@ strap 0 $ring_bottom [expr {$ring_bottom + 0.36}] $s_vss
 # Top booster: sources and drains
 track [c1 0] {*}[ups [c1 0] MBT 1 MHT 1 MOT 1] 0
 track [c1 1] {*}[ups [c1 1] MCT 1] 0
-track [c1 2] {*}[ups [c1 2] MCT 0 MPT 1 MUT 1] 0
+track [c1 2] {*}[ups [c1 2] MCT 0 MPT 1 MUT 1] 0 -4.5
 track [c1 3] {*}[ups [c1 3] MPT 0 MRT 0] 0
 track [c1 4] {*}[ups [c1 4] MUT 0 MKT 0 MSTT 0] 0
 track [c1 5] {*}[ups [c1 5] MIT 0 MKT 1 MSTT 1 MBT 0 MHT 0] 0
@@ -332,18 +354,18 @@ track [c0 0] [down MRT [c0 0]] 0
 track [c0 1] {*}[downs [c0 1] MCT MUT MIT MKT] 0
 track [c0 2] [down MPT [c0 2]] 0
 track [c0 6] {*}[downs [c0 6] MBT MOT] 0
-track [c0 7] [down MSTT [c0 7]] 0
-track [c0 8] [down MHT [c0 8]] 0
 
 # Segment booster: sources and drains
-set cap_x [expr {($p_end + $top_end - 14.0) / 2.0}]
+set cap_x [expr {($p_end + $control_end) / 2.0}]
 set cap_top_x [expr {$p_end + 3.7}]
 set cap_bottom_x [expr {$cap_x + 3.0}]
 track [c1 0] {*}[ups [c1 0] MOp 1 MHp 1 MHp 3 MBp 1]
 track [c1 1] {*}[ups [c1 1] MCp 0]
-track [c1 2] {*}[ups [c1 2] MCp 1 MPp 1 MPp 3 MUp 1] $cap_top_x
+set well_strap [expr {[lindex [get MCp contacts] 0] - 0.7}]
+track [c1 2] {*}[ups [c1 2] MCp 1 MPp 1 MPp 3 MUp 1] $cap_top_x $well_strap
 track [c1 3] {*}[ups [c1 3] MPp 0 MPp 2 MPp 4 MRp 0 MRp 2] $gate_trunk
-track [c1 4] {*}[ups [c1 4] MUp 0 MKp 0 MSTp 0]
+set pass_trunk [expr {[lindex [get MPp contacts] 0] + 0.3}]
+track [c1 4] {*}[ups [c1 4] MUp 0 MKp 0 MSTp 0] $pass_trunk
 track [c1 5] {*}[ups [c1 5] MIp 0 MIp 2 MKp 1 MSTp 1 MBp 0 MBp 2 MHp 0 MHp 2] $cap_bottom_x
 track [c1 6] {*}[ups [c1 6] MIp 1] $vinp_trunk
 track [c1 7] {*}[ups [c1 7] MRp 1 MOp 0 MOp 2]
@@ -351,28 +373,22 @@ track [c1 7] {*}[ups [c1 7] MRp 1 MOp 0 MOp 2]
 # Segment booster: gates
 track [c0 0] [down MRp [c0 0]]
 track [c0 1] {*}[downs [c0 1] MCp MUp MIp MKp] $gate_trunk
-track [c0 2] [down MPp [c0 2]]
-track [c0 3] {*}[downs [c0 3] MBp MOp]
-track [c0 4] [down MSTp [c0 4]]
-track [c0 5] [down MHp [c0 5]]
+track [c0 2] [down MPp [c0 2]] $pass_trunk
 
 # Trunks between the channels
 trunk $gate_trunk [c0 1] [c1 3] $s_gate
 trunk $vinp_trunk [c1 6] $s_vinp
 trunk $top_gate_trunk [c0 1] [c1 3] $s_vinp
-set x [lindex [get MPp contacts] 0]
-track [c0 2] [expr {$x + 0.3}]
-track [c1 4] [expr {$x + 0.3}]
-trunk [expr {$x + 0.3}] [c0 2] [c1 4]
+trunk $pass_trunk [c0 2] [c1 4]
 trunk 0 [c0 2] [c1 4]
 trunk -1.8 [c1 6] $s_vcm
 
 # Taps above the booster row: substrate to vss, wells to their boost nodes
 set tap_bottom [expr {$row_b + 0.9}]
 set tap_top [expr {$row_b + 1.26}]
-proc well {first last} {
+proc well {first last {margin 0.8}} {
     global row_b tap_top
-    set x1 [expr {[lindex [get $first contacts] 0] - 0.8}]
+    set x1 [expr {[lindex [get $first contacts] 0] - $margin}]
     set x2 [expr {$last eq {} ? -$x1 : [lindex [get $last contacts] end] + 0.8}]
     wire nwell $x1 [expr {$row_b - 0.9}] $x2 [expr {$tap_top + 0.3}]
     return [list $x1 $x2]
@@ -380,17 +396,17 @@ proc well {first last} {
 lassign [well MUT {}] x1 x2
 tap n [expr {$x1 + 0.4}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
 strap 0 $tap_bottom $tap_top [c1 2]
-lassign [well MCp MUp] x1 x2
-tap n [expr {$x1 + 0.4}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
-track [c1 2] [strap [expr {$x1 + 0.7}] $tap_bottom $tap_top [c1 2]]
+lassign [well MCp MUp 1.3] x1 x2
+tap n [expr {$x1 + 0.25}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
+strap $well_strap $tap_bottom $tap_top [c1 2]
 set x1 [expr {[lindex [get MOT contacts] 0] - 0.5}]
 set x2 [expr {[lindex [get MIT contacts] end] + 0.5}]
 tap p $x1 $tap_bottom $x2 $tap_top
-strap [expr {([lindex [get MHT contacts] 0] + [lindex [get MRT contacts] end]) / 2.0}] $tap_bottom $tap_top [c1 0]
+strap [between MRT MHT] $tap_bottom $tap_top [c1 0]
 set x1 [expr {[lindex [get MIp contacts] 0] - 0.5}]
 set x2 [expr {[lindex [get MOp contacts] end] + 0.5}]
 tap p $x1 $tap_bottom $x2 $tap_top
-strap [expr {([lindex [get MBp contacts] 0] + [lindex [get MHp contacts] end]) / 2.0}] $tap_bottom $tap_top [c1 0]
+strap [between MBp MHp] $tap_bottom $tap_top [c1 0]
 
 # Supplies along the whole row
 track [c1 0] [expr {$p_end - 0.5}] 0
@@ -409,8 +425,53 @@ plate CBp bottom [c1 5]
 capacitor CBT 11.5 0 -2.66 -4.5 -2.5
 plate CBT top [c1 2]
 plate CBT bottom [c1 5]
-track [c1 2] -4.5
-track [c1 5] -4.5
+
+# Control: outputs up, inputs down, each output on a trunk to its gate track
+track [c1 0] {*}[ups [c1 0] MNA 0 MNB 0 MNC 0 MND 0 MNE 0 MNF 0 MNG 0]
+track [c1 1] {*}[ups [c1 1] MPA 0 MPA 2 MPB 0 MPC 0 MPD 0 MPE 0 MPF 0 MPG 0]
+set x [expr {[lindex [get MPA contacts] end] + 0.9}]
+foreach {net out gate pair} {
+    sample_bar 2 6 {MPA 1 MNA 1}
+    top_track 3 7 {MPB 1 MNB 1}
+    delay_true 4 2 {MPC 1 MNC 1}
+    hold 5 3 {MPD 1 MND 1}
+    track 6 4 {MPE 1 MNE 1}
+    late_hold 7 5 {MPF 1 MNF 1}
+    top_late_hold 8 8 {MPG 1 MNG 1}
+} {
+    set x [expr {$x - 0.6}]
+    set trunks($net) $x
+    track [c1 $out] {*}[ups [c1 $out] {*}$pair] $x
+    track [c0 $gate] $x
+    trunk $x [c1 $out] [c0 $gate]
+}
+track [c0 9] {*}[downs [c0 9] MPA MNA] 0
+track [c0 6] {*}[downs [c0 6] MPB MNB MPC MNC] 0
+track [c0 2] {*}[downs [c0 2] MPD MND] $trunks(delay_true)
+track [c0 3] {*}[downs [c0 3] MPE MNE MBp MOp] 0
+track [c0 4] {*}[downs [c0 4] MPF MNF MSTp] 0
+track [c0 7] {*}[downs [c0 7] MPG MNG MSTT] 0
+track [c0 5] [down MHp [c0 5]] $trunks(late_hold) 0
+track [c0 8] [down MHT [c0 8]] $trunks(top_late_hold) 0
+pin sample m3 0 [c0 9]
+
+# Control taps: well to vdd, substrate to vss
+lassign [well MPG MPA] x1 x2
+tap n [expr {$x1 + 0.4}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
+strap [between MPD MPC] $tap_bottom $tap_top [c1 1]
+set x1 [expr {[lindex [get MNG contacts] 0] - 0.5}]
+set x2 [expr {[lindex [get MNA contacts] end] + 0.5}]
+tap p $x1 $tap_bottom $x2 $tap_top
+strap [between MNE MND] $tap_bottom $tap_top [c1 0]
+
+# Delay capacitor on the centre line: top plate to delay_true, bottom plate to vss
+capacitor CD 2.5 0 7.85 0 -1.3
+lassign [get CD top] x y
+wire m4 -0.1 [expr {$y - 0.145}] 0.1 12.145
+cut via3 0 12.0
+track 12.0 0 $trunks(delay_true)
+trunk $trunks(delay_true) 12.0 [c0 2]
+plate CD bottom [c1 0]
 
 # Write the GDS
 gds write $output
