@@ -48,10 +48,10 @@ def main():
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
 
-    # Write the picture
-    view.zoom_fit()
-    box = view.box()
+    # Write the picture at the cell's own aspect
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = max(200, int(arguments.width * box.height() / box.width()))
+    view.zoom_box(box.enlarged(1.0, 1.0))
     view.save_image(arguments.png, arguments.width, height)
     print(f"plot: wrote {arguments.png}, {arguments.width} x {height} pixels")
     return 0
