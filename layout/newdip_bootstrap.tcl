@@ -196,25 +196,46 @@ proc downs {y args} {
     return $xs
 }
 
-# MIM capacitor centred at x, y; returns the plates' trunk x positions
-# The top plate leaves on a TopMetal1 strap to a TopVia1 island, the bottom plate on a
-# Metal5 tab; each lands a Via4 at y = top of the bottom plate plus 'rise'.
-proc capacitor {name side x y top_x bottom_x} {
+# MIM capacitor centred at x, y, and its mirror unless x is 0
+proc capacitor {name side x y} {
     global devices
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side doports 0]
     foreach at [expr {$x == 0 ? {0} : [list $x [expr {-$x}]]}] {
         box values 0 0 0 0
         getcell $cell child 0 0 parent [g $at]um [g $y]um
     }
-    set edge [expr {$y + $side / 2.0 + 0.6}]
-    set island [expr {$edge + 1.4}]
-    wire m6 [expr {$top_x - 0.82}] [expr {$edge - 1.6}] [expr {$top_x + 0.82}] [expr {$island + 0.63}]
-    wire m5 [expr {$top_x - 0.31}] [expr {$island - 0.81}] [expr {$top_x + 0.31}] [expr {$island + 0.31}]
-    wire via5 [expr {$top_x - 0.31}] [expr {$island - 0.31}] [expr {$top_x + 0.31}] [expr {$island + 0.31}]
-    cut via4 $top_x [expr {$island - 0.56}]
-    wire m5 [expr {$bottom_x - 0.3}] [expr {$edge - 0.1}] [expr {$bottom_x + 0.3}] [expr {$edge + 0.7}]
-    cut via4 $bottom_x [expr {$edge + 0.45}]
-    set devices($name) [dict create top [list $top_x [expr {$island - 0.56}]] bottom [list $bottom_x [expr {$edge + 0.45}]]]
+    set devices($name) [dict create x $x y $y side $side edge [expr {$y + $side / 2.0 + 0.6}]]
+}
+
+# TopVia1 island at x, y for a top plate, with a Via4 below it
+proc island {name x y} {
+    global devices
+    wire m5 [expr {$x - 0.31}] [expr {$y - 0.81}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    wire via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    cut via4 $x [expr {$y - 0.56}]
+    dict set devices($name) top [list $x [expr {$y - 0.56}]]
+}
+
+# Top plate out on a TopMetal1 strap, up from the top edge or sideways to x
+proc top_up {name x} {
+    set edge [get $name edge]
+    set y [expr {$edge + 1.4}]
+    wire m6 [expr {$x - 0.82}] [expr {$edge - 1.6}] [expr {$x + 0.82}] [expr {$y + 0.63}]
+    island $name $x $y
+}
+proc top_side {name x} {
+    set y [get $name y]
+    wire m6 [expr {$x - 0.63}] [expr {$y - 0.82}] [expr {1.0 - [get $name side] / 2.0}] [expr {$y + 0.82}]
+    island $name $x $y
+}
+
+# Bottom plate out on a Metal5 tab above the top edge, with a Via4 clear of the MIM
+proc bottom_tab {name x} {
+    global devices
+    set edge [get $name edge]
+    wire m5 [expr {$x - 0.3}] [expr {$edge - 0.1}] [expr {$x + 0.3}] [expr {$edge + 0.7}]
+    cut via4 $x [expr {$edge + 0.45}]
+    dict set devices($name) bottom [list $x [expr {$edge + 0.45}]]
 }
 
 # Metal 4 trunk from a capacitor plate up to metal 3 tracks
@@ -223,6 +244,32 @@ proc plate {name which args} {
     wire m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {[lindex [lsort -real $args] end] + 0.145}]
     foreach at $args {cut via3 $x $at}
     return $x
+}
+
+# A narrow shared device on the centre line, turned so that its gate runs across the line
+# Its upper contact goes up to a track at 'above', its lower contact down to 'below',
+# and its gate from both ends down to 'gate'.
+proc axis_device {name type w l y above below gate} {
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 topc 1 botc 1 \
+                  conn_gates 0 viasrc 0 viadrn 0 viagate 0 doports 0 guard 0]
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent 0 [g $y]um
+    set reach [expr {($l + 0.44) / 2.0}]
+    foreach {sign track} [list 1 $above -1 $below] {
+        set yv [expr {$y + $sign * ($reach + 0.1)}]
+        wire m1 -0.145 [expr {min($yv - 0.105, $yv + $sign * 0.215)}] 0.145 [expr {max($yv + 0.105, $yv + $sign * 0.215)}]
+        wire m1 -0.08 [expr {min($yv, $y + $sign * $reach)}] 0.08 [expr {max($yv, $y + $sign * $reach)}]
+        cut via1 0 $yv
+        wire m2 -0.145 [expr {$yv - 0.105}] 0.145 [expr {$yv + 0.105}]
+        wire m2 -0.1 [expr {min($yv, $track - 0.145)}] 0.1 [expr {max($yv, $track + 0.145)}]
+        cut via2 0 $track
+    }
+    wire m1 -0.745 [expr {$y - 0.105}] -0.29 [expr {$y + 0.105}]
+    cut via1 -0.6 $y
+    wire m2 -0.745 [expr {$y - 0.105}] -0.455 [expr {$y + 0.105}]
+    wire m2 -0.7 [expr {$gate - 0.145}] -0.5 $y
+    cut via2 -0.6 $gate
+    return 0
 }
 
 # Floorplan heights
@@ -235,48 +282,50 @@ set c2 [expr {$row_s + 1.6}]
 proc c0 {i} {global c0 track_pitch; expr {$c0 + $i * $track_pitch}}
 proc c1 {i} {global c1 track_pitch; expr {$c1 + $i * $track_pitch}}
 
-# Top booster, half-width pairs about the centre line
-set x [device MCT pmos 0.5 0.13 1 -0.6 $row_b]              ;# boost_top charger
-set x [device MPT pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# pass device
-set x [device MUT pmos 0.15 0.26 1 [expr {$x - 0.9}] $row_b]  ;# pass gate pull-up
-set x [device MIT nmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]   ;# input device
-set x [device MKT nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]  ;# pass gate keeper
-set x [device MSTT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]  ;# start device
-set x [device MBT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# base pull-down
-set x [device MHT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# late base hold
-set x [device MRT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# pull-down protection
-set x [device MOT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# gate pull-down
-set top_end $x
+# Booster row, from the centre line out: top booster, control, segment booster.
+# Shared devices are half-width pairs; the 0.2 um sample_bar pull-down cannot be halved
+# and sits on the centre line, turned.
+axis_device MNB nmos 0.2 0.13 $row_b [c1 0] [c0 7] [c0 6]       ;# top_track pull-down
+set x [device MIT nmos 0.5 0.13 1 -1.5 $row_b]                 ;# input device
+set x [device MKT nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# pass gate keeper
+set x [device MSTT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# start device
+set x [device MBT nmos 0.75 0.13 2 [expr {$x - 0.9}] $row_b]   ;# base pull-down
+set x [device MHT nmos 0.75 0.13 2 [expr {$x - 0.9}] $row_b]   ;# late base hold
+set x [device MRT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# pull-down protection
+set x [device MOT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# gate pull-down
+set x [device MCT pmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]    ;# boost_top charger
+set x [device MPT pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# pass device
+set x [device MUT pmos 0.15 0.26 1 [expr {$x - 0.9}] $row_b]   ;# pass gate pull-up
 
-# Control: sample inverter, top-plate track, delay chain and late holds, half-width pairs
-set x [device MPA pmos 0.75 0.13 2 [expr {$x - 2.0}] $row_b]  ;# sample_bar
-set x [device MPB pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# top_track
-set x [device MPC pmos 0.5 0.5 1 [expr {$x - 0.9}] $row_b]    ;# delay_true, long channel
-set x [device MPD pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# hold
-set x [device MPE pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# track
-set x [device MPF pmos 0.3 0.5 1 [expr {$x - 0.9}] $row_b]    ;# late_hold, weak
-set x [device MPG pmos 0.3 0.5 1 [expr {$x - 0.9}] $row_b]    ;# top_late_hold, weak
-set x [device MNA nmos 0.75 0.13 1 [expr {$x - 2.0}] $row_b]
-set x [device MNB nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MNC nmos 0.25 0.5 1 [expr {$x - 0.9}] $row_b]
+# Control inverters A to G: sample_bar, top_track, delay_true, hold, track, late_hold, top_late_hold
+set x [device MNA nmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]
+set x [device MNC nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]
 set x [device MND nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
 set x [device MNE nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MNF nmos 0.15 0.5 1 [expr {$x - 0.9}] $row_b]
-set x [device MNG nmos 0.15 0.5 1 [expr {$x - 0.9}] $row_b]
-set control_end $x
+set x [device MNF nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MNG nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MPA pmos 1 0.13 1 [expr {$x - 2.0}] $row_b]
+set x [device MPB pmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MPC pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MPD pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MPE pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MPF pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MPG pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
 
-# Segment booster of the p half
-set x [expr {$control_end - 0.9}]
-set x [device MOp nmos 1 0.13 2 $x $row_b]                   ;# gate pull-down
-set x [device MRp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]     ;# pull-down protection
-set x [device MHp nmos 1 0.13 3 [expr {$x - 0.9}] $row_b]     ;# late base hold
-set x [device MBp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]     ;# base pull-down
-set x [device MSTp nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]    ;# start device
-set x [device MKp nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# pass gate keeper
-set x [device MIp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]     ;# input device
-set x [device MUp pmos 0.3 0.26 1 [expr {$x - 2.0}] $row_b]   ;# pass gate pull-up
-set x [device MPp pmos 1 0.13 4 [expr {$x - 0.9}] $row_b]     ;# pass device
-set x [device MCp pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# boost_p charger
+# Segment booster of the p half; its NAND pull-ups share the control well
+set x [device MQp pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# pulldown_p pull-up on hold
+set x [device MWp pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# pulldown_p pull-up on late_hold
+set x [device MOp nmos 1 0.13 2 [expr {$x - 2.0}] $row_b]      ;# gate pull-down, hold
+set x [device MLp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# gate pull-down, late_hold
+set x [device MRp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# pull-down protection
+set x [device MHp nmos 1 0.13 3 [expr {$x - 0.9}] $row_b]      ;# late base hold
+set x [device MBp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# base pull-down
+set x [device MSTp nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# start device
+set x [device MKp nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# pass gate keeper
+set x [device MIp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# input device
+set x [device MUp pmos 0.3 0.26 1 [expr {$x - 2.0}] $row_b]    ;# pass gate pull-up
+set x [device MPp pmos 1 0.13 4 [expr {$x - 0.9}] $row_b]      ;# pass device
+set x [device MCp pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# boost_p charger
 set p_end $x
 
 # Segments: one row of 0.6 um fingers, 16, 8, 4, 2, 1 and 1 for segments 1 to 6
@@ -345,8 +394,8 @@ track [c1 1] {*}[ups [c1 1] MCT 1] 0
 track [c1 2] {*}[ups [c1 2] MCT 0 MPT 1 MUT 1] 0 -4.5
 track [c1 3] {*}[ups [c1 3] MPT 0 MRT 0] 0
 track [c1 4] {*}[ups [c1 4] MUT 0 MKT 0 MSTT 0] 0
-track [c1 5] {*}[ups [c1 5] MIT 0 MKT 1 MSTT 1 MBT 0 MHT 0] 0
-track [c1 6] {*}[ups [c1 6] MIT 1] 0
+track [c1 5] {*}[ups [c1 5] MIT 0 MKT 1 MSTT 1 MBT 0 MBT 2 MHT 0 MHT 2] 0
+track [c1 6] {*}[ups [c1 6] MIT 1] 0 -1.8
 track [c1 7] {*}[ups [c1 7] MRT 1 MOT 0] 0
 
 # Top booster: gates
@@ -356,24 +405,53 @@ track [c0 2] [down MPT [c0 2]] 0
 track [c0 6] {*}[downs [c0 6] MBT MOT] 0
 
 # Segment booster: sources and drains
-set cap_x [expr {($p_end + $control_end) / 2.0}]
+set cap_x [expr {($p_end + [lindex [get MOp contacts] end]) / 2.0}]
 set cap_top_x [expr {$p_end + 3.7}]
 set cap_bottom_x [expr {$cap_x + 3.0}]
-track [c1 0] {*}[ups [c1 0] MOp 1 MHp 1 MHp 3 MBp 1]
-track [c1 1] {*}[ups [c1 1] MCp 0]
 set well_strap [expr {[lindex [get MCp contacts] 0] - 0.7}]
+set pass_trunk [expr {[lindex [get MPp contacts] 0] + 0.3}]
+track [c1 0] {*}[ups [c1 0] MOp 1 MHp 1 MHp 3 MBp 1]
+track [c1 1] {*}[ups [c1 1] MCp 0 MQp 0 MWp 0]
 track [c1 2] {*}[ups [c1 2] MCp 1 MPp 1 MPp 3 MUp 1] $cap_top_x $well_strap
 track [c1 3] {*}[ups [c1 3] MPp 0 MPp 2 MPp 4 MRp 0 MRp 2] $gate_trunk
-set pass_trunk [expr {[lindex [get MPp contacts] 0] + 0.3}]
 track [c1 4] {*}[ups [c1 4] MUp 0 MKp 0 MSTp 0] $pass_trunk
 track [c1 5] {*}[ups [c1 5] MIp 0 MIp 2 MKp 1 MSTp 1 MBp 0 MBp 2 MHp 0 MHp 2] $cap_bottom_x
 track [c1 6] {*}[ups [c1 6] MIp 1] $vinp_trunk
-track [c1 7] {*}[ups [c1 7] MRp 1 MOp 0 MOp 2]
+track [c1 7] {*}[ups [c1 7] MRp 1 MLp 0 MLp 2 MQp 1 MWp 1]
+track [c1 8] {*}[ups [c1 8] MLp 1 MOp 0 MOp 2]
 
 # Segment booster: gates
 track [c0 0] [down MRp [c0 0]]
 track [c0 1] {*}[downs [c0 1] MCp MUp MIp MKp] $gate_trunk
 track [c0 2] [down MPp [c0 2]] $pass_trunk
+
+# Control: outputs up, inputs down, each output on a trunk to the tracks of its loads
+track [c1 0] {*}[ups [c1 0] MNA 0 MNC 0 MND 0 MNE 0 MNF 0 MNG 0]
+track [c1 1] {*}[ups [c1 1] MPA 0 MPB 0 MPC 0 MPD 0 MPE 0 MPF 0 MPG 0]
+set x [lindex [get MNA contacts] end]
+foreach {net out gate pair} {
+    sample_bar 2 6 {MPA 1 MNA 1}
+    top_track 3 7 {MPB 1}
+    delay_true 4 2 {MPC 1 MNC 1}
+    hold 5 3 {MPD 1 MND 1}
+    track 6 4 {MPE 1 MNE 1}
+    late_hold 7 5 {MPF 1 MNF 1}
+    top_late_hold 8 8 {MPG 1 MNG 1}
+} {
+    set x [expr {$x - 0.6}]
+    set trunks($net) $x
+    track [c1 $out] {*}[ups [c1 $out] {*}$pair] $x
+    trunk $x [c1 $out] [c0 $gate]
+}
+track [c0 9] {*}[downs [c0 9] MPA MNA] 0
+track [c0 6] {*}[downs [c0 6] MPB MPC MNC] $trunks(sample_bar) 0
+track [c0 2] {*}[downs [c0 2] MPD MND] $trunks(delay_true)
+track [c0 3] {*}[downs [c0 3] MPE MNE MBp MOp MQp] $trunks(hold) 0
+track [c0 4] {*}[downs [c0 4] MPF MNF MSTp] $trunks(track) 0
+track [c0 5] {*}[downs [c0 5] MHp MLp MWp] $trunks(late_hold) 0
+track [c0 7] {*}[downs [c0 7] MPG MNG MSTT] $trunks(top_track) 0
+track [c0 8] [down MHT [c0 8]] $trunks(top_late_hold) 0
+pin sample m3 0 [c0 9]
 
 # Trunks between the channels
 trunk $gate_trunk [c0 1] [c1 3] $s_gate
@@ -383,30 +461,37 @@ trunk $pass_trunk [c0 2] [c1 4]
 trunk 0 [c0 2] [c1 4]
 trunk -1.8 [c1 6] $s_vcm
 
-# Taps above the booster row: substrate to vss, wells to their boost nodes
+# Taps above the booster row: substrate to vss, wells to vdd or their boost nodes
 set tap_bottom [expr {$row_b + 0.9}]
 set tap_top [expr {$row_b + 1.26}]
 proc well {first last {margin 0.8}} {
     global row_b tap_top
     set x1 [expr {[lindex [get $first contacts] 0] - $margin}]
-    set x2 [expr {$last eq {} ? -$x1 : [lindex [get $last contacts] end] + 0.8}]
+    set x2 [expr {[lindex [get $last contacts] end] + 0.8}]
     wire nwell $x1 [expr {$row_b - 0.9}] $x2 [expr {$tap_top + 0.3}]
     return [list $x1 $x2]
 }
-lassign [well MUT {}] x1 x2
+proc substrate {first last} {
+    global tap_bottom tap_top
+    set x1 [expr {[lindex [get $first contacts] 0] - 0.5}]
+    set x2 [expr {$last eq {} ? -$x1 : [lindex [get $last contacts] end] + 0.5}]
+    tap p $x1 $tap_bottom $x2 $tap_top
+}
+substrate MOT {}
+strap [between MRT MHT] $tap_bottom $tap_top [c1 0]
+lassign [well MUT MCT] x1 x2
 tap n [expr {$x1 + 0.4}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
-strap 0 $tap_bottom $tap_top [c1 2]
+strap [between MPT MCT] $tap_bottom $tap_top [c1 2]
+substrate MNG MNA
+strap [between MNE MND] $tap_bottom $tap_top [c1 0]
+lassign [well MWp MPA] x1 x2
+tap n [expr {$x1 + 0.4}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
+strap [between MPD MPC] $tap_bottom $tap_top [c1 1]
+substrate MIp MOp
+strap [between MBp MHp] $tap_bottom $tap_top [c1 0]
 lassign [well MCp MUp 1.3] x1 x2
 tap n [expr {$x1 + 0.25}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
 strap $well_strap $tap_bottom $tap_top [c1 2]
-set x1 [expr {[lindex [get MOT contacts] 0] - 0.5}]
-set x2 [expr {[lindex [get MIT contacts] end] + 0.5}]
-tap p $x1 $tap_bottom $x2 $tap_top
-strap [between MRT MHT] $tap_bottom $tap_top [c1 0]
-set x1 [expr {[lindex [get MIp contacts] 0] - 0.5}]
-set x2 [expr {[lindex [get MOp contacts] end] + 0.5}]
-tap p $x1 $tap_bottom $x2 $tap_top
-strap [between MBp MHp] $tap_bottom $tap_top [c1 0]
 
 # Supplies along the whole row
 track [c1 0] [expr {$p_end - 0.5}] 0
@@ -418,60 +503,37 @@ trunk [expr {$p_end - 0.5}] [c1 0] $s_vss
 pin vdd m3 $p_end [c1 1]
 pin vss m3 $p_end [c1 0]
 
-# Boost capacitors: segment booster, top booster, and the delay capacitor on the centre line
-capacitor CBp 18.2 $cap_x 0 $cap_top_x $cap_bottom_x
+# Segment boost capacitor under its booster
+capacitor CBp 18.2 $cap_x 0
+top_up CBp $cap_top_x
+bottom_tab CBp $cap_bottom_x
 plate CBp top [c1 2]
 plate CBp bottom [c1 5]
-capacitor CBT 11.5 0 -2.66 -4.5 -2.5
-plate CBT top [c1 2]
-plate CBT bottom [c1 5]
 
-# Control: outputs up, inputs down, each output on a trunk to its gate track
-track [c1 0] {*}[ups [c1 0] MNA 0 MNB 0 MNC 0 MND 0 MNE 0 MNF 0 MNG 0]
-track [c1 1] {*}[ups [c1 1] MPA 0 MPA 2 MPB 0 MPC 0 MPD 0 MPE 0 MPF 0 MPG 0]
-set x [expr {[lindex [get MPA contacts] end] + 0.9}]
-foreach {net out gate pair} {
-    sample_bar 2 6 {MPA 1 MNA 1}
-    top_track 3 7 {MPB 1 MNB 1}
-    delay_true 4 2 {MPC 1 MNC 1}
-    hold 5 3 {MPD 1 MND 1}
-    track 6 4 {MPE 1 MNE 1}
-    late_hold 7 5 {MPF 1 MNF 1}
-    top_late_hold 8 8 {MPG 1 MNG 1}
-} {
-    set x [expr {$x - 0.6}]
-    set trunks($net) $x
-    track [c1 $out] {*}[ups [c1 $out] {*}$pair] $x
-    track [c0 $gate] $x
-    trunk $x [c1 $out] [c0 $gate]
-}
-track [c0 9] {*}[downs [c0 9] MPA MNA] 0
-track [c0 6] {*}[downs [c0 6] MPB MNB MPC MNC] 0
-track [c0 2] {*}[downs [c0 2] MPD MND] $trunks(delay_true)
-track [c0 3] {*}[downs [c0 3] MPE MNE MBp MOp] 0
-track [c0 4] {*}[downs [c0 4] MPF MNF MSTp] 0
-track [c0 7] {*}[downs [c0 7] MPG MNG MSTT] 0
-track [c0 5] [down MHp [c0 5]] $trunks(late_hold) 0
-track [c0 8] [down MHT [c0 8]] $trunks(top_late_hold) 0
-pin sample m3 0 [c0 9]
-
-# Control taps: well to vdd, substrate to vss
-lassign [well MPG MPA] x1 x2
-tap n [expr {$x1 + 0.4}] $tap_bottom [expr {$x2 - 0.4}] $tap_top
-strap [between MPD MPC] $tap_bottom $tap_top [c1 1]
-set x1 [expr {[lindex [get MNG contacts] 0] - 0.5}]
-set x2 [expr {[lindex [get MNA contacts] end] + 0.5}]
-tap p $x1 $tap_bottom $x2 $tap_top
-strap [between MNE MND] $tap_bottom $tap_top [c1 0]
-
-# Delay capacitor on the centre line: top plate to delay_true, bottom plate to vss
-capacitor CD 2.5 0 7.85 0 -1.3
+# Shared capacitors on the centre line, top down: delay, late hold, top late hold, top boost
+# The three small ones have their bottom plates on vss, joined in Metal5.
+capacitor CD 3.5 0 7.35
+top_up CD 0
+bottom_tab CD -1.3
+plate CD bottom [c1 0]
 lassign [get CD top] x y
 wire m4 -0.1 [expr {$y - 0.145}] 0.1 12.145
 cut via3 0 12.0
 track 12.0 0 $trunks(delay_true)
 trunk $trunks(delay_true) 12.0 [c0 2]
-plate CD bottom [c1 0]
+capacitor CF 3.5 0 2.15
+top_side CF -6.2
+plate CF top [c0 5]
+capacitor CG 3.0 0 -2.8
+top_side CG -7.2
+plate CG top [c0 8]
+wire m5 -1.6 -0.8 -1.0 -0.1
+wire m5 -1.6 4.4 -1.0 5.1
+capacitor CBT 11.5 0 -13.75
+top_up CBT -4.5
+bottom_tab CBT -2.5
+plate CBT top [c1 2]
+plate CBT bottom [c1 5]
 
 # Write the GDS
 gds write $output
