@@ -1,0 +1,75 @@
+# Bootstrapped switch layout
+
+The bootstrapped switch `newdip_bootstrap` is drawn by the Magic Tcl script `layout/newdip_bootstrap.tcl` from the kit's own device generators (Magic's sg13g2 technology). The script places and wires every device by hand and writes `build/layout/newdip_bootstrap.gds`, which is not committed.
+
+![Layout of newdip_bootstrap](plots/newdip_bootstrap_layout.png)
+
+The picture is drawn by `scripts/plot_layout.py` from the GDS of the committed script.
+
+## Floorplan
+
+The cell is 130.5 um wide and 47.9 um high (6,248 um²). The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
+
+| Band, bottom to top | Contents |
+|---|---|
+| Capacitors | CBp under the segment booster, CBn mirrored; on the centre line CD, CF, CG and CBT |
+| Gate channel | Metal 3 tracks that take the booster row's gates |
+| Booster row | Top booster next to the centre line, then the control inverters, then the segment booster with its NAND pull-downs |
+| Source and drain channel | Metal 3 tracks that take the booster row's sources and drains, and the segment row's gates and sources |
+| Segment row | The six segments of the half in one row of fingers, the top switch MTp next to the centre line |
+| Bottom-plate bars | One metal 3 bar for each segment, and the topp and vcm tracks of the top switch |
+
+Each device has its gate contacts below its channel and its sources and drains above it. A gate goes down on metal 2 to a metal 3 track of the gate channel, a source or drain goes up on metal 2 to a track of the source and drain channel, and metal 4 trunks join the two channels. Metal 5 and TopMetal1 carry only the capacitor plates and their straps.
+
+The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. The 0.2 um pull-down MNB cannot be halved, since 0.1 um is below the kit's smallest width. It sits on the centre line turned by 90 degrees, so its gate crosses the line and the device is its own mirror image. The four shared capacitors sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5.
+
+## Segments
+
+The segments are one row of 32 fingers of 0.6 um by 0.13 um, in the ratio of their capacitors.
+
+| Segment | Bottom plate | Fingers | Width |
+|---|---|---|---|
+| MSp1 | botp1 | 16 | 9.6 um |
+| MSp2 | botp2 | 8 | 4.8 um |
+| MSp3 | botp3 | 4 | 2.4 um |
+| MSp4 | botp4 | 2 | 1.2 um |
+| MSp5 | botp5 | 1 | 0.6 um |
+| MSp6 | botp6 | 1 | 0.6 um |
+
+Sources and drains alternate along the row and every source is on vinp, so the row is one unbroken diffusion with every finger in the same surroundings. The one-finger segments 5 and 6 end the row. A dummy finger with all of its terminals on vss stands at each end of the row, and a substrate guard ring on vss encloses the row with its dummies. The top switch MTp has a guard ring of its own, whose inner side it shares with MTn on the centre line.
+
+Substrate taps run along the booster row, and each n-well has a tap strip on its own bulk net: boost_p and boost_top for the boosters' PMOS devices, vdd for the control and the NAND pull-ups.
+
+## How you run it
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws the cell in Magic in batch and writes `build/layout/newdip_bootstrap.gds` |
+| `make check` | Draws the cell, then runs the pytest cases, among them the mirror check |
+| `signoff run signoff/bootstrap.toml` | DRC, LVS, extraction, the held-output SFDR at every corner on the extracted switch, and the planted fault |
+| `signoff extract signoff/bootstrap.toml newdip_bootstrap` | Writes the extracted netlist, capacitance only, to `build/extracted/newdip_bootstrap.spice` |
+| `make doc/plots/newdip_bootstrap_layout.png` | Draws the picture above |
+
+The mirror check, `tests/test_layout_symmetry.py`, extracts the nets of the GDS with KLayout and compares every net with the net at its mirror image, layer by layer, and every other layer with its mirror. Its own small cases in `tests/cases/mirror_*.txt` show that it fails on a shape drawn longer on one side, a missing via and a wrongly named mirror.
+
+Every stage bench of `signoff/newdip.toml` simulates the extracted switch, through its `[[cell]]` entry with `parasitics = "c"`. The schematic no longer carries the estimated wire loads of the boosted gates.
+
+The planted fault `tests/faults/bootstrap_segment_contact.patch` leaves the last drain contact of segment 1 off its bar, as a slip in the script's segment table would. LVS of `signoff/bootstrap.toml` fails on it.
+
+## Results
+
+| Check | Result | Run |
+|---|---|---|
+| KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml --only drc,lvs` on the final script |
+| LVS, Magic and netgen | match | the same run |
+| Extracted wiring | 467.9 fF in all, capacitance only | `signoff run signoff/bootstrap.toml --only pex,lef` |
+| Mirror check | 0 differences over 44 nets | `make check` |
+
+The extracted wiring adds about 21 fF to each segment gate (gate_p, gate_n) and 43 fF to the top switches' gate (gate_top), against the 5 fF and 3 fF that the schematic had estimated. The long gate-channel tracks of the control add 60 to 64 fF to hold and late_hold and 33 to 41 fF to delay_true and top_late_hold.
+
+The held-output SFDR on the extracted switch is given in the table below, from `signoff sim signoff/newdip.toml sampler --corner typ,cold -j 2` on the final script. The schematic gave about 95 dB.
+
+| Corner | sfdr_db, extracted switch | Limit |
+|---|---|---|
+| typ | pending | 64 dB or more |
+| cold | pending | 64 dB or more |
