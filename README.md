@@ -81,11 +81,12 @@ The project needs `signoff`, the installed sign-off command, which judges every 
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and Python 3 with numpy, scipy, matplotlib and pytest.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Magic, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module.
 
 | Command | What it does |
 |---|---|
 | `make stage` | Runs the stage bench at the typical corner and prints its figures |
+| `make layout` | Draws the bootstrapped switch in Magic and writes its GDS to `build/layout/` |
 | `make check` | Builds the netlists, the d_cosim model and the stage levels, and runs the pytest cases and the logic benches |
 | `make bench BENCH=loop CORNER=slow` | Runs one bench at one corner |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
@@ -97,6 +98,7 @@ CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and
 | Folder | Contents |
 |---|---|
 | `cells/` | The six leaf cells as xschem schematics, with the reason for each size beside the device |
+| `layout/` | The Magic Tcl script that draws the bootstrapped switch, described in `doc/layout.md` |
 | `spice/` | The hand-written top level `newdip_stage` |
 | `rtl/` | The logic in SystemVerilog and the d_cosim wrapper |
 | `tb/` | Self-checking Icarus benches of the logic |
