@@ -6,7 +6,7 @@
 # pair of half-width devices, and the capacitors of the shared booster sit on x = 0.
 
 set cellname newdip_bootstrap
-set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/$cellname.gds"}]
+set output build/layout/$cellname.gds
 set mirror_names {vinp vinn topp topn botp1 botn1 botp2 botn2 botp3 botn3 botp4 botn4 botp5 botn5 botp6 botn6}
 
 drc off
@@ -95,6 +95,7 @@ proc device {name type w l nf right y} {
     return [lindex $xs 0]
 }
 
+# One figure of a placed device
 proc get {name key} {
     global devices
     return [dict get $devices($name) $key]
@@ -283,52 +284,54 @@ proc c0 {i} {global c0 track_pitch; expr {$c0 + $i * $track_pitch}}
 proc c1 {i} {global c1 track_pitch; expr {$c1 + $i * $track_pitch}}
 
 # Booster row, from the centre line out: top booster, control, segment booster.
-# Shared devices are half-width pairs; the 0.2 um sample_bar pull-down cannot be halved
-# and sits on the centre line, turned.
-axis_device MNB nmos 0.2 0.13 $row_b [c1 0] [c0 7] [c0 6]       ;# top_track pull-down
-set x [device MIT nmos 0.5 0.13 1 -1.5 $row_b]                 ;# input device
-set x [device MKT nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# pass gate keeper
-set x [device MSTT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# start device
-set x [device MBT nmos 0.75 0.13 2 [expr {$x - 0.9}] $row_b]   ;# base pull-down
-set x [device MHT nmos 0.75 0.13 2 [expr {$x - 0.9}] $row_b]   ;# late base hold
-set x [device MRT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# pull-down protection
-set x [device MOT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# gate pull-down
-set x [device MCT pmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]    ;# boost_top charger
-set x [device MPT pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# pass device
-set x [device MUT pmos 0.15 0.26 1 [expr {$x - 0.9}] $row_b]   ;# pass gate pull-up
+# Shared devices are half-width pairs; the 0.2 um pull-down MNB cannot be halved
+# below the kit's 0.15 um, so it sits on the centre line, turned.
+# Fingers are at most 1 um wide, so the row is 1 um high.
+axis_device MNB nmos 0.2 0.13 $row_b [c1 0] [c0 7] [c0 6]       ;# whole 0.2 um
+set x [device MIT nmos 0.5 0.13 1 -1.5 $row_b]                 ;# half of 1 um
+set x [device MKT nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
+set x [device MSTT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 1 um
+set x [device MBT nmos 0.75 0.13 2 [expr {$x - 0.9}] $row_b]   ;# half of 3 um, two fingers
+set x [device MHT nmos 0.75 0.13 2 [expr {$x - 0.9}] $row_b]   ;# half of 3 um, two fingers
+set x [device MRT nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# half of 2 um
+set x [device MOT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# half of 1 um
+set x [device MCT pmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]    ;# half of 1 um
+set x [device MPT pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# half of 2 um
+set x [device MUT pmos 0.15 0.26 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
 
 # Control inverters A to G: sample_bar, top_track, delay_true, hold, track, late_hold, top_late_hold
-set x [device MNA nmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]
-set x [device MNC nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MND nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MNE nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MNF nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MNG nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MPA pmos 1 0.13 1 [expr {$x - 2.0}] $row_b]
-set x [device MPB pmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MPC pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MPD pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MPE pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MPF pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
-set x [device MPG pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]
+set x [device MNA nmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]    ;# half of 1 um
+set x [device MNC nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
+set x [device MND nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
+set x [device MNE nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
+set x [device MNF nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
+set x [device MNG nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
+set x [device MPA pmos 1 0.13 1 [expr {$x - 2.0}] $row_b]      ;# half of 2 um
+set x [device MPB pmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
+set x [device MPC pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
+set x [device MPD pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# half of 1 um
+set x [device MPE pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# half of 1 um
+set x [device MPF pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
+set x [device MPG pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
 
 # Segment booster of the p half; its NAND pull-ups share the control well
-set x [device MQp pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# pulldown_p pull-up on hold
-set x [device MWp pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# pulldown_p pull-up on late_hold
-set x [device MOp nmos 1 0.13 2 [expr {$x - 2.0}] $row_b]      ;# gate pull-down, hold
-set x [device MLp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# gate pull-down, late_hold
-set x [device MRp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# pull-down protection
-set x [device MHp nmos 1 0.13 3 [expr {$x - 0.9}] $row_b]      ;# late base hold
-set x [device MBp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# base pull-down
-set x [device MSTp nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# start device
-set x [device MKp nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# pass gate keeper
-set x [device MIp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# input device
-set x [device MUp pmos 0.3 0.26 1 [expr {$x - 2.0}] $row_b]    ;# pass gate pull-up
-set x [device MPp pmos 1 0.13 4 [expr {$x - 0.9}] $row_b]      ;# pass device
-set x [device MCp pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# boost_p charger
+set x [device MQp pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# as drawn, 0.5 um
+set x [device MWp pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# as drawn, 0.5 um
+set x [device MOp nmos 1 0.13 2 [expr {$x - 2.0}] $row_b]      ;# 2 um in two fingers
+set x [device MLp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# 2 um in two fingers
+set x [device MRp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# 2 um in two fingers
+set x [device MHp nmos 1 0.13 3 [expr {$x - 0.9}] $row_b]      ;# 3 um in three fingers
+set x [device MBp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# 2 um in two fingers
+set x [device MSTp nmos 1 0.13 1 [expr {$x - 0.9}] $row_b]     ;# as drawn, 1 um
+set x [device MKp nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# as drawn, 0.5 um
+set x [device MIp nmos 1 0.13 2 [expr {$x - 0.9}] $row_b]      ;# 2 um in two fingers
+set x [device MUp pmos 0.3 0.26 1 [expr {$x - 2.0}] $row_b]    ;# as drawn, 0.3 um
+set x [device MPp pmos 1 0.13 4 [expr {$x - 0.9}] $row_b]      ;# 4 um in four fingers
+set x [device MCp pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# as drawn, 1 um
 set p_end $x
 
-# Segments: one row of 0.6 um fingers, 16, 8, 4, 2, 1 and 1 for segments 1 to 6
+# Segments: one row of 0.6 um fingers, 16, 8, 4, 2, 1 and 1 for segments 1 to 6,
+# so each segment's width follows its share of the array's capacitance
 set x [expr {$p_end + 1.0 + 32 * 0.51}]
 set seg_end [device MSp nmos 0.6 0.13 32 $x $row_s]
 
