@@ -274,11 +274,13 @@ proc axis_device {name type w l y above below gate} {
 }
 
 # Floorplan heights
+# The gate channel keeps an empty track between the long control tracks, and no track of an
+# inverter's input lies next to its output, so that their coupling stays small.
 set track_pitch 0.42
-set c0 12.6          ;# gate channel of the booster row
-set row_b 17.68      ;# booster row
-set c1 19.12         ;# source and drain channel of the booster row
-set row_s 25.62      ;# segment row
+set c0 12.6          ;# gate channel of the booster row, 17 tracks
+set row_b 20.62      ;# booster row
+set c1 22.06         ;# source and drain channel of the booster row
+set row_s 28.56      ;# segment row
 set c2 [expr {$row_s + 1.6}]
 proc c0 {i} {global c0 track_pitch; expr {$c0 + $i * $track_pitch}}
 proc c1 {i} {global c1 track_pitch; expr {$c1 + $i * $track_pitch}}
@@ -287,7 +289,7 @@ proc c1 {i} {global c1 track_pitch; expr {$c1 + $i * $track_pitch}}
 # Shared devices are half-width pairs; the 0.2 um pull-down MNB cannot be halved
 # below the kit's 0.15 um, so it sits on the centre line, turned.
 # Fingers are at most 1 um wide, so the row is 1 um high.
-axis_device MNB nmos 0.2 0.13 $row_b [c1 0] [c0 7] [c0 6]       ;# whole 0.2 um
+axis_device MNB nmos 0.2 0.13 $row_b [c1 0] [c0 12] [c0 10]       ;# whole 0.2 um
 set x [device MIT nmos 0.5 0.13 1 -1.5 $row_b]                 ;# half of 1 um
 set x [device MKT nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
 set x [device MSTT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 1 um
@@ -396,73 +398,74 @@ track [c1 0] {*}[ups [c1 0] MBT 1 MHT 1 MOT 1] 0
 track [c1 1] {*}[ups [c1 1] MCT 1] 0
 track [c1 2] {*}[ups [c1 2] MCT 0 MPT 1 MUT 1] 0 -4.5
 track [c1 3] {*}[ups [c1 3] MPT 0 MRT 0] 0
-track [c1 4] {*}[ups [c1 4] MUT 0 MKT 0 MSTT 0] 0
+track [c1 6] {*}[ups [c1 6] MUT 0 MKT 0 MSTT 0] 0
 track [c1 5] {*}[ups [c1 5] MIT 0 MKT 1 MSTT 1 MBT 0 MBT 2 MHT 0 MHT 2] 0
-track [c1 6] {*}[ups [c1 6] MIT 1] 0 -1.8
+track [c1 4] {*}[ups [c1 4] MIT 1] 0 -1.8
 track [c1 7] {*}[ups [c1 7] MRT 1 MOT 0] 0
 
 # Top booster: gates
-track [c0 0] [down MRT [c0 0]] 0
-track [c0 1] {*}[downs [c0 1] MCT MUT MIT MKT] 0
+track [c0 1] [down MRT [c0 1]] 0
+track [c0 0] {*}[downs [c0 0] MCT MUT MIT MKT] 0
 track [c0 2] [down MPT [c0 2]] 0
-track [c0 6] {*}[downs [c0 6] MBT MOT] 0
+track [c0 10] {*}[downs [c0 10] MBT MOT] 0
 
 # Segment booster: sources and drains
 set cap_x [expr {($p_end + [lindex [get MOp contacts] end]) / 2.0}]
 set cap_top_x [expr {$p_end + 3.7}]
 set cap_bottom_x [expr {$cap_x + 3.0}]
 set well_strap [expr {[lindex [get MCp contacts] 0] - 0.7}]
-set pass_trunk [expr {[lindex [get MPp contacts] 0] + 0.3}]
+set pass_trunk [expr {[lindex [get MPp contacts] 0] + 0.6}]
 track [c1 0] {*}[ups [c1 0] MOp 1 MHp 1 MHp 3 MBp 1]
 track [c1 1] {*}[ups [c1 1] MCp 0 MQp 0 MWp 0]
 track [c1 2] {*}[ups [c1 2] MCp 1 MPp 1 MPp 3 MUp 1] $cap_top_x $well_strap
 track [c1 3] {*}[ups [c1 3] MPp 0 MPp 2 MPp 4 MRp 0 MRp 2] $gate_trunk
-track [c1 4] {*}[ups [c1 4] MUp 0 MKp 0 MSTp 0] $pass_trunk
+track [c1 6] {*}[ups [c1 6] MUp 0 MKp 0 MSTp 0] $pass_trunk
 track [c1 5] {*}[ups [c1 5] MIp 0 MIp 2 MKp 1 MSTp 1 MBp 0 MBp 2 MHp 0 MHp 2] $cap_bottom_x
-track [c1 6] {*}[ups [c1 6] MIp 1] $vinp_trunk
+track [c1 4] {*}[ups [c1 4] MIp 1] $vinp_trunk
 track [c1 7] {*}[ups [c1 7] MRp 1 MLp 0 MLp 2 MQp 1 MWp 1]
 track [c1 8] {*}[ups [c1 8] MLp 1 MOp 0 MOp 2]
 
 # Segment booster: gates
-track [c0 0] [down MRp [c0 0]]
-track [c0 1] {*}[downs [c0 1] MCp MUp MIp MKp] $gate_trunk
+track [c0 1] [down MRp [c0 1]]
+track [c0 0] {*}[downs [c0 0] MCp MUp MIp MKp] $gate_trunk
 track [c0 2] [down MPp [c0 2]] $pass_trunk
 
 # Control: outputs up, inputs down, each output on a trunk to the tracks of its loads
+# Trunks and output tracks are ordered so that no inverter's input runs next to its output.
 track [c1 0] {*}[ups [c1 0] MNA 0 MNC 0 MND 0 MNE 0 MNF 0 MNG 0]
 track [c1 1] {*}[ups [c1 1] MPA 0 MPB 0 MPC 0 MPD 0 MPE 0 MPF 0 MPG 0]
 set x [lindex [get MNA contacts] end]
 foreach {net out gate pair} {
-    sample_bar 2 6 {MPA 1 MNA 1}
-    top_track 3 7 {MPB 1}
-    delay_true 4 2 {MPC 1 MNC 1}
-    hold 5 3 {MPD 1 MND 1}
-    track 6 4 {MPE 1 MNE 1}
-    late_hold 7 5 {MPF 1 MNF 1}
-    top_late_hold 8 8 {MPG 1 MNG 1}
+    sample_bar 2 10 {MPA 1 MNA 1}
+    hold 3 4 {MPD 1 MND 1}
+    top_track 4 12 {MPB 1}
+    late_hold 5 8 {MPF 1 MNF 1}
+    delay_true 6 2 {MPC 1 MNC 1}
+    top_late_hold 7 14 {MPG 1 MNG 1}
+    track 8 6 {MPE 1 MNE 1}
 } {
-    set x [expr {$x - 0.6}]
+    set x [expr {$x - 0.8}]
     set trunks($net) $x
     track [c1 $out] {*}[ups [c1 $out] {*}$pair] $x
     trunk $x [c1 $out] [c0 $gate]
 }
-track [c0 9] {*}[downs [c0 9] MPA MNA] 0
-track [c0 6] {*}[downs [c0 6] MPB MPC MNC] $trunks(sample_bar) 0
+track [c0 16] {*}[downs [c0 16] MPA MNA] 0
+track [c0 10] {*}[downs [c0 10] MPB MPC MNC] $trunks(sample_bar) 0
 track [c0 2] {*}[downs [c0 2] MPD MND] $trunks(delay_true)
-track [c0 3] {*}[downs [c0 3] MPE MNE MBp MOp MQp] $trunks(hold) 0
-track [c0 4] {*}[downs [c0 4] MPF MNF MSTp] $trunks(track) 0
-track [c0 5] {*}[downs [c0 5] MHp MLp MWp] $trunks(late_hold) 0
-track [c0 7] {*}[downs [c0 7] MPG MNG MSTT] $trunks(top_track) 0
-track [c0 8] [down MHT [c0 8]] $trunks(top_late_hold) 0
-pin sample m3 0 [c0 9]
+track [c0 4] {*}[downs [c0 4] MPE MNE MBp MOp MQp] $trunks(hold) 0
+track [c0 6] {*}[downs [c0 6] MPF MNF MSTp] $trunks(track) 0
+track [c0 8] {*}[downs [c0 8] MHp MLp MWp] $trunks(late_hold) 0
+track [c0 12] {*}[downs [c0 12] MPG MNG MSTT] $trunks(top_track) 0
+track [c0 14] [down MHT [c0 14]] $trunks(top_late_hold) 0
+pin sample m3 0 [c0 16]
 
 # Trunks between the channels
-trunk $gate_trunk [c0 1] [c1 3] $s_gate
-trunk $vinp_trunk [c1 6] $s_vinp
-trunk $top_gate_trunk [c0 1] [c1 3] $s_vinp
-trunk $pass_trunk [c0 2] [c1 4]
-trunk 0 [c0 2] [c1 4]
-trunk -1.8 [c1 6] $s_vcm
+trunk $gate_trunk [c0 0] [c1 3] $s_gate
+trunk $vinp_trunk [c1 4] $s_vinp
+trunk $top_gate_trunk [c0 0] [c1 3] $s_vinp
+trunk $pass_trunk [c0 2] [c1 6]
+trunk 0 [c0 2] [c1 6]
+trunk -1.8 [c1 4] $s_vcm
 
 # Taps above the booster row: substrate to vss, wells to vdd or their boost nodes
 set tap_bottom [expr {$row_b + 0.9}]
@@ -499,8 +502,8 @@ strap $well_strap $tap_bottom $tap_top [c1 2]
 # Supplies along the whole row
 track [c1 0] [expr {$p_end - 0.5}] 0
 track [c1 1] $p_end 0
-track [c0 0] $p_end 0
-trunk [expr {$p_end + 0.4}] [c0 0] [c1 1]
+track [c0 1] $p_end 0
+trunk [expr {$p_end + 0.4}] [c0 1] [c1 1]
 track $s_vss [expr {$p_end - 0.5}]
 trunk [expr {$p_end - 0.5}] [c1 0] $s_vss
 pin vdd m3 $p_end [c1 1]
@@ -526,10 +529,10 @@ track 12.0 0 $trunks(delay_true)
 trunk $trunks(delay_true) 12.0 [c0 2]
 capacitor CF 3.5 0 2.15
 top_side CF -6.2
-plate CF top [c0 5]
+plate CF top [c0 8]
 capacitor CG 3.0 0 -2.8
 top_side CG -7.2
-plate CG top [c0 8]
+plate CG top [c0 14]
 wire m5 -1.6 -0.8 -1.0 -0.1
 wire m5 -1.6 4.4 -1.0 5.1
 capacitor CBT 11.5 0 -13.75
