@@ -8,18 +8,20 @@ The picture is drawn by `scripts/plot_layout.py` from the GDS of the committed s
 
 ## Floorplan
 
-The cell is 130.5 um wide and 47.9 um high (6,248 um²). The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
+The cell is 130.5 um wide and 50.8 um high (6,632 um²). The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
 
 | Band, bottom to top | Contents |
 |---|---|
 | Capacitors | CBp under the segment booster, CBn mirrored; on the centre line CD, CF, CG and CBT |
-| Gate channel | Metal 3 tracks that take the booster row's gates |
+| Gate channel | 17 metal 3 tracks that take the booster row's gates, with empty tracks between the long control tracks |
 | Booster row | Top booster next to the centre line, then the control inverters, then the segment booster with its NAND pull-downs |
 | Source and drain channel | Metal 3 tracks that take the booster row's sources and drains, and the segment row's gates and sources |
 | Segment row | The six segments of the half in one row of fingers, the top switch MTp next to the centre line |
 | Bottom-plate bars | One metal 3 bar for each segment, and the topp and vcm tracks of the top switch |
 
 Each device has its gate contacts below its channel and its sources and drains above it. A gate goes down on metal 2 to a metal 3 track of the gate channel, a source or drain goes up on metal 2 to a track of the source and drain channel, and metal 4 trunks join the two channels. Metal 5 and TopMetal1 carry only the capacitor plates and their straps.
+
+The control's hold, track and late_hold reach both segment boosters and cross the centre line, so their tracks are about 110 um long. They lie one empty track apart, and no inverter's input runs beside its output, in the tracks or in the trunks. With minimum spacing their coupling, which switches in opposite directions, had tripled the delay to the segments' opening (see the design failure note on the late segment opening).
 
 The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. The 0.2 um pull-down MNB cannot be halved, since 0.1 um is below the kit's smallest width. It sits on the centre line turned by 90 degrees, so its gate crosses the line and the device is its own mirror image. The four shared capacitors sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5.
 
@@ -62,14 +64,25 @@ The planted fault `tests/faults/bootstrap_segment_contact.patch` leaves the last
 |---|---|---|
 | KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml --only drc,lvs` on the final script |
 | LVS, Magic and netgen | match | the same run |
-| Extracted wiring | 467.9 fF in all, capacitance only | `signoff run signoff/bootstrap.toml --only pex,lef` |
+| Extracted wiring | 411.5 fF in all, capacitance only | `signoff run signoff/bootstrap.toml --only pex` |
 | Mirror check | 0 differences over 44 nets | `make check` |
 
-The extracted wiring adds about 21 fF to each segment gate (gate_p, gate_n) and 43 fF to the top switches' gate (gate_top), against the 5 fF and 3 fF that the schematic had estimated. The long gate-channel tracks of the control add 60 to 64 fF to hold and late_hold and 33 to 41 fF to delay_true and top_late_hold.
+The extracted wiring on the nets that the schematic's estimates covered, and on the control chain, is given below.
 
-The held-output SFDR on the extracted switch is given in the table below, from `signoff sim signoff/newdip.toml sampler --corner typ,cold -j 2` on the final script. The schematic gave about 95 dB.
-
-| Corner | sfdr_db, extracted switch | Limit |
+| Net | Extracted wiring | Schematic estimate |
 |---|---|---|
-| typ | pending | 64 dB or more |
-| cold | pending | 64 dB or more |
+| gate_p, gate_n | 22.9 fF each | 5 fF each |
+| gate_top | 39.5 fF | 3 fF |
+| delay_true, hold, track, late_hold | 33.0, 36.6, 31.4 and 38.3 fF | none |
+| sample_bar, top_track, top_late_hold | 28.9, 25.1 and 30.2 fF | none |
+
+The held-output SFDR comes from the sampler bench of `signoff/newdip.toml`, with the schematic from `signoff sim signoff/newdip.toml sampler --corner typ,cold --schematic -j 2` and with the extracted switch from `signoff sim signoff/newdip.toml sampler --corner typ,cold -j 2` and `--corner slow,fast`, all on the final script.
+
+| Corner | sfdr_db, schematic | sfdr_db, extracted switch | segment_delay_ps, extracted | Limit |
+|---|---|---|---|---|
+| typ | 100.78 | 98.68 | 1679 | 64 dB or more |
+| cold | 97.05 | 85.62 | 2765 | 64 dB or more |
+| slow | | 94.17 | 2713 | 64 dB or more |
+| fast | | 105.2 | 1127 | 64 dB or more |
+
+The extracted switch meets the row at every corner, at worst 85.62 dB at cold, but it loses 11 dB there against the schematic. Its segments open 2.8 ns after the top switches at cold, against 1.2 ns in the schematic, later than the 2.5 ns from the fall of sample to the rise of en. The top switches' gate drive is 0.73 V at cold against 0.93 V in the schematic, because of the wiring on gate_top.
