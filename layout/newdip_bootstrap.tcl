@@ -369,6 +369,7 @@ set bar $c2
 set s_vcm [expr {$c2 + $track_pitch}]
 
 # Segment drains up to the bottom-plate bars, sources down to vinp
+# Drains are the even contacts; each segment is listed with its first and last drain.
 set contacts [get MSp contacts]
 foreach {segment first last} {5 0 0 1 2 16 2 18 24 3 26 28 4 30 30 6 32 32} {
     set xs {}
