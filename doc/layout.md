@@ -62,8 +62,9 @@ The planted fault `tests/faults/bootstrap_segment_contact.patch` leaves the last
 
 | Check | Result | Run |
 |---|---|---|
-| KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml --only drc,lvs` on the final script |
-| LVS, Magic and netgen | match | the same run |
+| KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml -j 2` on the final script |
+| LVS, Magic and netgen | 70 devices and 20 ports match | the same run |
+| Planted fault | LVS fails on it | the same run |
 | Extracted wiring | 411.5 fF in all, capacitance only | `signoff run signoff/bootstrap.toml --only pex` |
 | Mirror check | 0 differences over 44 nets | `make check` |
 
@@ -84,5 +85,7 @@ The held-output SFDR comes from the sampler bench of `signoff/newdip.toml`, with
 | cold | 97.05 | 85.62 | 2765 | 64 dB or more |
 | slow | | 94.17 | 2713 | 64 dB or more |
 | fast | | 105.2 | 1127 | 64 dB or more |
+
+The whole run of `signoff/bootstrap.toml` gave the same four values on the extracted switch. Its verdict is not a pass, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet, so the row counts as met on the schematic and stands in `signoff/pending`.
 
 The extracted switch meets the row at every corner, at worst 85.62 dB at cold, but it loses 11 dB there against the schematic. Its segments open 2.8 ns after the top switches at cold, against 1.2 ns in the schematic, later than the 2.5 ns from the fall of sample to the rise of en. The top switches' gate drive is 0.73 V at cold against 0.93 V in the schematic, because of the wiring on gate_top.
