@@ -8,7 +8,7 @@ The picture is drawn by `scripts/plot_layout.py` from the GDS of the committed s
 
 ## Floorplan
 
-The cell is 130.5 um wide and 50.8 um high (6,632 um²). The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
+The drawn cell is 130.5 um wide and 50.8 um high, 6,632 um² by the area figure of `signoff run signoff/bootstrap.toml -j 2`. The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
 
 | Band, bottom to top | Contents |
 |---|---|
@@ -21,7 +21,7 @@ The cell is 130.5 um wide and 50.8 um high (6,632 um²). The p half lies left of
 
 Each device has its gate contacts below its channel and its sources and drains above it. A gate goes down on metal 2 to a metal 3 track of the gate channel, a source or drain goes up on metal 2 to a track of the source and drain channel, and metal 4 trunks join the two channels. Metal 5 and TopMetal1 carry only the capacitor plates and their straps.
 
-The control's hold, track and late_hold reach both segment boosters and cross the centre line, so their tracks are about 110 um long. They lie one empty track apart, and no inverter's input runs beside its output, in the tracks or in the trunks. With minimum spacing their coupling, which switches in opposite directions, had tripled the delay to the segments' opening (see the design failure note on the late segment opening).
+The control's hold, track and late_hold reach both segment boosters and cross the centre line, so their tracks are about 110 um long. They lie one empty track apart, and no inverter's input runs beside its output, in the tracks or in the trunks. In the first drawn version they lay at the minimum pitch, and the extracted switch opened its segments 4.3 ns after the top switches at cold, against 1.2 ns in the schematic, as the design failure note on the late segment opening describes.
 
 The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. The 0.2 um pull-down MNB cannot be halved, since 0.1 um is below the kit's smallest width. It sits on the centre line turned by 90 degrees, so its gate crosses the line and the device is its own mirror image. The four shared capacitors sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5.
 
