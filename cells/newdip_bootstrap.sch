@@ -51,7 +51,6 @@ T {MRT: protects the pull-down from the boosted
 gate} 880 -240 0 0 0.2 0.2 {}
 T {MOT: gate pull-down, 1u so its edge does not
 kick the gate below vss} 880 100 0 0 0.2 0.2 {}
-T {CWT: gate route to both top switches} 1040 -360 0 0 0.2 0.2 {}
 T {MSp1: segment, 16 of 32 units of width} -4510 -300 0 0 0.2 0.2 {}
 T {MSp2: segment, 8 of 32 units of width} -4330 -330 0 0 0.2 0.2 {}
 T {MSp3: segment, 4 of 32 units of width} -4150 -300 0 0 0.2 0.2 {}
@@ -80,7 +79,6 @@ T {MQp: holds the pull-down node at vdd in
 track, so MRp sees at most vin} -1590 -260 0 0 0.2 0.2 {}
 T {MWp: holds the pull-down node at vdd until
 late_hold rises} -1290 -60 0 0 0.2 0.2 {}
-T {CWp: gate route along six segments} -1810 -360 0 0 0.2 0.2 {}
 T {MSn1: as MSp1} 4510 -300 0 1 0.2 0.2 {}
 T {MSn2: as MSp2} 4330 -330 0 1 0.2 0.2 {}
 T {MSn3: as MSp3} 4150 -300 0 1 0.2 0.2 {}
@@ -101,7 +99,6 @@ T {MLn: as MLp} 1970 150 0 1 0.2 0.2 {}
 T {MOn: as MOp} 1970 330 0 1 0.2 0.2 {}
 T {MQn: as MQp} 1590 -260 0 1 0.2 0.2 {}
 T {MWn: as MWp} 1290 -60 0 1 0.2 0.2 {}
-T {CWn: as CWp} 1810 -360 0 1 0.2 0.2 {}
 C {iopin.sym} -4670 120 0 1 {name=p1 lab=vinp}
 C {iopin.sym} 4670 120 0 0 {name=p2 lab=vinn}
 C {iopin.sym} -4470 -200 0 0 {name=p3 lab=botp1}
@@ -148,7 +145,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -200 40 0 0 {name=MBT l=0.13u w=3u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 40 0 0 {name=MHT l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -160 0 0 {name=MRT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 40 0 0 {name=MOT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1020 -260 0 0 {name=CWT model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -920 0 0 0 {name=MTp l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -740 0 0 0 {name=MTn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -3030 -460 0 0 {name=CBp model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
@@ -162,7 +158,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -3050 40 0 0 {name=MBp l=0.13u w=2u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} -2790 40 0 0 {name=MHp l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2030 -160 0 0 {name=MRp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2030 260 0 0 {name=MOp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1830 -260 0 0 {name=CWp model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -4490 0 0 0 {name=MSp1 l=0.13u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -4310 0 0 0 {name=MSp2 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -4130 0 0 0 {name=MSp3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -180,7 +175,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3050 40 0 1 {name=MBn l=0.13u w=2u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 2790 40 0 1 {name=MHn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2030 -160 0 1 {name=MRn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2030 260 0 1 {name=MOn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1830 -260 0 1 {name=CWn model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4490 0 0 1 {name=MSn1 l=0.13u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4310 0 0 1 {name=MSn2 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4130 0 0 1 {name=MSn3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -351,8 +345,6 @@ N 840 -130 840 10 {}
 N 840 70 840 560 {}
 N 800 40 770 40 {}
 N -220 -640 -250 -640 {}
-N 840 -320 1020 -320 {}
-N 1020 -320 1020 -290 {}
 N -4470 0 -4460 0 {}
 N -4460 0 -4460 50 {}
 N -4470 -30 -4470 -200 {}
@@ -462,8 +454,6 @@ N -2010 -40 -1350 -40 {}
 N -2010 290 -2010 560 {}
 N -2050 260 -2080 260 {}
 N -3070 -640 -3100 -640 {}
-N -2010 -320 -1830 -320 {}
-N -1830 -320 -1830 -290 {}
 N 4470 0 4460 0 {}
 N 4460 0 4460 50 {}
 N 4470 -30 4470 -200 {}
@@ -573,8 +563,6 @@ N 2010 -40 1350 -40 {}
 N 2010 290 2010 560 {}
 N 2050 260 2080 260 {}
 N 3070 -640 3100 -640 {}
-N 2010 -320 1830 -320 {}
-N 1830 -320 1830 -290 {}
 C {lab_wire.sym} -7010 -400 0 0 {name=l1 lab=sample_bar}
 C {lab_wire.sym} -6790 -400 0 0 {name=l2 lab=delay_true}
 C {lab_pin.sym} -6730 -170 0 1 {name=l3 lab=vss}
@@ -604,7 +592,6 @@ C {lab_wire.sym} 840 -60 0 0 {name=l26 lab=pulldown_top}
 C {lab_pin.sym} 770 40 0 0 {name=l27 lab=sample_bar}
 C {lab_wire.sym} 840 -300 0 0 {name=l28 lab=gate_top}
 C {lab_pin.sym} -250 -640 0 0 {name=l29 lab=gate_top}
-C {lab_pin.sym} 1020 -230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} -4460 50 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} -4280 50 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} -4100 50 0 1 {name=l33 lab=vss}
@@ -632,7 +619,6 @@ C {lab_wire.sym} -2010 -60 0 0 {name=l54 lab=pulldown_p}
 C {lab_pin.sym} -2080 260 0 0 {name=l55 lab=hold}
 C {lab_wire.sym} -2010 -300 0 0 {name=l56 lab=gate_p}
 C {lab_pin.sym} -3100 -640 0 0 {name=l57 lab=gate_p}
-C {lab_pin.sym} -1830 -230 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 4460 50 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 4280 50 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 4100 50 0 0 {name=l61 lab=vss}
@@ -660,4 +646,3 @@ C {lab_wire.sym} 2010 -60 0 0 {name=l82 lab=pulldown_n}
 C {lab_pin.sym} 2080 260 0 1 {name=l83 lab=hold}
 C {lab_wire.sym} 2010 -300 0 0 {name=l84 lab=gate_n}
 C {lab_pin.sym} 3100 -640 0 1 {name=l85 lab=gate_n}
-C {lab_pin.sym} 1830 -230 0 0 {name=l86 lab=vss}

@@ -32,7 +32,6 @@ XMBT base_top sample_bar vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMHT base_top top_late_hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMRT gate_top vdd pulldown_top vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMOT pulldown_top sample_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XCWT gate_top vss cparasitic C=3f
 XMTp topp gate_top vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMTn topn gate_top vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XCBp boost_p base_p cap_cmim w=18.2u l=18.2u m=1
@@ -46,7 +45,6 @@ XMBp base_p hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMHp base_p late_hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMRp gate_p vdd pulldown_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMOp stack_p hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XCWp gate_p vss cparasitic C=5f
 XMSp1 botp1 gate_p vinp vss sg13_lv_nmos w=9.6u l=0.13u ng=1 m=1
 XMSp2 botp2 gate_p vinp vss sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1
 XMSp3 botp3 gate_p vinp vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
@@ -64,7 +62,6 @@ XMBn base_n hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMHn base_n late_hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMRn gate_n vdd pulldown_n vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMOn stack_n hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XCWn gate_n vss cparasitic C=5f
 XMSn1 botn1 gate_n vinn vss sg13_lv_nmos w=9.6u l=0.13u ng=1 m=1
 XMSn2 botn2 gate_n vinn vss sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1
 XMSn3 botn3 gate_n vinn vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
