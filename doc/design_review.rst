@@ -24,7 +24,7 @@ Findings of the first review
      - serious
      - With top-plate sampling the preamp is overdriven while tracking, and its signal-dependent charge reaches Cf as an S-shaped error near -41 dBc.
      - Bottom-plate sampling keeps the preamp inputs at vcm at the sampling instant and at the end of amplification.
-     - Stage bench ``error_lsb`` with the error plotted against the input (``stage_error.png`` in the run folder). The fixture that forces a code with and without the preamp is not built yet.
+     - Stage bench ``error_lsb`` with the error plotted against the input (``stage_error.png`` in the run folder). The forced-code fixture of ``make review-dr2`` samples eight DC levels, forces their codes without the logic and amplifies, with and without the preamp and latch on the top plates. On the schematic switch the two residues differed by at most 0.028 LSB (10-bit, input-referred) at fast, 0.019 at typ, 0.018 at slow and 0.012 at cold.
    * - DR3
      - serious
      - A running clock in power-down lets 25 to 50 flip-flops draw 50 to 300 uA against the 10 uA limit.
@@ -34,7 +34,7 @@ Findings of the first review
      - serious
      - Back-end hold, amplifier disconnect and reset on one edge let the reset collapse the residue before the back-end opens.
      - The back-end holds at R_19, the amplifier disconnects and resets at F_19, and the reset is released at F_8.
-     - Stage bench prints the amplifier output 0.2 ns before R_19 beside the held residue for every level, and ``hold_step_mv`` as their largest difference. The make target that moves the back-end edge is not built yet.
+     - Stage bench prints the amplifier output 0.2 ns before R_19 beside the held residue for every level, and ``hold_step_mv`` as their largest difference. ``make review-dr4`` moves the back-end's edge by 0.3 ns either way over eight conversions at slow and fast. On the schematic switch the held residue moved by at most 0.0054 LSB (10-bit, input-referred) after the first conversion from power-on, whose residue is still rising and moved by 0.056 LSB at slow.
    * - DR5
      - serious
      - Dropping only the flipped conversions from the gain estimate biases it by 2.5% and costs 4 dB of SNDR.
@@ -74,7 +74,7 @@ Findings of the first review
      - minor
      - valid after ten conversions comes 1105 ns after pd falls.
      - valid rises with the ninth conversion, about 905 ns after pd falls (see R4).
-     - Wakeup bench ``wake_ns`` at every corner. The release mid-cycle is in the bench and in the logic bench. A release on a clock edge in the wakeup bench is not built yet.
+     - Wakeup bench ``wake_ns`` at every corner, with pd released on a falling clock edge. ``make review-dr12`` releases it on a rising edge instead. On the schematic switch, with valid on the ninth conversion, that run gave 910.3 ns and no unsettled valid residue at every corner.
    * - DR13
      - minor
      - A switch at 64 dB SFDR and a 4096-sample gain estimate leave SNDR below the 59 dB stretch row.
@@ -112,3 +112,22 @@ Cases from the second reading
      - The range row sees each level with one dither sign only, so a late threshold can hide behind the sign that was drawn.
      - ``residue_max_v`` takes the undithered residue of each level and reports the largest magnitude over every sign that its code allows.
      - Pytest cases with a late threshold under both signs, and the stage bench at every corner.
+
+Findings of the review of the first landing
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - a
+     - serious
+     - The bootstrapped switch put 1.49 to 1.57 V across MPG, MSTT, MHT and MND for a few hundred picoseconds at typ. The top boost base fell below vss when tracking started, and the long-channel delay inverters were kicked past the rails.
+     - Minimum-length delay inverters with cap_cmim loads, 3 um top base holds, a gate discharge gated by hold and late_hold that keeps the node under each cascode at vdd in track, and smaller buffers.
+     - Row ``bootstrap_overstress`` on ``benches/overstress.sp`` at every corner. On the schematic switch the worst device sits 0.067 to 0.076 V above vdd.
+
