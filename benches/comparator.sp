@@ -7,11 +7,8 @@ vmeterpre vdd vddpre 0
 vmetersa vdd vddsa 0
 vpd pd 0 0
 
-* Bias diode fed with 10 uA in place of newdip_bias
-* Give the bench current source 10 Mohm of output resistance. With an ideal source, a few mismatch samples stopped on a clock edge with the time step too small at vbn.
-ibias vdd vbn 10u
-rbiasoutput vdd vbn 10meg
-xdiode vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+* Bias generator, as in the stage
+xbias pd vbn vbp vdd vss newdip_bias
 
 * Comparator clock, 200 MHz, high for the first half of each cycle
 vclock clocksource 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)

@@ -10,8 +10,10 @@ The cause is not proven. In the failing decks vbn was set only by the ideal 10 u
 
 ## Fix
 
-The bench current source has 10 Mohm of output resistance, which moves the bias current by 78 nA (0.8%). With it all 30 mismatch samples at typ and the typ, slow, cold and fast corners ran to the end. Because the fix is empirical, run the mismatch samples again after you change the preamp or the bench, and treat a recurrence as this fault rather than as a design failure.
+The bench current source was given 10 Mohm of output resistance, which moved the bias current by 78 nA (0.8%). With it all 30 mismatch samples at typ and the typ, slow, cold and fast corners ran to the end.
+
+The bench now takes vbn from newdip_bias, as the stage does, and the bench source, its resistor and the bench diode are gone. With the real bias all 30 mismatch samples at typ ran to the end with no time-step failure, and the offset sigma is 1.75 mV. The fault did not return, so nothing more was needed. Because the first fix was empirical, run the mismatch samples again after you change the preamp, the bias or the bench, and treat a recurrence as this fault rather than as a design failure.
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the schematic, made while the block was designed.
+The figures of the first fix come from ngspice runs of the schematic, made while the block was designed. The run with the real bias is `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4` on the schematic.
