@@ -47,6 +47,9 @@ xpreampn topn vss cparasitic c=20f
 xsummingp topp vss cparasitic c=15f
 xsummingn topn vss cparasitic c=15f
 
+* Start the references and common mode at their levels
+.ic v(vrefp)={vrefp} v(vrefn)={vrefn} v(vcm)={vcm}
+
 .control
 set num_threads=1
 set settle = 2
@@ -54,9 +57,11 @@ set count = 100
 
 * Run two settling conversions and 100 measured ones
 * A conversion is 100 ns and each sample is taken 25 ns into it, 7.5 ns after en rises.
+* The run starts from power-on, since the operating point converges only through the
+* transient fallback, with the boost capacitors charging in the first hold phase.
 save topp topn vinp vcm xboot.gate_p xboot.gate_top
 let stop = ($settle + $count - 1) * 100n + 25n + 1n
-tran 50p $&stop 0 100p
+tran 50p $&stop 0 100p uic
 
 * Measure both boosted gate drives late in a track phase
 let drive = v(xboot.gate_p) - v(vinp)
