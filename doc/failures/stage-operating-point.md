@@ -12,6 +12,8 @@ At DC the stage has bistable latches (the StrongARM's SR latch), floating boost 
 
 The stage, power, powerdown and wakeup benches start from power-on (`.tran ... uic`): every node starts at zero, the logic is held in reset by rst_n, and the bias generator starts itself. The first conversion is not used. At the typical corner the second conversion already gives the ideal residue within 0.2 mV (-0.3124 V against -0.3125 V at level 0).
 
+The sampler bench, which holds the bootstrapped switch and the CDAC without the logic, met the same problem in a milder form: gmin and source stepping failed and its operating point came only from ngspice's transient fallback. It now starts from power-on too (`tran ... uic`), with the references and vcm set to their levels by `.ic`. Its first two conversions, which are not measured, charge the boost capacitors. At the typical corner sfdr_db moved from 100.91 dB to 100.87 dB.
+
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the stage deck on the schematic, made while the stage was put together.
+The figures in this note come from ngspice runs of the stage deck on the schematic, made while the stage was put together. The sampler figures come from `signoff sim signoff/newdip.toml sampler --corner typ -j 1` on the schematic, before and after the change.
