@@ -53,11 +53,14 @@ logic-bench:
 	@vvp -n build/logic/dpcsn.vvp | grep -v '\$$finish'
 	@vvp -n build/logic/sar.vvp | grep -v '\$$finish'
 
-# Stage bench input levels
-levels: tests/cases/stage_levels.inc
+# Stage and threshold bench input levels
+levels: tests/cases/stage_levels.inc tests/cases/threshold_levels.inc
 
 tests/cases/stage_levels.inc: newdip/levels.py scripts/make_stage_levels.py
 	$(PYTHON) scripts/make_stage_levels.py $@
+
+tests/cases/threshold_levels.inc: newdip/levels.py scripts/make_stage_levels.py
+	$(PYTHON) scripts/make_stage_levels.py $@ --thresholds
 
 # Measurement and model tests
 test:

@@ -23,14 +23,14 @@ Rpd pdsource pd 50
 Xbias pd vbn vbp vdd 0 newdip_bias
 
 * amplifier with its loads
-* CDAC of 32 Cu a side, the preamplifier input as 20 fF of wire load until that cell exists,
-* and the back-end as 100 fF a side without its switch.
+* CDAC of 32 Cu a side, the preamplifier on the summing nodes as in the stage, with the
+* latch behind it in reset, and the back-end as 100 fF a side without its switch.
 .subckt loaded inp inn outp outn dacp dacn amp rst vcm vbn vbp pd vdd vss
 Xdut inp inn outp outn amp rst vcm vbn vbp pd vdd vss newdip_resamp
 XCdacp inp dacp cap_cmim w=3.11u l=3.11u m=32
 XCdacn inn dacn cap_cmim w=3.11u l=3.11u m=32
-XCpreampp inp vss cparasitic C=20f
-XCpreampn inn vss cparasitic C=20f
+Xpreamp inn inp prep pren vbn pd vdd vss newdip_preamp
+Xlatch prep pren vss compp compn vdd vss newdip_strongarm
 XCbackp outp vss cap_cmim w=8.1u l=8.1u m=1
 XCbackn outn vss cap_cmim w=8.1u l=8.1u m=1
 .ends

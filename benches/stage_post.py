@@ -8,26 +8,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from newdip.levels import SETTLING, level_volts, sequence  # noqa: E402
-from newdip.records import code_value, logic_bits, read_table  # noqa: E402
-from newdip.residue import (Conversion, error_lsb, fit_gain, gain_error_pct,  # noqa: E402
+from newdip.records import read_table  # noqa: E402
+from newdip.residue import (decode_rows, error_lsb, fit_gain, gain_error_pct,  # noqa: E402
                             reconstruction_errors, residue_max_v)
 
 COLUMNS = 16
 
 
 def load(run_dir, vdd):
-    table = read_table(run_dir / "stage_rows.txt", COLUMNS, rows=len(sequence()))
     levels = sequence()
-    conversions, amplifier = [], []
-    for row, index in zip(table, levels):
-        # Check that the row belongs to a conversion that sampled when expected
-        logic_bits([row[1]], vdd)
-        if row[1] < vdd / 2:
-            raise SystemExit(f"conversion {int(row[0])}: sample is low 1 ns after R_0")
-        bits = logic_bits(row[4:16], vdd)
-        conversions.append(Conversion(vin=level_volts(index), code=code_value(bits[0:5]),
-                                      code_new=code_value(bits[5:10]), residue=row[3]))
-        amplifier.append(row[2])
+    table = read_table(run_dir / "stage_rows.txt", COLUMNS, rows=len(levels))
+    conversions, amplifier = decode_rows(table, [level_volts(index) for index in levels], vdd)
     return levels, conversions, amplifier
 
 

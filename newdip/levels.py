@@ -1,4 +1,4 @@
-"""Input levels of the stage bench."""
+"""Input levels of the stage and threshold benches."""
 
 STAGE_LSB = 1.0 / 32
 LEVELS = 64
@@ -8,6 +8,22 @@ ORDER_STRIDE = 37
 CONVERSION_NS = 100.0
 CHANGE_NS = 50.0
 RAMP_NS = 1.0
+
+# Threshold bench: two settling conversions, then 0.05 mV either side of the thresholds of
+# codes 1, 16 and 31, and 0.05 mV inside both ends of the input range. The input changes
+# sign from each conversion to the next.
+THRESHOLD_SETTLING = (32, 0)
+THRESHOLD_STEP = 0.05e-3
+THRESHOLD_LEVELS = (
+    15 * STAGE_LSB + THRESHOLD_STEP,
+    -15 * STAGE_LSB - THRESHOLD_STEP,
+    THRESHOLD_STEP,
+    -15 * STAGE_LSB + THRESHOLD_STEP,
+    15 * STAGE_LSB - THRESHOLD_STEP,
+    -THRESHOLD_STEP,
+    0.5 - THRESHOLD_STEP,
+    -0.5 + THRESHOLD_STEP,
+)
 
 
 def level_volts(index):
@@ -23,13 +39,21 @@ def sequence():
     return list(SETTLING) + measured
 
 
-def pwl_points(first_start_ns, side):
+def threshold_sequence():
+    """Differential input of every threshold bench conversion: settling, then the levels."""
+    settling = [level_volts(index) for index in THRESHOLD_SETTLING]
+    return settling + list(THRESHOLD_LEVELS)
+
+
+def pwl_points(first_start_ns, side, inputs=None):
     """PWL corners of one input side, as offsets from vcm, changing mid-amplification."""
+    if inputs is None:
+        inputs = [level_volts(index) for index in sequence()]
     sign = 1.0 if side == "p" else -1.0
     points = []
     previous = None
-    for n, index in enumerate(sequence()):
-        volts = sign * level_volts(index) / 2
+    for n, differential in enumerate(inputs):
+        volts = sign * differential / 2
         if previous is None:
             points.append((0.0, volts))
         else:

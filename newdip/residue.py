@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .levels import STAGE_LSB
-from .records import RecordError
+from .records import RecordError, code_value, logic_bits
 
 ADC_LSB = 1.0 / 1024
 NOMINAL_GAIN = 8.0
@@ -17,6 +17,27 @@ class Conversion:
     code: int
     code_new: int
     residue: float
+
+
+def decode_rows(table, inputs, vdd):
+    """Conversions and the amplifier output before R_19 from a bench's conversion rows.
+
+    Each row holds the conversion number, sample 1 ns after R_0, the amplifier output
+    0.2 ns before R_19, the held residue, code1 to code5, code_new1 to code_new5 and
+    any further logic outputs, each of which must sit at a rail.
+    """
+    if len(table) != len(inputs):
+        raise RecordError(f"{len(table)} conversion rows for {len(inputs)} inputs")
+    conversions, amplifier = [], []
+    for row, vin in zip(table, inputs):
+        # Check that the row belongs to a conversion that sampled when expected
+        if logic_bits([row[1]], vdd)[0] != 1:
+            raise RecordError(f"conversion {int(row[0])}: sample is low 1 ns after R_0")
+        bits = logic_bits(row[4:], vdd)
+        conversions.append(Conversion(vin=vin, code=code_value(bits[0:5]),
+                                      code_new=code_value(bits[5:10]), residue=float(row[3])))
+        amplifier.append(float(row[2]))
+    return conversions, amplifier
 
 
 def dither_applied(conversion):
@@ -82,3 +103,38 @@ def residue_max_v(conversions):
     """Largest residue over the levels and both dither signs, in volts."""
     gain, _ = fit_gain(conversions)
     return float(max(worst_residue(c, gain) for c in conversions))
+
+
+def ideal_code(vin):
+    """Code of an ideal search, with thresholds at (c - 16) LSB."""
+    return int(np.clip(np.floor(vin / STAGE_LSB + 16), 0, 31))
+
+
+def msb_attenuation(inputs, top_plates):
+    """Top-plate step over the ideal 8-LSB step of the first decision, at code-16 levels.
+
+    top_plates holds the differential top-plate voltage before the first and the second
+    strobe of each conversion. Only conversions within one LSB of the code-16 threshold
+    are used, where the first strobe sees the top plates near balance.
+    """
+    steps = [abs(second - first) / (8 * STAGE_LSB)
+             for vin, (first, second) in zip(inputs, top_plates) if abs(vin) < STAGE_LSB]
+    if not steps:
+        raise RecordError("no conversion near the code-16 threshold to take the attenuation from")
+    if not all(0 < step <= 1 for step in steps):
+        raise RecordError(f"top-plate step outside (0, 1] of the ideal one: {steps}")
+    return float(np.mean(steps))
+
+
+def strobe_settling_lsb(top_plates, attenuation):
+    """Largest top-plate change from 0.1 ns before a strobe to 0.1 ns before the next DAC update.
+
+    top_plates holds (before the strobe, before the update) pairs of the differential
+    top-plate voltage. The change is referred to the stage input through the attenuation
+    and given in stage LSB.
+    """
+    if not top_plates:
+        raise RecordError("no strobes to take the settling from")
+    if not 0 < attenuation <= 1:
+        raise RecordError(f"attenuation {attenuation} outside (0, 1]")
+    return float(max(abs(before - after) for before, after in top_plates) / attenuation / STAGE_LSB)
