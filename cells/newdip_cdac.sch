@@ -248,7 +248,7 @@ C {lab_pin.sym} 1020 4230 0 0 {name=l162 lab=botp1}
 C {lab_pin.sym} 980 4200 0 0 {name=l163 lab=dacp1}
 C {lab_pin.sym} 1020 4170 0 0 {name=l164 lab=pmidp1}
 C {lab_pin.sym} 1020 4200 0 0 {name=l165 lab=vrefp}
-T {pull-up, tau under 0.25 ns at cold} 1040 4140 0 0 0.2 0.2 {}
+T {pull-up, MSB plate to 63% in 0.41 ns at cold} 1040 4140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4400 0 0 {name=MNDp1 l=0.13u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 4370 0 0 {name=l166 lab=botp1}
 C {lab_pin.sym} 980 4400 0 0 {name=l167 lab=dacp1}
@@ -372,7 +372,7 @@ C {lab_pin.sym} 1020 6030 0 0 {name=l258 lab=botn1}
 C {lab_pin.sym} 980 6000 0 0 {name=l259 lab=dacn1}
 C {lab_pin.sym} 1020 5970 0 0 {name=l260 lab=pmidn1}
 C {lab_pin.sym} 1020 6000 0 0 {name=l261 lab=vrefp}
-T {pull-up, tau under 0.25 ns at cold} 1040 5940 0 0 0.2 0.2 {}
+T {pull-up, MSB plate to 63% in 0.41 ns at cold} 1040 5940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 6200 0 0 {name=MNDn1 l=0.13u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 6170 0 0 {name=l262 lab=botn1}
 C {lab_pin.sym} 980 6200 0 0 {name=l263 lab=dacn1}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 5020 6370 0 0 {name=l346 lab=nmidn6}
 C {lab_pin.sym} 4980 6400 0 0 {name=l347 lab=en}
 C {lab_pin.sym} 5020 6430 0 0 {name=l348 lab=vrefn}
 C {lab_pin.sym} 5020 6400 0 0 {name=l349 lab=vss}
-T {driver widths follow each element's load in series with the rest of the array, for tau under 0.25 ns at cold} 1000 3800 0 0 0.2 0.2 {}
+T {driver widths follow each element's load in series with the rest of the array; at cold the MSB plate takes 0.71 ns to 63% falling, and the top plates move by 0.03 LSB after a strobe} 1000 3800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=MPINV l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4030 0 0 {name=l350 lab=enable_bar}
 C {lab_pin.sym} -20 4000 0 0 {name=l351 lab=en}
