@@ -27,6 +27,7 @@ run
 * Sample each conversion held after the release
 shell rm -f wake_rows.txt
 let amplifier_out = v(resp) - v(resn)
+let amplifier_common = (v(resp) + v(resn)) / 2
 let half = v(vdd)[0] / 2
 meas tran first_sample when v(xstage.sample)=$&half rise=1 td=200n
 let conversion = 1
@@ -37,6 +38,7 @@ while conversion <= 20
   let code_time = hold_time + 1n
   let at_open = hold_time + 20p
   meas tran held find amplifier_out at=$&at_open
+  meas tran common find amplifier_common at=$&at_open
   meas tran c1 find v(code1) at=$&code_time
   meas tran c2 find v(code2) at=$&code_time
   meas tran c3 find v(code3) at=$&code_time
@@ -48,7 +50,7 @@ while conversion <= 20
   meas tran n4 find v(code_new4) at=$&code_time
   meas tran n5 find v(code_new5) at=$&code_time
   meas tran vld find v(valid) at=$&code_time
-  echo "$&hold_time $&held $&c1 $&c2 $&c3 $&c4 $&c5 $&n1 $&n2 $&n3 $&n4 $&n5 $&vld" >> wake_rows.txt
+  echo "$&hold_time $&held $&c1 $&c2 $&c3 $&c4 $&c5 $&n1 $&n2 $&n3 $&n4 $&n5 $&vld $&common" >> wake_rows.txt
   let conversion = conversion + 1
 end
 echo "wakeup: wrote 20 conversion rows"

@@ -8,10 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from newdip.records import code_value, logic_bits, read_table  # noqa: E402
-from newdip.wake import wake_figures  # noqa: E402
+from newdip.wake import settled_from, settled_values, wake_figures  # noqa: E402
 
 RELEASE_NS = 200.0
-COLUMNS = 13
+COLUMNS = 14
 
 
 def main():
@@ -21,7 +21,7 @@ def main():
     table = read_table(run_dir / "wake_rows.txt", COLUMNS, rows=20)
 
     # Decode each held conversion
-    hold_ns, residues, signs, valid = [], [], [], []
+    hold_ns, residues, signs, valid, common = [], [], [], [], []
     for row in table:
         bits = logic_bits(row[2:13], vdd)
         code, code_new = code_value(bits[0:5]), code_value(bits[5:10])
@@ -29,10 +29,21 @@ def main():
         residues.append(row[1])
         signs.append(code_new - code)
         valid.append(bool(bits[10]))
-        print(f"  held at {row[0] * 1e9:7.1f} ns code {code:2d} code_new {code_new:2d} "
-              f"residue {row[1]:+.4f} V valid {int(bits[10])}")
+        common.append(row[13])
+
+    # Print each conversion against its settled residue
+    settled = settled_values(residues, signs)
+    lines = []
+    print("conversion, hold, codes, residue, share off settled, valid, output common mode")
+    for k, (hold, residue, sign, flag, cm) in enumerate(zip(hold_ns, residues, signs, valid, common), start=1):
+        share = 100 * (residue - settled[sign]) / abs(settled[sign])
+        lines.append(f"{k} {hold:.2f} {residue:.6f} {sign:d} {settled[sign]:.6f} {share:.4f} {int(flag)} {cm:.5f}")
+        print(f"  {k:2d} held at {hold:7.1f} ns dither {sign:+d} residue {residue:+.4f} V "
+              f"off settled {share:+7.3f}% valid {int(flag)} common mode {cm:.4f} V")
+    (run_dir / "wake_settling.txt").write_text("\n".join(lines) + "\n")
 
     wake_ns, unsettled = wake_figures(RELEASE_NS, hold_ns, residues, signs, valid)
+    print(f"settled_conversion = {settled_from(residues, signs) + 1}")
     print(f"wake_ns = {wake_ns:.1f}")
     print(f"valid_unsettled = {unsettled}")
 

@@ -23,6 +23,18 @@ def within(residue, settled):
     return abs(residue - settled) <= SETTLED_SHARE * abs(settled)
 
 
+def settled_from(residues, signs):
+    """Index of the first conversion from which every residue stays within 1% of settled."""
+    settled = settled_values(residues, signs)
+    inside = [within(r, settled[s]) for r, s in zip(residues, signs)]
+    first = len(inside)
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    if first == len(inside):
+        raise RecordError("the last residue is outside 1% of settled")
+    return first
+
+
 def wake_figures(release_ns, hold_ns, residues, signs, valid):
     """Wake time in ns and the count of valid residues outside 1% of settled.
 
@@ -36,13 +48,7 @@ def wake_figures(release_ns, hold_ns, residues, signs, valid):
         raise RecordError("a conversion is held before power-down is released")
     settled = settled_values(residues, signs)
     inside = [within(r, settled[s]) for r, s in zip(residues, signs)]
-
-    # Find the first conversion after which every residue stays inside
-    first_settled = count
-    while first_settled > 0 and inside[first_settled - 1]:
-        first_settled -= 1
-    if first_settled == count:
-        raise RecordError("the last residue is outside 1% of settled")
+    first_settled = settled_from(residues, signs)
 
     flagged = [i for i in range(count) if valid[i]]
     if not flagged:
