@@ -22,6 +22,10 @@ With the hold capacitors set directly, the control node follows the outputs thro
 
 Half of each output load sits on the control node. In reset, with the outputs held at vcm, a switch puts the control node at vbp, so the hold capacitors hold vcm - vbp after every reset and no refresh capacitor is needed. The hold capacitors are 100 fF, which raises the divider to about 0.4 by calculation. The tail has 15 fingers so that the first-stage loads and the output drivers carry their nominal currents at typ. The switched output common mode at the end of amplification is now within 45 mV of the .op value at every corner.
 
+## Common mode at slow
+
+At slow the output common mode at the end of amplification settles 44 to 47 mV below vcm (0.603 to 0.607 V from the fifth conversion after pd falls), and gets there over the first three to four conversions (0.567 V at the second, 0.599 V at the third). The offset is accepted, not aimed for. The CMFB is proportional: its hold capacitors are set in every reset and nothing integrates the remaining error, so the end-of-amplification common mode keeps the offset that the current ratio of the tail and the output drivers leaves at ss, 1.08 V and 100 C. The slow approach follows the first stage's common-mode sense node and the bias, which settle over a few hundred ns after pd falls. Neither reaches the residue, which is differential. From the second conversion on, the residue is within 0.06% of its settled value at slow, and at a full 0.375 V residue the outputs span 0.42 to 0.79 V. The loop bench at slow gives 0.44% of gain error on the large step at this common mode.
+
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the schematic, made while the block was designed.
+The figures in this note come from ngspice runs of the schematic, made while the block was designed. The common-mode figures at slow come from `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4` and `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4` on the schematic, after the loop bench took the real preamp.
