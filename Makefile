@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist levels test check bench stage signoff clean
+.PHONY: all netlist levels test check bench stage signoff crossings clean
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -77,6 +77,24 @@ bench: all
 # Run the stage bench at the typical corner
 stage: all
 	signoff sim signoff/newdip.toml stage --corner typ -j 1
+
+# Run the crossed corners one at a time and write their table
+# Each signoff sim empties its run folder, so the figures of each crossing are kept apart.
+CROSSINGS := ss_1v32_0c ss_1v32_100c ff_1v08_100c ff_1v32_100c tt_1v08_0c ss_bcs_1v08_100c ff_wcs_1v32_0c
+CROSSING_BENCHES := sampler comparator loop startup powerdown wakeup
+CROSSING_JOBS ?= 4
+
+crossings: all
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	  echo "crossings: running $$crossing"; \
+	  rm -rf build/crossings/$$crossing && mkdir -p build/crossings/$$crossing; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$crossing -j $(CROSSING_JOBS) \
+	    > build/crossings/$$crossing/sim.log 2>&1; \
+	  cp build/signoff/crossings.sim.*/spec/wakeup/$$crossing/wake_settling.txt build/crossings/$$crossing/ 2>/dev/null; \
+	  grep '^row ' build/crossings/$$crossing/sim.log || echo "crossings: $$crossing printed no rows"; \
+	done
+	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.md
 
 # Run every signoff configuration whole
 signoff: all
