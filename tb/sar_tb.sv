@@ -6,6 +6,7 @@ module sar_tb;
 
     localparam real PERIOD = 5.0;
     localparam real LSB = 31.25;
+    localparam int  VALID_FROM = 3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -83,7 +84,7 @@ module sar_tb;
                 hold_misalignments++;
                 $display("FAIL hold rose %0d cycles after sample, expected 19", edges);
             end
-            if (valid !== (conversion >= 9)) begin
+            if (valid !== (conversion >= VALID_FROM)) begin
                 valid_misplacements++;
                 $display("FAIL valid %b on conversion %0d after release", valid, conversion);
             end
