@@ -73,8 +73,8 @@ Findings of the first review
    * - DR12
      - minor
      - valid after ten conversions comes 1105 ns after pd falls.
-     - valid rises with the ninth conversion, about 905 ns after pd falls (see R4).
-     - Wakeup bench ``wake_ns`` at every corner. The release mid-cycle is in the bench and in the logic bench. A release on a clock edge in the wakeup bench is not built yet.
+     - valid rises with the third conversion, about 308 ns after pd falls (see R4).
+     - Wakeup bench ``wake_ns`` and ``settled_conversion`` at every corner, and at the seven crossed corners of ``doc/crossings.md``. The release mid-cycle is in the bench and in the logic bench. A release on a clock edge in the wakeup bench is not built yet.
    * - DR13
      - minor
      - A switch at 64 dB SFDR and a 4096-sample gain estimate leave SNDR below the 59 dB stretch row.
@@ -106,9 +106,44 @@ Cases from the second reading
      - Logic bench ``lfsr_restarts`` (row ``dither_continues``).
    * - R4
      - valid may flag an eighth conversion whose residue is still settling.
-     - valid rises at R_19 of the ninth conversion after the release, together with that conversion's codes.
+     - valid rises at R_19 of the third conversion after the release, together with that conversion's codes. The wakeup bench finds every residue within 1% of settled from the second conversion on, at the four corners and the seven crossed corners, so the third leaves one conversion of margin.
      - Logic bench ``valid_misplacements`` and wakeup bench ``valid_unsettled``, which counts residues flagged valid but outside 1% of settled (row ``valid_settled``).
    * - R5
      - The range row sees each level with one dither sign only, so a late threshold can hide behind the sign that was drawn.
      - ``residue_max_v`` takes the undithered residue of each level and reports the largest magnitude over every sign that its code allows.
      - Pytest cases with a late threshold under both signs, and the stage bench at every corner.
+
+Findings on the first landing
+-----------------------------
+
+The first landing of the stage was read again against its benches. The findings below came from that reading and from short runs of the schematic, each named in the row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - a
+     - serious
+     - At the start of tracking a few devices of newdip_bootstrap see more than vdd for a few hundred ps (1.57 V drain to source at typ), because the boost base dips below vss.
+     - Repaired in newdip_bootstrap together with its layout.
+     - The check of the bootstrap's terminal voltages comes with the repair. Until then ``bootstrap_overstress`` stands in ``signoff/pending``.
+   * - d
+     - minor
+     - The loop and sampler benches loaded each top plate with 20 fF for the preamp, whose input presents several hundred fF. The feedback factor in the stage is then about 0.06, not the benches' 0.08, so the phase margins were signed off on another load.
+     - The loop bench puts the preamp, biased from newdip_bias, on each summing node, with the latch behind it in reset. The amplifier needed no change, because the lower feedback factor raises both margins. The preamp's input pair keeps its size, as the paragraph below explains. The sampler bench keeps its 20 fF, because the preamp's gate capacitance varies with the held voltage and the stage returns the top plates to vcm before the residue is held.
+     - Loop bench ``pm_deg``, ``cm_pm_deg`` and ``beta`` at typ, slow, cold and fast (rows ``amp_phase_margin`` and ``cmfb_phase_margin``).
+   * - e
+     - minor
+     - Every level of the stage bench sits a quarter LSB from a threshold and every dither is plus or minus one, so ``residue_max_v`` is 0.3125 V by construction and no decision near a threshold is exercised.
+     - The threshold bench converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 and 0.05 mV inside both ends of the input range, dither on, after two settling conversions. There the residue reaches 1.5 LSB whichever way the comparator decides, so a late threshold or a slow DAC shows up as residue beyond 0.375 V.
+     - Threshold bench ``residue_max_v`` against 0.5 V at every corner (row ``threshold_range``) and on 10 mismatch samples (row ``threshold_mismatch``). The bench also prints how far the top plates move after each strobe (``strobe_settling_lsb``, for DR9) and the MSB drivers' 63% times.
+
+Preamp input pair
+~~~~~~~~~~~~~~~~~
+
+The preamp's input pair keeps its 25 um^2. What matters at the stage input is the offset at the preamp divided by the top plates' attenuation a, which the threshold bench measures as the top-plate step of the first decision over its ideal 0.25 V (``attenuation``). At typ a is 0.611, so each top plate carries about 306 fF beside the CDAC's 480 fF, most of it the preamp's input. A smaller pair raises a but also the offset at the preamp. By arithmetic on these figures, halving the pair would raise a to about 0.73, while the pair's share of the offset (1.35 mV by the cell's sizing note) would grow by the square root of 2 and the offset sigma at the preamp would go from 1.75 mV to about 2.2 mV. The offset at the stage input would then stay near 3 mV, while the row ``comparator_offset``, which is taken at the preamp, would lose margin and the preamp would lose gain that it already lacks at slow. The amplifier does not need the higher feedback factor, since its margins and settling hold with the present pair.

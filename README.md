@@ -27,7 +27,7 @@ Newdip is the first stage of a 10-bit, 10 MS/s pipelined SAR ADC on IHP SG13G2, 
 | code1 to code5 | output | Code of the conversion, MSB first |
 | code_new1 to code_new5 | output | Dithered code that the DAC applied |
 | dither | output | High when the applied dither was +1 |
-| valid | output | High from the ninth conversion after pd or rst_n is released |
+| valid | output | High from the third conversion after pd or rst_n is released |
 | hold | output | Rises at R_19 of every conversion and falls at R_9; the back-end holds the residue on its rising edge |
 | vdd, vddd, vss | supply | Analog supply, logic supply, ground |
 
@@ -51,21 +51,33 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 
 ## Results
 
-Every figure below comes from the schematic, since no layout is drawn yet. They were printed by the whole `signoff run signoff/newdip.toml` that `.ci/run` made in a clean clone, at the four corners of `signoff/newdip.limits.toml`, on the commit that widened the amplifier's reset switches. Later commits changed documents only. The worst corner is named where the row runs at several.
+Every figure below comes from the schematic, since no layout is drawn yet. The rows without a mark were printed by the whole `signoff run signoff/newdip.toml` that `.ci/run` made in a clean clone, at the four corners of `signoff/newdip.limits.toml`, on the commit that widened the amplifier's reset switches. The marked rows were measured again with `signoff sim` after the benches and the logic changed, as listed below the table. The worst corner is named where the row runs at several.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 95.5 dB | slow |
+| Held-output SFDR, 5 mismatch samples (1) | 64 dB or more | 101.0 dB | typ only |
 | Residue range over 64 levels, both dither signs | 0.5 V or less | 0.313 V | fast |
-| Comparator offset sigma, 30 mismatch samples | 4 mV or less | 1.87 mV | typ only |
+| Residue range next to the thresholds and at both ends (2) | 0.5 V or less | 0.375 V | fast |
+| Residue range next to the thresholds, 10 mismatch samples (3) | 0.5 V or less | 0.427 V | typ only |
+| Comparator offset sigma, 30 mismatch samples (4) | 4 mV or less | 1.75 mV at the preamp input, 2.86 mV at the stage input | typ only |
 | Power at 10 MS/s | 4 mW or less | 0.78 mW, logic not included | typ only |
 | Power-down current | 10 uA or less | 0.41 uA, logic not included | fast, 100 C |
-| Wake time to a settled, valid residue | 1000 ns or less | 908 ns | every corner |
+| Wake time to a settled, valid residue (5) | 1000 ns or less | 308 ns | every corner |
 | Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.026 LSB | fast |
 | Residue gain error before calibration (stretch) | 3% or less | 0.36% | slow |
-| Amplifier phase margin, differential and common mode | 60 and 45 degrees or more | 63.5 and 60.3 degrees | fast |
+| Amplifier phase margin, differential and common mode (6) | 60 and 45 degrees or more | 73.7 and 56.7 degrees | fast |
 | Bias start-up from zero current | 300 ns or less | 255 ns | cold |
 | DPCSN failures, unknown outputs after reset | 0 | 0 and 0 | Icarus |
+
+1. `signoff sim signoff/newdip.toml sampler --corner typ --samples 5 -j 4`.
+2. `signoff sim signoff/newdip.toml thresholds --corner typ,slow,cold,fast -j 4`.
+3. `signoff sim signoff/newdip.toml thresholds --corner typ --samples 10 -j 4`.
+4. `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4`, with the comparator biased from newdip_bias. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, 0.611 at typ in run 2 (`attenuation`, the first decision's top-plate step over its ideal 0.25 V). The attenuation is 0.636 at slow, 0.675 at cold and 0.568 at fast.
+5. `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4`, after valid moved to the third conversion.
+6. `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4`, with the preamp on the summing nodes. The feedback factor is 0.051 at fast and 0.055 to 0.060 at the other corners.
+
+The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings`. Every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.4% short after 50 ns.
 
 The power and power-down figures leave out the logic, which runs as its d_cosim model and draws no current until the synthesised kit-cell netlist replaces it. The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
 
@@ -89,6 +101,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 | `make check` | Builds the netlists, the d_cosim model and the stage levels, and runs the pytest cases and the logic benches |
 | `make bench BENCH=loop CORNER=slow` | Runs one bench at one corner |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
+| `make crossings` | Runs the seven crossed corners of `benches/crossings.toml` one at a time, outside CI, and writes `doc/crossings.md` |
 
 CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints `signoff/pending`.
 
