@@ -49,6 +49,9 @@ xpreampn topn vss cparasitic c=20f
 xsummingp topp vss cparasitic c=15f
 xsummingn topn vss cparasitic c=15f
 
+* Start the references and common mode at their levels
+.ic v(vrefp)={vrefp} v(vrefn)={vrefn} v(vcm)={vcm}
+
 .control
 set num_threads=1
 set settle = 2
@@ -56,6 +59,8 @@ set count = 100
 
 * Run two settling conversions and 100 measured ones
 * A conversion is 100 ns and each sample is taken 25 ns into it, 7.5 ns after en rises.
+* The run starts from power-on, since the operating point converges only through the
+* transient fallback, with the boost capacitors charging in the first hold phase.
 save topp topn vinp vcm xboot.gate_p xboot.gate_top
 let stop = ($settle + $count - 1) * 100n + 25n + 1n
 tran 50p $&stop 0 100p uic

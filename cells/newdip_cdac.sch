@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Binary CDAC, 32 Cu a side, with its bottom-plate drivers} -6300 -760 0 0 0.6 0.6 {}
-T {driver widths follow each element's load in series with the rest of the array, for tau under 0.25 ns at cold} -5600 -700 0 0 0.2 0.2 {}
+T {driver widths follow each element's load in series with the rest of the array. At cold the MSB plate takes 0.71 ns to 63% falling, and the top plates move by 0.03 LSB after a strobe} -5600 -700 0 0 0.2 0.2 {}
 T {MPEp1 to MPEn6, MNEp1 to MNEn6:
 enable switches, scaled with the element} -5660 -380 0 0 0.2 0.2 {}
 T {MPDp1 to MPDn6: pull-ups,
-tau under 0.25 ns at cold} -6000 -80 0 0 0.2 0.2 {}
+MSB plate to 63% in 0.41 ns at cold} -6000 -80 0 0 0.2 0.2 {}
 T {MNDp1 to MNDn6: pull-downs, wide
 because vrefn leaves 0.68 V
 of drive at cold} -6000 160 0 0 0.2 0.2 {}
