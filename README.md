@@ -40,7 +40,7 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 | Edge | Event |
 |---|---|
 | R_0 | sample rises: top plates to vcm, bottom plates track the input |
-| R_3 | sample falls: the top-plate switches open and set the sampling instant, the segments open 0.7 ns (typ) to 1.2 ns (cold) later |
+| R_3 | sample falls: the top-plate switches open and set the sampling instant, and the segments open later, 1.7 ns at typ and 2.8 ns at cold on the extracted switch |
 | F_3 | en rises and the DAC drivers apply code 16 |
 | R_4 to R_8 | comp_clk strobes the comparator for the first half of each cycle |
 | F_4 to F_7 | bits 1 to 4 are latched and the next trial bit is set |
@@ -87,6 +87,25 @@ The plot shows the reconstruction error of the 64 levels at the typical corner, 
 
 Rows that are not met, and the parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
+## Mismatch
+
+In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resistor draws its own mismatch, and copies made with `m` share one draw, scaled as one device of m times the area. The matched pairs of the preamp, the latch, the amplifier and the bias, and each of the CDAC's 64 unit capacitors, are therefore separate instances. Two copies made with `m` remain. The preamp's tail source (m = 28) needs no matching, and each feedback capacitor Cf of newdip_resamp (m = 4) stands in `signoff/pending`. The kit's cparasitic wire loads and the extracted wiring of the drawn switch carry no mismatch.
+
+## CI cost
+
+The signoff simulations run at `reltol=1e-3` with Gear integration. Before that setting was kept, the stage bench was run on the schematic at both settings, with these results (`signoff sim` of a copy of `signoff/newdip.toml` at each setting, `build/compare/`). The runs at 1e-4 at typ and slow did not finish within the bench's time-out on the loaded machine, so their place is taken by the CI run of the first landing at 1e-4 (0.0152 LSB at typ and 0.36% gain error at slow, before the switch was repaired).
+
+| Corner | reltol | error_lsb | residue_max_v | gain_error_pct | hold_step_mv |
+|---|---|---|---|---|---|
+| cold | 1e-4 | 0.0204 | 0.3122 | 0.137 | 0.017 |
+| cold | 1e-3 | 0.0206 | 0.3122 | 0.137 | 0.017 |
+| fast | 1e-4 | 0.0279 | 0.3125 | 0.070 | 0.006 |
+| fast | 1e-3 | 0.0284 | 0.3125 | 0.069 | 0.005 |
+| typ | 1e-3 | 0.0137 | 0.3123 | 0.088 | 0.007 |
+| slow | 1e-3 | 0.0227 | 0.3115 | 0.364 | 0.010 |
+
+`.ci/run` prints the CPU time of every simulation from the run folders (`scripts/ci_cost.py`) and the shell's own account of its commands' CPU time.
+
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command, which judges every bench and check against the locked limits in `signoff/newdip.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -104,6 +123,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 | `make bench BENCH=loop CORNER=slow` | Runs one bench at one corner |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Runs the seven crossed corners of `benches/crossings.toml` one at a time, outside CI, and writes `doc/crossings.md` |
+| `make review-dr2` | Runs the forced-code fixture with and without the comparator at the four corners and compares the residues |
+| `make review-dr4` | Moves the back-end's edge by 0.3 ns either way at slow and fast and compares the held residues |
+| `make review-dr12` | Runs the wakeup bench with pd released on a rising clock edge at the four corners |
 
 CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints `signoff/pending`.
 
@@ -120,4 +142,4 @@ CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and
 | `newdip/` | Measurement code in Python |
 | `tests/` | pytest cases, bench inputs and reference netlists in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
-| `doc/` | The design review and notes on design failures |
+| `doc/` | The design review, the layout description, the crossed-corner table and notes on design failures |
