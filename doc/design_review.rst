@@ -59,7 +59,7 @@ Findings of the first review
      - minor
      - With 0.8 ns of logic and a 2 ns DAC, an 8-LSB step is 0.1 to 0.5 LSB short at the strobe.
      - Clock to DAC pin 0.5 ns or less, DAC time constant 0.25 ns or less, preamp 0.15 ns or less, at slow.
-     - Make target with levels 2 mV beyond each threshold at slow, not built yet.
+     - Make target with levels 2 mV beyond each threshold at slow, not built yet. Row ``threshold_range`` converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 at every corner, and the threshold bench prints ``strobe_settling_lsb``, how far the top plates still move after each strobe.
    * - DR10
      - minor
      - beta is 0.080 to 0.086, not 0.1, which leaves 1.6 to 2.6% of settling error at 25 MHz and 60 dB.
@@ -69,7 +69,7 @@ Findings of the first review
      - minor
      - The amplifier's offset was missing from the residue-range budget, which then reaches 512 mV.
      - Amplifier input pair of 14 um^2 or more, 462 mV in all at 3 sigma.
-     - Make target with the 64 levels on five mismatch samples at cold and fast, not built yet.
+     - Row ``threshold_mismatch``: the threshold bench, with levels next to the thresholds and at both ends, on 10 fixed-seed mismatch samples at typ, every sample at 0.5 V or less. The 64 levels on five samples at cold and fast were not run.
    * - DR12
      - minor
      - valid after ten conversions comes 1105 ns after pd falls.
