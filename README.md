@@ -51,11 +51,13 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 
 ## Results
 
-Every figure below comes from the schematic, since no layout is drawn yet. The rows without a mark were printed by the whole `signoff run signoff/newdip.toml` that `.ci/run` made in a clean clone, at the four corners of `signoff/newdip.limits.toml`, on the commit that widened the amplifier's reset switches. The marked rows were measured again with `signoff sim` after the benches and the logic changed, as listed below the table. The worst corner is named where the row runs at several.
+The figures below come from the schematic of every block, except the rows marked extracted, which simulate the drawn bootstrapped switch with its extracted capacitance and every other block as schematic. No whole CI run on the extracted switch is recorded here: `.ci/run` was started in a clean clone on the commit that merged the bench repairs and was still running when these figures were written. The rows without a mark were printed by the whole `signoff run signoff/newdip.toml` that `.ci/run` made in a clean clone, at the four corners of `signoff/newdip.limits.toml`, on the commit that widened the amplifier's reset switches. The marked rows were measured again with `signoff sim` after the benches and the logic changed, as listed below the table. The worst corner is named where the row runs at several.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 95.5 dB | slow |
+| Held-output SFDR, extracted switch (7) | 64 dB or more | 86.3 dB | cold |
+| Bootstrap device voltage above vdd (8) | 0.1 V or less | 0.076 V on the schematic, 0.160 V extracted, not met | cold |
 | Held-output SFDR, 5 mismatch samples (1) | 64 dB or more | 101.0 dB | typ only |
 | Residue range over 64 levels, both dither signs | 0.5 V or less | 0.313 V | fast |
 | Residue range next to the thresholds and at both ends (2) | 0.5 V or less | 0.375 V | fast |
@@ -76,6 +78,8 @@ Every figure below comes from the schematic, since no layout is drawn yet. The r
 4. `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4`, with the comparator biased from newdip_bias. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, 0.611 at typ in run 2 (`attenuation`, the first decision's top-plate step over its ideal 0.25 V). The attenuation is 0.636 at slow, 0.675 at cold and 0.568 at fast.
 5. `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4`, after valid moved to the third conversion.
 6. `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4`, with the preamp on the summing nodes. The feedback factor is 0.051 at fast and 0.055 to 0.060 at the other corners.
+7. `signoff sim signoff/newdip.toml sampler --corner cold -j 1` with the extracted switch at reltol 1e-3. `doc/layout.md` gives the other corners, at worst this one.
+8. `signoff sim signoff/newdip.toml overstress --corner typ,slow,cold,fast -j 4`, on the schematic before the layout key and on the extracted switch after it. The extracted figure stands in `signoff/pending`.
 
 The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings`. Every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.4% short after 50 ns.
 
@@ -105,6 +109,8 @@ The signoff simulations run at `reltol=1e-3` with Gear integration. Before that 
 | slow | 1e-3 | 0.0227 | 0.3115 | 0.364 | 0.010 |
 
 `.ci/run` prints the CPU time of every simulation from the run folders (`scripts/ci_cost.py`) and the shell's own account of its commands' CPU time.
+
+The budget of 180 CPU-minutes and 30 minutes of wall time on 8 cores is not met yet. In the clean-clone run on the extracted switch, `signoff/bootstrap.toml` took 959 s for its four extracted sampler runs, and the stage runs of `signoff/newdip.toml`, which simulate two extracted switches, were still running after 32 minutes. `signoff/pending` lists it as `ci_budget`.
 
 ## Sign-off
 
