@@ -81,6 +81,19 @@ The figures below come from the schematic of every block, except the rows marked
 7. `signoff sim signoff/newdip.toml sampler --corner cold -j 1` with the extracted switch at reltol 1e-3. `doc/layout.md` gives the other corners, at worst this one.
 8. `signoff sim signoff/newdip.toml overstress --corner typ,slow,cold,fast -j 4`, on the schematic before the layout key and on the extracted switch after it. The extracted figure stands in `signoff/pending`.
 
+The clean-clone `.ci/run` on the extracted switch had finished these benches of `signoff/newdip.toml` when this was written. Their figures, read from its run folders, simulate the extracted switch with every other block as schematic.
+
+| Figure | typ | slow | cold | fast |
+|---|---|---|---|---|
+| Held-output SFDR (dB) | 98.03 | 93.38 | 86.33 | 106.17 |
+| Wake time (ns) | 307.8 | 307.8 | 307.8 | 307.8 |
+| Valid residues outside 1% | 0 | 0 | 0 | 0 |
+| Amplifier phase margin (deg) | 78.8 | 82.6 | 88.7 | 73.7 |
+| Common-mode loop phase margin (deg) | 66.5 | 76.0 | 75.4 | 56.7 |
+| Bias start-up (ns) | 234.8 | 189.2 | 255.1 | 214.3 |
+
+The same run gave 0.804 mW of power at typ and 0.465 uA of power-down current at fast and 100 C, both without the logic. Its stage, threshold and mismatch runs had not finished.
+
 The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings`. Every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.4% short after 50 ns.
 
 The power and power-down figures leave out the logic, which runs as its d_cosim model and draws no current until the synthesised kit-cell netlist replaces it. The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
