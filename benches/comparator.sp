@@ -32,7 +32,7 @@ xtopp inp vss cap_cmim w=17.85u l=17.85u m=1
 xtopn inn vss cap_cmim w=17.85u l=17.85u m=1
 
 * Comparator under test
-xpreamp inp inn midp midn vbn pd vddpre vss newdip_preamp
+xpreamp inp inn midp midn vbn vbp pd vddpre vss newdip_preamp
 xlatch midp midn clk outp outn vddsa vss newdip_strongarm
 
 * Start the SR latch in a defined state
@@ -48,6 +48,12 @@ xloadnn loadn outn vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .control
 set num_threads=1
 let strobes = 120
+
+* Set this bench's own tolerance and integration
+* The ramps step by 0.1 mV, and the project's reltol of 1e-3 allows 0.6 mV on a 0.6 V node.
+* Under gear one mismatch sample stopped on a clock edge with a time step too small at vbn,
+* and trap gives the same crossings to 0.2 uV on the samples that finish under both.
+option reltol=1e-4 method=trap
 
 * Measure preamplifier gain and bandwidth
 op

@@ -5,12 +5,14 @@ V {}
 S {}
 E {}
 T {Comparator preamplifier} -800 -440 0 0 0.6 0.6 {}
-T {M1: input pair, 25 um^2 at L = 0.25 um, 1.35 mV sigma with the loads} -560 -40 0 0 0.2 0.2 {}
+T {M1: input pair, 25 um^2 at L = 0.25 um for matching} -560 -40 0 0 0.2 0.2 {}
 T {M2: input pair, as M1} 200 -40 0 0 0.2 0.2 {}
-T {R1: load, 2.65 kohm, 0.30 V drop at 114 uA} -560 -250 0 0 0.2 0.2 {}
-T {R2: load, 2.65 kohm, 0.30 V drop at 114 uA} 200 -250 0 0 0.2 0.2 {}
-T {M3: tail, 28 units of the bias diode, 228 uA} 60 120 0 0 0.2 0.2 {}
-T {M4: minimum length, cut switch for power-down, 14 mV drop} 60 230 0 0 0.2 0.2 {}
+T {R1: load, 2.3 kohm, gain 5 at slow with tau under 0.15 ns at cold} -560 -250 0 0 0.2 0.2 {}
+T {R2: load, as R1} 200 -250 0 0 0.2 0.2 {}
+T {M7: bleed, 5 units of the bias PMOS at half length, 22% of the pair current, so the load can be larger for the same drop} -720 -250 0 0 0.2 0.2 {}
+T {M8: bleed, as M7} 320 -200 0 0 0.2 0.2 {}
+T {M3: tail, 52 units of the bias diode, 420 uA for gm over output capacitance} 60 120 0 0 0.2 0.2 {}
+T {M4: minimum length, cut switch for power-down, 26 mV drop} 60 230 0 0 0.2 0.2 {}
 T {C1, C2: output wire estimates} 330 80 0 0 0.2 0.2 {}
 T {M5, M6: pd inverter, minimum size} -760 20 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
@@ -23,12 +25,15 @@ C {iopin.sym} -800 -300 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -800 360 0 1 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 0 0 0 {name=M1 l=0.25u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 1 {name=M2 l=0.25u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -130 -170 0 1 {name=R1 w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 130 -170 0 0 {name=R2 w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 140 0 0 {name=M3 l=1u w=2u ng=1 m=28 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -130 -170 0 1 {name=R1 w=1u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 130 -170 0 0 {name=R2 w=1u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 140 0 0 {name=M3 l=1u w=2u ng=1 m=52 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 250 0 0 {name=M4 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -620 100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 220 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -270 -170 0 0 {name=M7 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 270 -170 0 1 {name=M8 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} -400 -170 0 0 {name=p9 lab=vbp}
 C {sg13g2_pr/cap_cpara.sym} 380 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 460 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 N -800 -300 560 -300 {}
@@ -78,9 +83,23 @@ N -760 160 -640 160 {}
 N -600 160 -500 160 {}
 N -500 160 -500 250 {}
 N -500 250 -40 250 {}
+N -250 -200 -250 -300 {}
+N -250 -170 -240 -170 {}
+N -240 -170 -240 -200 {}
+N -240 -200 -250 -200 {}
+N -250 -140 -250 -100 {}
+N -250 -100 -130 -100 {}
+N -400 -170 -290 -170 {}
+N 250 -200 250 -300 {}
+N 250 -170 240 -170 {}
+N 240 -170 240 -200 {}
+N 240 -200 250 -200 {}
+N 250 -140 250 -60 {}
+N 290 -170 310 -170 {}
 C {lab_pin.sym} -120 50 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 120 50 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 10 190 0 1 {name=l3 lab=vss}
 C {lab_wire.sym} 0 90 0 0 {name=l4 lab=tail}
 C {lab_wire.sym} 0 195 0 0 {name=l5 lab=cut}
 C {lab_wire.sym} -540 160 0 0 {name=l6 lab=pdb}
+C {lab_pin.sym} 310 -170 0 1 {name=l7 lab=vbp}

@@ -146,4 +146,6 @@ The first landing of the stage was read again against its benches. The findings 
 Preamp input pair
 ~~~~~~~~~~~~~~~~~
 
-The preamp's input pair keeps its 25 um^2. What matters at the stage input is the offset at the preamp divided by the top plates' attenuation a, which the threshold bench measures as the top-plate step of the first decision over its ideal 0.25 V (``attenuation``). At typ a is 0.611, so each top plate carries about 306 fF beside the CDAC's 480 fF, most of it the preamp's input. A smaller pair raises a but also the offset at the preamp. By arithmetic on these figures, halving the pair would raise a to about 0.73, while the pair's share of the offset (1.35 mV by the cell's sizing note) would grow by the square root of 2 and the offset sigma at the preamp would go from 1.75 mV to about 2.2 mV. The offset at the stage input would then stay near 3 mV, while the row ``comparator_offset``, which is taken at the preamp, would lose margin and the preamp would lose gain that it already lacks at slow. The amplifier does not need the higher feedback factor, since its margins and settling hold with the present pair.
+The preamp's input pair keeps its 25 um^2. What matters at the stage input is the offset at the preamp divided by the top plates' attenuation a, which the threshold bench measures as the top-plate step of the first decision over its ideal 0.25 V (``attenuation``). At typ a is 0.611, so each top plate carries about 306 fF beside the CDAC's 480 fF, most of it the preamp's input. A smaller pair raises a but also the offset at the preamp. By arithmetic on these figures, halving the pair would raise a to about 0.73, while the pair's share of the offset (1.35 mV by the cell's sizing note) would grow by the square root of 2 and the offset sigma at the preamp would go from 1.75 mV to about 2.2 mV. The offset at the stage input would then stay near 3 mV, while the row ``comparator_offset``, which is taken at the preamp, would lose margin and the preamp would lose gain. The amplifier does not need the higher feedback factor, since its margins and settling hold with the present pair.
+
+The preamp later reached its gain of 5 at slow and its 0.15 ns time constant at cold through PMOS bleed sources beside its loads, with the pair unchanged, as the design failure note on the preamp's gain at slow describes. A minimum-length pair of 10.4 um^2 met both targets too, but raised the offset sigma at the preamp to 3.74 mV, which confirms the choice above. Rows ``preamp_gain`` and ``preamp_time_constant`` now hold both targets at every corner.

@@ -14,6 +14,12 @@ The bench current source was given 10 Mohm of output resistance, which moved the
 
 The bench now takes vbn from newdip_bias, as the stage does, and the bench source, its resistor and the bench diode are gone. With the real bias all 30 mismatch samples at typ ran to the end with no time-step failure, and the offset sigma is 1.75 mV. The fault did not return, so nothing more was needed. Because the first fix was empirical, run the mismatch samples again after you change the preamp, the bias or the bench, and treat a recurrence as this fault rather than as a design failure.
 
+## Recurrence at reltol 1e-3
+
+After the project's tolerance moved from reltol 1e-4 to 1e-3, sample 4 of the 30 at typ stopped again with "Timestep too small" on vbn at 571 ns, in the clean-clone CI run and again in a run made here. The other 29 samples finished. In the failing run the ramp had not reached its end, so the offset figure of that sample was lost and the row could not be judged.
+
+A 1 pF capacitor on vbn let the sample finish with the same offset to 0.05 uV, and so did reltol 1e-4 alone. vbn moves by only 1.5 mV peak to peak over the ramps without the capacitor, so the capacitor would be another perturbation and not a cure. The bench now sets reltol 1e-4 for itself, because its ramps step by 0.1 mV and reltol 1e-3 allows 0.6 mV on a 0.6 V node. With it all 30 samples finish, and the offset sigma is 1.75 mV as before.
+
 ## Source of the figures
 
-The figures of the first fix come from ngspice runs of the schematic, made while the block was designed. The run with the real bias is `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4` on the schematic.
+The figures of the first fix come from ngspice runs of the schematic, made while the block was designed. The run with the real bias is `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4` on the schematic. The recurrence figures come from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3` on the schematic, before and after the bench's tolerance changed, and from copies of the failing sample's deck with each change.

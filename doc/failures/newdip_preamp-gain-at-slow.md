@@ -1,0 +1,28 @@
+# Preamp gain short at slow and slow at cold
+
+## What was seen
+
+Biased from newdip_bias, the preamp with a 100 um by 0.25 um pair, 2.65 kohm loads and a 28-unit tail gave a gain of 4.53 at slow and an output time constant of 0.162 ns at cold. The plan asks for a gain of 5 or more and 0.15 ns or less, so that the latch's offset is divided by 5 and the top plates and the preamp settle within the 2 ns before each strobe.
+
+## Cause
+
+The gain is gm R and the time constant R C, so both targets together ask for gm over C, about 19% more at slow. At 100 C the pair runs in moderate inversion with its output common mode already 0.34 V below vdd. More tail current with a smaller load raised gm over C, but the gain stopped near 4.8 at slow, because a larger drop across the load left the pair's output conductance comparable with the load's.
+
+## Attempts
+
+| Change | Gain at slow | Time constant at cold (ns) | Offset sigma at typ (mV) |
+|---|---|---|---|
+| None | 4.53 | 0.162 | 1.75 |
+| Pair 80 um by 0.13 um, 2.9 kohm, 34-unit tail | 5.06 | 0.142 | 3.74 |
+| Pair as before, 2.4 kohm, 40 to 48-unit tail | 4.56 to 4.80 | 0.120 to 0.143 | not run |
+| Pair as before, 2.3 kohm, 52-unit tail, PMOS bleed | 5.14 | 0.143 | 2.38 |
+
+The minimum-length pair met both targets but doubled the offset sigma, since the kit's mismatch grows quickly at short channel, so it was dropped.
+
+## Fix
+
+Two PMOS sources from vbp, M7 and M8, each five units of the bias PMOS at half its length, now carry about a fifth of each side's current from vdd. The load resistors then take a larger value for the same drop, and the tail has 52 units. The offset sigma rises from 1.75 to 2.38 mV, since the bleed sources and the shorter loads add mismatch of their own, and stays inside the plan's 2.5 mV design figure. The preamp draws 0.45 mW at typ in place of 0.28 mW. The loop bench's phase margins at fast move from 73.7 and 56.7 degrees to 74.5 and 56.7 degrees, because the feedback factor changes with the preamp's input.
+
+## Source of the figures
+
+The gains and time constants come from `signoff sim signoff/newdip.toml comparator --corner slow,cold --samples 0` on the schematic, the sweeps between them from copies of those decks with the preamp's sizes changed, and the offsets from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3`. The phase margins come from `signoff sim signoff/newdip.toml loop --corner fast -j 1`.
