@@ -18,7 +18,7 @@ The bench now takes vbn from newdip_bias, as the stage does, and the bench sourc
 
 After the project's tolerance moved from reltol 1e-4 to 1e-3, sample 4 of the 30 at typ stopped again with "Timestep too small" on vbn at 571 ns, in the clean-clone CI run and again in a run made here. The other 29 samples finished. In the failing run the ramp had not reached its end, so the offset figure of that sample was lost and the row could not be judged.
 
-A 1 pF capacitor on vbn let the sample finish with the same offset to 0.05 uV, and so did reltol 1e-4 alone. vbn moves by only 1.5 mV peak to peak over the ramps without the capacitor, so the capacitor would be another perturbation and not a cure. The bench now sets reltol 1e-4 for itself, because its ramps step by 0.1 mV and reltol 1e-3 allows 0.6 mV on a 0.6 V node. With it all 30 samples finish, and the offset sigma is 1.75 mV as before.
+A 1 pF capacitor on vbn let the sample finish with the same offset to 0.05 uV, and so did reltol 1e-4 alone. vbn moves by only 1.5 mV peak to peak over the ramps without the capacitor, so the capacitor would be another perturbation and not a cure. The bench then set reltol 1e-4 for itself, because its ramps step by 0.1 mV and reltol 1e-3 allows 0.6 mV on a 0.6 V node, and all 30 samples finished with an offset sigma of 1.75 mV. After the preamp got its bleed sources, sample 25 stopped in the same way at 601 ns, again on a rising clock edge, with reltol 1e-4 under Gear integration. Neither itl4 = 100 nor rshunt = 1e12 let it finish. Trapezoidal integration did, and on samples 1 to 3, which finish under both methods, it gives the same crossings to 0.2 uV and the same decision times to 1 ps. The bench now integrates with trap at reltol 1e-4, and all 30 samples finish with the new preamp.
 
 ## Source of the figures
 
