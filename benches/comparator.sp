@@ -32,7 +32,7 @@ xtopp inp vss cap_cmim w=17.85u l=17.85u m=1
 xtopn inn vss cap_cmim w=17.85u l=17.85u m=1
 
 * Comparator under test
-xpreamp inp inn midp midn vbn vbp pd vddpre vss newdip_preamp
+xpreamp inp inn midp midn vbp pd vddpre vss newdip_preamp
 xlatch midp midn clk outp outn vddsa vss newdip_strongarm
 
 * Start the SR latch in a defined state

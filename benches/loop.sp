@@ -29,7 +29,7 @@ Xbias pd vbn vbp vdd 0 newdip_bias
 Xdut inp inn outp outn amp rst vcm vbn vbp pd vdd vss newdip_resamp
 XCdacp inp dacp cap_cmim w=3.11u l=3.11u m=32
 XCdacn inn dacn cap_cmim w=3.11u l=3.11u m=32
-Xpreamp inn inp prep pren vbn vbp pd vdd vss newdip_preamp
+Xpreamp inn inp prep pren vbp pd vdd vss newdip_preamp
 Xlatch prep pren vss compp compn vdd vss newdip_strongarm
 XCbackp outp vss cap_cmim w=8.1u l=8.1u m=1
 XCbackn outn vss cap_cmim w=8.1u l=8.1u m=1

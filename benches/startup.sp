@@ -22,9 +22,8 @@ Ramp ampsource amp 50
 Xbias pd vbn vbp vdd 0 newdip_bias
 Xamplifier vcm vcm outp outn amp rst vcm vbn vbp pd vdd 0 newdip_resamp
 
-* stand-in for the preamplifier tail, ten fingers of the vbn diode
-XMpreamp ptail vbn 0 0 sg13_lv_nmos w=20u l=1u ng=10 m=1
-Vptail ptail 0 0.3
+* preamplifier as a load on vbp, its inputs at vcm as in sampling
+Xpreamp vcm vcm preoutp preoutn vbp pd vdd 0 newdip_preamp
 
 * copies of the vbn and vbp diodes that report the bias current
 XMncopy ncopy vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1

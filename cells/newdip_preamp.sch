@@ -11,15 +11,17 @@ T {R1: load, 2.3 kohm, gain 5 at slow with tau under 0.15 ns at cold} -560 -250 
 T {R2: load, as R1} 200 -250 0 0 0.2 0.2 {}
 T {M7: bleed, 5 units of the bias PMOS at half length, 22% of the pair current, so the load can be larger for the same drop} -720 -250 0 0 0.2 0.2 {}
 T {M8: bleed, as M7} 320 -200 0 0 0.2 0.2 {}
-T {M3: tail, 52 units of the bias diode, 420 uA for gm over output capacitance} 60 120 0 0 0.2 0.2 {}
-T {M4: minimum length, cut switch for power-down, 26 mV drop} 60 230 0 0 0.2 0.2 {}
+T {M3: tail, 39 units of the local diode, 290 uA at typ for gm over output capacitance} 60 120 0 0 0.2 0.2 {}
+T {M4: minimum length, cut switch for power-down, shared by M3 and M10} 60 230 0 0 0.2 0.2 {}
 T {C1, C2: output wire estimates} 330 80 0 0 0.2 0.2 {}
+T {M9: local source, four units of the bias PMOS} -560 60 0 0 0.2 0.2 {}
+T {M10: local diode, four units of the bias diode, keeps the tail's gate off vbn for a fast bias start-up} -560 230 0 0 0.2 0.2 {}
+T {M11: holds the local diode at zero in power-down, minimum size} -560 290 0 0 0.2 0.2 {}
 T {M5, M6: pd inverter, minimum size} -760 20 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} 300 0 0 1 {name=p2 lab=inn}
 C {opin.sym} 520 -60 0 0 {name=p3 lab=outp}
 C {opin.sym} 520 -100 0 0 {name=p4 lab=outn}
-C {ipin.sym} -400 140 0 0 {name=p5 lab=vbn}
 C {ipin.sym} -760 160 0 0 {name=p6 lab=pd}
 C {iopin.sym} -800 -300 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -800 360 0 1 {name=p8 lab=vss}
@@ -27,13 +29,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -150 0 0 0 {name=M1 l=0.25u w=100u ng=10 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 1 {name=M2 l=0.25u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -130 -170 0 1 {name=R1 w=1u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 130 -170 0 0 {name=R2 w=1u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 140 0 0 {name=M3 l=1u w=2u ng=1 m=52 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 140 0 0 {name=M3 l=1u w=2u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 250 0 0 {name=M4 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -620 100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 220 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -270 -170 0 0 {name=M7 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 270 -170 0 1 {name=M8 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {ipin.sym} -400 -170 0 0 {name=p9 lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 80 0 0 {name=M9 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 170 0 0 {name=M10 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 190 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 380 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 460 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 N -800 -300 560 -300 {}
@@ -58,9 +63,9 @@ N -130 70 0 70 {}
 N 0 70 130 70 {}
 N 130 70 130 30 {}
 N 0 70 0 110 {}
-N 0 170 0 220 {}
+N 0 170 0 200 {}
+N 0 200 0 220 {}
 N 0 280 0 360 {}
-N -400 140 -40 140 {}
 N -400 0 -170 0 {}
 N 300 0 170 0 {}
 N -130 -100 520 -100 {}
@@ -96,6 +101,25 @@ N 240 -170 240 -200 {}
 N 240 -200 250 -200 {}
 N 250 -140 250 -60 {}
 N 290 -170 310 -170 {}
+N -280 50 -280 40 {}
+N -280 80 -270 80 {}
+N -270 80 -270 50 {}
+N -270 50 -280 50 {}
+N -340 80 -320 80 {}
+N -280 110 -280 140 {}
+N -320 170 -320 140 {}
+N -320 140 -280 140 {}
+N -280 140 -40 140 {}
+N -280 170 -270 170 {}
+N -270 170 -270 190 {}
+N -280 200 0 200 {}
+N -380 160 -380 140 {}
+N -380 140 -320 140 {}
+N -380 220 -380 240 {}
+N -380 190 -370 190 {}
+N -370 190 -370 220 {}
+N -370 220 -380 220 {}
+N -440 190 -420 190 {}
 C {lab_pin.sym} -120 50 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 120 50 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 10 190 0 1 {name=l3 lab=vss}
@@ -103,3 +127,9 @@ C {lab_wire.sym} 0 90 0 0 {name=l4 lab=tail}
 C {lab_wire.sym} 0 195 0 0 {name=l5 lab=cut}
 C {lab_wire.sym} -540 160 0 0 {name=l6 lab=pdb}
 C {lab_pin.sym} 310 -170 0 1 {name=l7 lab=vbp}
+C {lab_pin.sym} -280 40 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} -340 80 0 0 {name=l9 lab=vbp}
+C {lab_pin.sym} -270 190 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} -380 240 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} -440 190 0 0 {name=l12 lab=pd}
+C {lab_wire.sym} -200 140 0 0 {name=l13 lab=mirror}

@@ -142,10 +142,20 @@ The first landing of the stage was read again against its benches. The findings 
      - Every level of the stage bench sits a quarter LSB from a threshold and every dither is plus or minus one, so ``residue_max_v`` is 0.3125 V by construction and no decision near a threshold is exercised.
      - The threshold bench converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 and 0.05 mV inside both ends of the input range, dither on, after two settling conversions. There the residue reaches 1.5 LSB whichever way the comparator decides, so a late threshold or a slow DAC shows up as residue beyond 0.375 V.
      - Threshold bench ``residue_max_v`` against 0.5 V at every corner (row ``threshold_range``) and on 10 mismatch samples (row ``threshold_mismatch``). The bench also prints how far the top plates move after each strobe (``strobe_settling_lsb``, for DR9) and the MSB drivers' 63% times.
+   * - f
+     - serious
+     - The startup bench loaded vbn with ten units of the bias diode for the preamp's tail, which had 28. With the real preamp as load the bias settled 310 ns after pd fell at cold, against 300 ns.
+     - The preamp mirrors its tail from a local diode fed from vbp, so its gates leave the constant-gm loop, and the startup bench loads the bias with the real preamp.
+     - Row ``bias_startup`` on ``benches/startup.sp`` at every corner, and the design failure note on the bias start-up bench.
+   * - g
+     - minor
+     - The preamp's gain was 4.53 at slow and its time constant 0.162 ns at cold, against the plan's 5 and 0.15 ns.
+     - PMOS bleed sources beside the loads, smaller loads and more tail current.
+     - Rows ``preamp_gain`` and ``preamp_time_constant`` on the comparator bench at every corner.
 
 Preamp input pair
 ~~~~~~~~~~~~~~~~~
 
-The preamp's input pair keeps its 25 um^2. What matters at the stage input is the offset at the preamp divided by the top plates' attenuation a, which the threshold bench measures as the top-plate step of the first decision over its ideal 0.25 V (``attenuation``). At typ a is 0.611, so each top plate carries about 306 fF beside the CDAC's 480 fF, most of it the preamp's input. A smaller pair raises a but also the offset at the preamp. By arithmetic on these figures, halving the pair would raise a to about 0.73, while the pair's share of the offset (1.35 mV by the cell's sizing note) would grow by the square root of 2 and the offset sigma at the preamp would go from 1.75 mV to about 2.2 mV. The offset at the stage input would then stay near 3 mV, while the row ``comparator_offset``, which is taken at the preamp, would lose margin and the preamp would lose gain. The amplifier does not need the higher feedback factor, since its margins and settling hold with the present pair.
+The preamp's input pair keeps its 25 um^2. What matters at the stage input is the offset at the preamp divided by the top plates' attenuation a, which the threshold bench measures as the top-plate step of the first decision over its ideal 0.25 V (``attenuation``). At typ a is 0.611, so each top plate carries about 306 fF beside the CDAC's 480 fF, most of it the preamp's input. A smaller pair raises a but also the offset at the preamp. By arithmetic on these figures, halving the pair would raise a to about 0.73, while the pair's share of the offset (1.35 mV by the cell's sizing note of that time) would grow by the square root of 2 and the offset sigma at the preamp would go from 1.75 mV to about 2.2 mV. The offset at the stage input would then stay near 3 mV, while the row ``comparator_offset``, which is taken at the preamp, would lose margin and the preamp would lose gain. The amplifier does not need the higher feedback factor, since its margins and settling hold with the present pair.
 
 The preamp later reached its gain of 5 at slow and its 0.15 ns time constant at cold through PMOS bleed sources beside its loads, with the pair unchanged, as the design failure note on the preamp's gain at slow describes. A minimum-length pair of 10.4 um^2 met both targets too, but raised the offset sigma at the preamp to 3.74 mV, which confirms the choice above. Rows ``preamp_gain`` and ``preamp_time_constant`` now hold both targets at every corner.

@@ -13,7 +13,7 @@ xcdac botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 to
 
 * Comparator
 * The preamp takes topn on its inp, so a high decision means the input lies above the threshold.
-xpreamp topn topp prep pren vbn vbp pd vdd vss newdip_preamp
+xpreamp topn topp prep pren vbp pd vdd vss newdip_preamp
 xlatch prep pren comp_clk compp compn vdd vss newdip_strongarm
 
 * Residue amplifier and bias
