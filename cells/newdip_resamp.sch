@@ -59,8 +59,10 @@ T {C9, C10: summing-node
 wire estimates} -1880 -160 0 0 0.2 0.2 {}
 T {M31 to M34: reset to vcm, wide
 for 0.4 V of gate drive at cold} -1700 -80 0 0 0.2 0.2 {}
-T {C5, C6: Cf,
-4 Cu of 15 fF} -1380 -70 0 0 0.2 0.2 {}
+T {Cfp_1 to Cfp_4: Cf, 4 units of Cu = 15 fF
+for a gain of 32 Cu / 4 Cu = 8, own mismatch draw each} -1400 -50 0 0 0.2 0.2 {}
+T {Cfn_1 to Cfn_4: Cf, 4 units of Cu = 15 fF
+for a gain of 32 Cu / 4 Cu = 8, own mismatch draw each} -1400 370 0 0 0.2 0.2 {}
 T {M42 to M47: inverters
 for the complements} -2640 -790 0 0 0.2 0.2 {}
 C {ipin.sym} -2620 -480 0 0 {name=p1 lab=inp}
@@ -109,8 +111,14 @@ C {sg13g2_pr/cap_cmim.sym} 700 -620 0 1 {name=C3 model=cap_cmim w=10u l=10u m=1 
 C {sg13g2_pr/cap_cmim.sym} -700 -620 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 -490 0 0 {name=R3 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 -490 0 1 {name=R4 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -1400 -120 0 0 {name=C5 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1400 300 0 0 {name=C6 model=cap_cmim w=3.11u l=3.11u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1400 -120 0 0 {name=Cfp_1 model=cap_cmim w=3.11u l=3.11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1320 -120 0 0 {name=Cfp_2 model=cap_cmim w=3.11u l=3.11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1240 -120 0 0 {name=Cfp_3 model=cap_cmim w=3.11u l=3.11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1160 -120 0 0 {name=Cfp_4 model=cap_cmim w=3.11u l=3.11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1400 300 0 0 {name=Cfn_1 model=cap_cmim w=3.11u l=3.11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1320 300 0 0 {name=Cfn_2 model=cap_cmim w=3.11u l=3.11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1240 300 0 0 {name=Cfn_3 model=cap_cmim w=3.11u l=3.11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1160 300 0 0 {name=Cfn_4 model=cap_cmim w=3.11u l=3.11u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2020 -420 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1780 -420 0 1 {name=M28 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2020 0 0 0 {name=M29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -387,7 +395,17 @@ N -1500 -180 -1500 -240 {}
 N -1600 -180 -1600 -150 {}
 N -1740 -270 -1770 -270 {}
 N -1460 -270 -1430 -270 {}
-N -1400 -330 -1400 -150 {}
+N -1400 -330 -1400 -170 {}
+N -1400 -170 -1160 -170 {}
+N -1400 -70 -1160 -70 {}
+N -1400 -170 -1400 -150 {}
+N -1400 -90 -1400 -70 {}
+N -1320 -170 -1320 -150 {}
+N -1320 -90 -1320 -70 {}
+N -1240 -170 -1240 -150 {}
+N -1240 -90 -1240 -70 {}
+N -1160 -170 -1160 -150 {}
+N -1160 -90 -1160 -70 {}
 N -2000 0 -1990 0 {}
 N -1990 0 -1990 50 {}
 N -1800 0 -1810 0 {}
@@ -416,7 +434,17 @@ N -1500 240 -1500 180 {}
 N -1600 240 -1600 270 {}
 N -1740 150 -1770 150 {}
 N -1460 150 -1430 150 {}
-N -1400 90 -1400 270 {}
+N -1400 90 -1400 250 {}
+N -1400 250 -1160 250 {}
+N -1400 350 -1160 350 {}
+N -1400 250 -1400 270 {}
+N -1400 330 -1400 350 {}
+N -1320 250 -1320 270 {}
+N -1320 330 -1320 350 {}
+N -1240 250 -1240 270 {}
+N -1240 330 -1240 350 {}
+N -1160 250 -1160 270 {}
+N -1160 330 -1160 350 {}
 N -2500 -700 -2490 -700 {}
 N -2490 -700 -2490 -730 {}
 N -2490 -730 -2500 -730 {}
@@ -547,7 +575,7 @@ C {lab_pin.sym} -1510 -320 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} -1600 -150 0 1 {name=l89 lab=vcm}
 C {lab_pin.sym} -1770 -270 0 0 {name=l90 lab=rst}
 C {lab_pin.sym} -1430 -270 0 1 {name=l91 lab=rstb}
-C {lab_pin.sym} -1400 -90 0 1 {name=l92 lab=outp}
+C {lab_pin.sym} -1160 -70 0 1 {name=l92 lab=outp}
 C {lab_pin.sym} -1990 50 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} -1810 -50 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} -2070 0 0 0 {name=l95 lab=amp}
@@ -559,7 +587,7 @@ C {lab_pin.sym} -1510 100 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} -1600 270 0 1 {name=l101 lab=vcm}
 C {lab_pin.sym} -1770 150 0 0 {name=l102 lab=rst}
 C {lab_pin.sym} -1430 150 0 1 {name=l103 lab=rstb}
-C {lab_pin.sym} -1400 330 0 1 {name=l104 lab=outn}
+C {lab_pin.sym} -1160 350 0 1 {name=l104 lab=outn}
 C {lab_pin.sym} -2460 -650 0 1 {name=l105 lab=pdb}
 C {lab_pin.sym} -2300 -650 0 1 {name=l106 lab=ampb}
 C {lab_pin.sym} -2140 -650 0 1 {name=l107 lab=rstb}

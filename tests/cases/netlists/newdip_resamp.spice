@@ -1,7 +1,7 @@
 * Reference netlist of newdip_resamp
-* Written by xschem 3.4.7 (make netlist) from cells/newdip_resamp.sch as it stood at commit 9db87f6,
-* where the cell was a grid of devices joined by net labels. The schematic check compares
-* the netlist of the redrawn cell with this one; change it only with the cell itself.
+* Written by xschem 3.4.7 (make netlist) from cells/newdip_resamp.sch as it stood when each
+* feedback capacitor Cf was redrawn as four unit instances a side (Cfp_1 to Cfp_4, Cfn_1 to Cfn_4).
+* The schematic check compares the netlist of the cell with this one; change it only with the cell itself.
 .subckt newdip_resamp inp inn outp outn amp rst vcm vbn vbp pd vdd vss
 *.PININFO inp:I inn:I outp:O outn:O amp:I rst:I vcm:I vbn:I vbp:I pd:I vdd:B vss:B
 XM1 fold1 sump tail vss sg13_lv_nmos w=20u l=1u ng=2 m=1
@@ -38,8 +38,14 @@ XC3 outp zero_p cap_cmim w=10u l=10u m=1
 XC4 outn zero_n cap_cmim w=10u l=10u m=1
 XR3 zero_p mid2 vss rppd w=1u l=7u m=1 b=0
 XR4 zero_n mid1 vss rppd w=1u l=7u m=1 b=0
-XC5 sump outp cap_cmim w=3.11u l=3.11u m=4
-XC6 sumn outn cap_cmim w=3.11u l=3.11u m=4
+XCfp_1 sump outp cap_cmim w=3.11u l=3.11u m=1
+XCfp_2 sump outp cap_cmim w=3.11u l=3.11u m=1
+XCfp_3 sump outp cap_cmim w=3.11u l=3.11u m=1
+XCfp_4 sump outp cap_cmim w=3.11u l=3.11u m=1
+XCfn_1 sumn outn cap_cmim w=3.11u l=3.11u m=1
+XCfn_2 sumn outn cap_cmim w=3.11u l=3.11u m=1
+XCfn_3 sumn outn cap_cmim w=3.11u l=3.11u m=1
+XCfn_4 sumn outn cap_cmim w=3.11u l=3.11u m=1
 XM27 inp amp sump vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XM28 sump ampb inp vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XM29 inn amp sumn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1

@@ -106,7 +106,7 @@ Rows that are not met, and the parts that are not built yet, are listed in `sign
 
 ## Mismatch
 
-In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resistor draws its own mismatch, and copies made with `m` share one draw, scaled as one device of m times the area. The matched pairs of the preamp, the latch, the amplifier and the bias, and each of the CDAC's 64 unit capacitors, are therefore separate instances. Two copies made with `m` remain. The preamp's tail source (m = 28) needs no matching, and each feedback capacitor Cf of newdip_resamp (m = 4) stands in `signoff/pending`. The kit's cparasitic wire loads and the extracted wiring of the drawn switch carry no mismatch.
+In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resistor draws its own mismatch, and copies made with `m` share one draw, scaled as one device of m times the area. The matched pairs of the preamp, the latch, the amplifier and the bias, each of the CDAC's 64 unit capacitors and each of the eight unit capacitors that make up the amplifier's two feedback capacitors Cf are therefore separate instances. One copy made with `m` remains, the preamp's tail source (m = 28), which needs no matching. The kit's cparasitic wire loads and the extracted wiring of the drawn switch carry no mismatch.
 
 ## CI cost
 
