@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematic-check levels layout test check bench stage signoff crossings clean review-dr2 review-dr4 review-dr12
+.PHONY: all netlist schematic-check levels layout test check bench stage signoff crossings clean review-dr2 review-dr4 review-dr9 review-dr12
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -140,6 +140,16 @@ review-dr2: all
 review-dr4: all
 	signoff sim $(REVIEW) backend_edge --corner slow,fast --at backend_shift_ns=-0.3,0,0.3 -j 6
 	$(PYTHON) benches/review/backend_edge_compare.py slow fast
+
+# Convert levels 2 mV either side of every comparator threshold at slow (DR9)
+# Each slice of the sweep is its own run, numbered from 0 to one less than SWEEP_SLICES of newdip/sweep.py.
+DR9_SLICES = $(shell $(PYTHON) -c 'from newdip.sweep import SWEEP_SLICES; print(",".join(map(str, range(SWEEP_SLICES))))')
+DR9_OUT ?= build/signoff/review.sim.threshold_sweep
+
+review-dr9: all
+	$(PYTHON) benches/review/make_sweep_levels.py build/review/threshold_sweep_levels.inc
+	signoff sim $(REVIEW) threshold_sweep --corner slow --at slice=$(DR9_SLICES) --samples 0 -j 2 --out $(DR9_OUT)
+	$(PYTHON) benches/review/threshold_sweep_compare.py --runs $(DR9_OUT) slow
 
 # Release power-down on a rising clock edge (DR12)
 review-dr12: all

@@ -1,0 +1,71 @@
+Newdip stage at levels 2 mV either side of every comparator threshold
+
+* slice picks which part of the sweep this run converts, which the review run sets to each slice in turn.
+.param slice = 0
+
+.include "$ROOT/spice/newdip_stage.spice"
+.include "$ROOT/benches/backend.inc"
+.include "$ROOT/build/review/threshold_sweep_levels.inc"
+
+.include "$ROOT/benches/supplies.inc"
+
+* Power-down off
+vpd_source pd_source 0 0
+rpd pd_source pd 50
+
+* Input levels through 50 ohm
+rinp vin_p_source vinp 50
+rinn vin_n_source vinn 50
+
+* Hand the conversion count to the control section
+vsweep_count sweep_count 0 {sweep_conversions}
+
+.save v(resp) v(resn) v(xbackend.track) v(xstage.sample) v(vdd) v(sweep_count)
++ v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(code_new1) v(code_new2) v(code_new3) v(code_new4) v(code_new5) v(dither) v(valid)
+* Start from power-on with every node at zero and the logic in reset
+.tran 20p {sweep_stop} 0 100p uic
+
+.control
+run
+
+* Sample every conversion around the back-end's hold
+shell rm -f sweep_rows.txt
+let amplifier_out = v(resp) - v(resn)
+let half = v(vdd)[0] / 2
+let conversions = v(sweep_count)[0]
+let conversion = 0
+while conversion < conversions
+  let start = 12.5n + conversion * 100n
+  let before_hold = start + 94.8n
+  let window = start + 90n
+  let sample_check = start + 1n
+  let code_time = start + 96n
+
+  meas tran sample_level find v(xstage.sample) at=$&sample_check
+  meas tran amplifier find amplifier_out at=$&before_hold
+
+* Take the residue when the back-end's top-plate switches open
+  meas tran open_time when v(xbackend.track)=$&half fall=1 td=$&window
+  let at_open = open_time + 20p
+  meas tran held find amplifier_out at=$&at_open
+
+  meas tran c1 find v(code1) at=$&code_time
+  meas tran c2 find v(code2) at=$&code_time
+  meas tran c3 find v(code3) at=$&code_time
+  meas tran c4 find v(code4) at=$&code_time
+  meas tran c5 find v(code5) at=$&code_time
+  meas tran n1 find v(code_new1) at=$&code_time
+  meas tran n2 find v(code_new2) at=$&code_time
+  meas tran n3 find v(code_new3) at=$&code_time
+  meas tran n4 find v(code_new4) at=$&code_time
+  meas tran n5 find v(code_new5) at=$&code_time
+  meas tran dith find v(dither) at=$&code_time
+  meas tran vld find v(valid) at=$&code_time
+  echo "$&conversion $&sample_level $&amplifier $&held $&c1 $&c2 $&c3 $&c4 $&c5 $&n1 $&n2 $&n3 $&n4 $&n5 $&dith $&vld" >> sweep_rows.txt
+  let conversion = conversion + 1
+end
+echo "threshold_sweep: wrote $&conversions conversion rows"
+rusage totalcputime
+.endc
+.end

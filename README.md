@@ -144,6 +144,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 | `make crossings` | Runs the seven crossed corners of `benches/crossings.toml` one at a time, outside CI, and writes `doc/crossings.md` |
 | `make review-dr2` | Runs the forced-code fixture with and without the comparator at the four corners and compares the residues |
 | `make review-dr4` | Moves the back-end's edge by 0.3 ns either way at slow and fast and compares the held residues |
+| `make review-dr9` | Converts levels 2 mV either side of each of the 31 comparator thresholds at slow and prints every decision with its residue |
 | `make review-dr12` | Runs the wakeup bench with pd released on a rising clock edge at the four corners |
 
 CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints `signoff/pending`.
