@@ -113,7 +113,7 @@ def test_generated_sources_select_each_slice(tmp_path):
     params = dict(re.findall(r"^\.param (sweep_in_\d+) = (.*)$", text, re.M))
     assert len(params) == count
     for n, levels in enumerate(zip(*sweep_slices(SWEEP_SLICES)), start=len(settling_inputs())):
-        values = [float(v) for v in re.findall(r"[+-]\d+\.\d+", params[f"sweep_in_{n}"])]
+        values = [float(v) for v in re.findall(r"-?\d+\.\d+", params[f"sweep_in_{n}"])]
         assert values == pytest.approx([level.vin for level in levels], abs=1e-9)
     for side in ("p", "n"):
         assert text.count(f"sweep_in_{count - 1}/2") >= 2

@@ -15,9 +15,9 @@ FIRST_START_NS = 12.5
 
 def selected(values):
     """Expression that picks the value of the slice that the parameter slice names."""
-    expression = f"{values[-1]:+.6f}"
+    expression = f"({values[-1]:.6f})"
     for number in range(len(values) - 2, -1, -1):
-        expression = f"slice == {number} ? {values[number]:+.6f} : {expression}"
+        expression = f"slice == {number} ? ({values[number]:.6f}) : {expression}"
     return "{" + expression + "}"
 
 
