@@ -59,7 +59,7 @@ Findings of the first review
      - minor
      - With 0.8 ns of logic and a 2 ns DAC, an 8-LSB step is 0.1 to 0.5 LSB short at the strobe.
      - Clock to DAC pin 0.5 ns or less, DAC time constant 0.25 ns or less, preamp 0.15 ns or less, at slow.
-     - Make target with levels 2 mV beyond each threshold at slow, not built yet. Row ``threshold_range`` converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 at every corner, and the threshold bench prints ``strobe_settling_lsb``, how far the top plates still move after each strobe.
+     - ``make review-dr9`` converts levels 2 mV either side of each of the 31 thresholds at slow, dither on, in two runs of 31 levels that each start with two settling conversions, and prints every level's expected code, code, dithered code, dither and residue. With the drawn switch and its extracted capacitance and every other block as schematic, all 62 levels were decided as expected, and the largest residue over both dither signs was 0.358 V at a fitted gain of 7.969 (``signoff sim benches/review/review.toml threshold_sweep --corner slow --at slice=0,1 --samples 0 -j 2``, as the target runs it, 14 minutes of wall time). Row ``threshold_range`` converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 at every corner, and the threshold bench prints ``strobe_settling_lsb``, how far the top plates still move after each strobe.
    * - DR10
      - minor
      - beta is 0.080 to 0.086, not 0.1, which leaves 1.6 to 2.6% of settling error at 25 MHz and 60 dB.
