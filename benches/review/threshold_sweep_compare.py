@@ -72,9 +72,9 @@ def report(corner, decisions, gain, offset):
     print(f"{corner}: threshold, level, expected code, code, code_new, dither, residue, worst residue over both signs")
     ordered = sorted(decisions, key=lambda d: (d.level.code, d.level.side, d.level.vin))
     for d in ordered:
-        mark = "" if not d.wrong else "  WRONG, in range" if d.in_range else "  WRONG, OUT OF RANGE"
-        if not d.wrong and not d.in_range:
-            mark = "  OUT OF RANGE"
+        notes = (["WRONG"] if d.wrong else []) + (["residue in range"] if d.wrong and d.in_range else [])
+        notes += [] if d.in_range else ["OUT OF RANGE"]
+        mark = "  " + ", ".join(notes) if notes else ""
         print(f"  c {d.level.code:2d} {'below' if d.level.side < 0 else 'above'} "
               f"vin {d.level.vin * 1e3:+8.2f} mV expected {d.level.expected:2d} code {d.code:2d} "
               f"code_new {d.code_new:2d} dither {d.dither:+d} residue {d.residue:+.4f} V "
