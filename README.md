@@ -74,7 +74,7 @@ The figures below come from the schematic of every block, except the rows marked
 
 1. `signoff sim signoff/newdip.toml sampler --corner typ --samples 5 -j 4`.
 2. `signoff sim signoff/newdip.toml thresholds --corner typ,slow,cold,fast -j 4`.
-3. `signoff sim signoff/newdip.toml thresholds --corner typ --samples 10 -j 4`.
+3. `signoff sim signoff/newdip.toml thresholds --corner typ --samples 10 -j 4`. After each feedback capacitor Cf was drawn as four unit instances, the same run at `-j 2`, with the drawn switch and its extracted capacitance and every other block as schematic, gave 0.459 V at worst, in sample 7, and 0.374 V at best.
 4. `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4`, with the comparator biased from newdip_bias. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, 0.611 at typ in run 2 (`attenuation`, the first decision's top-plate step over its ideal 0.25 V). The attenuation is 0.636 at slow, 0.675 at cold and 0.568 at fast.
 5. `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4`, after valid moved to the third conversion.
 6. `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4`, with the preamp on the summing nodes. The feedback factor is 0.051 at fast and 0.055 to 0.060 at the other corners.
