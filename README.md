@@ -74,7 +74,7 @@ The figures below come from the schematic of every block, except the rows marked
 
 1. `signoff sim signoff/newdip.toml sampler --corner typ --samples 5 -j 4`.
 2. `signoff sim signoff/newdip.toml thresholds --corner typ,slow,cold,fast -j 4`.
-3. `signoff sim signoff/newdip.toml thresholds --corner typ --samples 10 -j 4`.
+3. `signoff sim signoff/newdip.toml thresholds --corner typ --samples 10 -j 4`. After each feedback capacitor Cf was drawn as four unit instances, the same run at `-j 2`, with the drawn switch and its extracted capacitance and every other block as schematic, gave 0.459 V at worst, in sample 7, and 0.374 V at best.
 4. `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4`, with the comparator biased from newdip_bias. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, 0.611 at typ in run 2 (`attenuation`, the first decision's top-plate step over its ideal 0.25 V). The attenuation is 0.636 at slow, 0.675 at cold and 0.568 at fast.
 5. `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4`, after valid moved to the third conversion.
 6. `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4`, with the preamp on the summing nodes. The feedback factor is 0.051 at fast and 0.055 to 0.060 at the other corners.
@@ -106,7 +106,7 @@ Rows that are not met, and the parts that are not built yet, are listed in `sign
 
 ## Mismatch
 
-In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resistor draws its own mismatch, and copies made with `m` share one draw, scaled as one device of m times the area. The matched pairs of the preamp, the latch, the amplifier and the bias, and each of the CDAC's 64 unit capacitors, are therefore separate instances. Two copies made with `m` remain. The preamp's tail source (m = 52) needs no matching, and each feedback capacitor Cf of newdip_resamp (m = 4) stands in `signoff/pending`. The kit's cparasitic wire loads and the extracted wiring of the drawn switch carry no mismatch.
+In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resistor draws its own mismatch. Copies made with `m` share one draw. The kit scales a MOS device's draw as one device of m times the area, but a cap_cmim's draw by the unit's own area, so m copies of a capacitor keep a single unit's sigma. The matched pairs of the preamp, the latch, the amplifier and the bias, each of the CDAC's 64 unit capacitors and each of the eight unit capacitors that make up the amplifier's two feedback capacitors Cf are therefore separate instances. One copy made with `m` remains, the preamp's tail source (m = 39), which needs no matching. The kit's cparasitic wire loads and the extracted wiring of the drawn switch carry no mismatch.
 
 ## CI cost
 
@@ -144,6 +144,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 | `make crossings` | Runs the seven crossed corners of `benches/crossings.toml` one at a time, outside CI, and writes `doc/crossings.md` |
 | `make review-dr2` | Runs the forced-code fixture with and without the comparator at the four corners and compares the residues |
 | `make review-dr4` | Moves the back-end's edge by 0.3 ns either way at slow and fast and compares the held residues |
+| `make review-dr9` | Converts levels 2 mV either side of each of the 31 comparator thresholds at slow and prints every decision with its residue |
 | `make review-dr12` | Runs the wakeup bench with pd released on a rising clock edge at the four corners |
 
 CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints `signoff/pending`.
