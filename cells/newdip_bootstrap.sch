@@ -9,30 +9,40 @@ T {MPA, MNA: input buffer, holds
 the top booster, small so its
 input edge kicks sample_bar
 under 0.1 V} -7130 -660 0 0 0.2 0.2 {}
-T {MPC, MNC: weak, sets the segment
-delay with CD} -6910 -660 0 0 0.2 0.2 {}
+T {MPC, MNC: sets the segment
+delay with CD; MNC 0.6u drives the
+drawn delay_true track at the fall
+of sample} -6910 -660 0 0 0.2 0.2 {}
 T {MPD, MND: holds both segment
-boosters} -6530 -660 0 0 0.2 0.2 {}
+boosters; MPD 2u drives the 110 um
+hold track at the fall of sample} -6530 -660 0 0 0.2 0.2 {}
 T {MPE, MNE: starts the segment
 boosters after the pull-downs
-are off} -6310 -660 0 0 0.2 0.2 {}
-T {MPF, MNF: weak, keeps the
+are off; MNE 1u ends track fast
+at the fall of sample} -6310 -660 0 0 0.2 0.2 {}
+T {MPF, MNF: MNF weak, keeps the
 segment boost bases low until
-the gates rise, delay from CF} -6090 -660 0 0 0.2 0.2 {}
+the gates rise, delay from CF;
+MPF 1u opens the gate discharge
+soon after the bases are down} -6090 -660 0 0 0.2 0.2 {}
 T {MPB, MNB: starts the top
-booster, narrow so top_track is
-not kicked past a rail} -5520 -660 0 0 0.2 0.2 {}
+booster, narrow so the edge of
+sample_bar does not kick top_track
+past a rail; MNB 0.3u for two
+drawn halves} -5520 -660 0 0 0.2 0.2 {}
 T {MPG, MNG: weak, keeps the top
 boost base low until its gate
 rises, delay from CG} -5100 -660 0 0 0.2 0.2 {}
-T {CD: delay load, 18 fF, also
-damps the kick from D} -6790 -100 0 0 0.2 0.2 {}
+T {CD: delay load, 9 fF, the
+drawn track adds about 30 fF} -6790 -100 0 0 0.2 0.2 {}
 T {CF: delay load of late_hold,
 18 fF, damps the kicks from F
 and the base holds} -5970 -100 0 0 0.2 0.2 {}
 T {CG: delay load of
-top_late_hold, 13 fF, damps
-the kicks from G and MHT} -4980 -100 0 0 0.2 0.2 {}
+top_late_hold, 54 fF, keeps
+MHT on until the drawn gate_top
+has risen, damps the kicks
+from G and MHT} -4980 -100 0 0 0.2 0.2 {}
 T {MTp: top switch, boosted, linear near vcm} -940 -300 0 0 0.2 0.2 {}
 T {MTn: as MTp} -760 -330 0 0 0.2 0.2 {}
 T {MIT: takes the boost base to the input} -500 -360 0 1 0.2 0.2 {}
@@ -122,18 +132,18 @@ C {iopin.sym} -7270 560 0 1 {name=p20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -7090 -460 0 0 {name=MPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -7090 -340 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -5480 -460 0 0 {name=MPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -5480 -340 0 0 {name=MNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -5480 -340 0 0 {name=MNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -6870 -460 0 0 {name=MPC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -6870 -340 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -6490 -460 0 0 {name=MPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -6870 -340 0 0 {name=MNC l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -6490 -460 0 0 {name=MPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -6490 -340 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -6270 -460 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -6270 -340 0 0 {name=MNE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -6050 -460 0 0 {name=MPF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -6270 -340 0 0 {name=MNE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -6050 -460 0 0 {name=MPF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -6050 -340 0 0 {name=MNF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -5060 -460 0 0 {name=MPG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -5060 -340 0 0 {name=MNG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -6730 -200 0 0 {name=CD model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -6730 -200 0 0 {name=CD model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -180 -460 0 0 {name=CBT model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -640 0 0 {name=MCT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -500 0 0 {name=MPT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -182,7 +192,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3950 0 0 1 {name=MSn4 l=0.13u w=1.2u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 3770 0 0 1 {name=MSn5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3590 0 0 1 {name=MSn6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -5910 -200 0 0 {name=CF model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -4920 -200 0 0 {name=CG model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -4920 -200 0 0 {name=CG model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2030 60 0 0 {name=MLp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1670 -160 0 0 {name=MQp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1370 -160 0 0 {name=MWp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -247,35 +247,10 @@ proc plate {name which args} {
     return $x
 }
 
-# A narrow shared device on the centre line, turned so that its gate runs across the line
-# Its upper contact goes up to a track at 'above', its lower contact down to 'below',
-# and its gate from both ends down to 'gate'.
-proc axis_device {name type w l y above below gate} {
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 topc 1 botc 1 \
-                  conn_gates 0 viasrc 0 viadrn 0 viagate 0 doports 0 guard 0]
-    box values 0 0 0 0
-    getcell $cell 90 child 0 0 parent 0 [g $y]um
-    set reach [expr {($l + 0.44) / 2.0}]
-    foreach {sign track} [list 1 $above -1 $below] {
-        set yv [expr {$y + $sign * ($reach + 0.1)}]
-        wire m1 -0.145 [expr {min($yv - 0.105, $yv + $sign * 0.215)}] 0.145 [expr {max($yv + 0.105, $yv + $sign * 0.215)}]
-        wire m1 -0.08 [expr {min($yv, $y + $sign * $reach)}] 0.08 [expr {max($yv, $y + $sign * $reach)}]
-        cut via1 0 $yv
-        wire m2 -0.145 [expr {$yv - 0.105}] 0.145 [expr {$yv + 0.105}]
-        wire m2 -0.1 [expr {min($yv, $track - 0.145)}] 0.1 [expr {max($yv, $track + 0.145)}]
-        cut via2 0 $track
-    }
-    wire m1 -0.745 [expr {$y - 0.105}] -0.29 [expr {$y + 0.105}]
-    cut via1 -0.6 $y
-    wire m2 -0.745 [expr {$y - 0.105}] -0.455 [expr {$y + 0.105}]
-    wire m2 -0.7 [expr {$gate - 0.145}] -0.5 $y
-    cut via2 -0.6 $gate
-    return 0
-}
-
 # Floorplan heights
-# The gate channel keeps an empty track between the long control tracks, and no track of an
-# inverter's input lies next to its output, so that their coupling stays small.
+# The gate channel keeps an empty track between the long control tracks, and no inverter's
+# input track lies next to its output track, in either channel. An input edge releases the
+# device that holds the output, so a coupled edge would kick the output past its rail.
 set track_pitch 0.42
 set c0 12.6          ;# gate channel of the booster row, 17 tracks
 set row_b 20.62      ;# booster row
@@ -286,10 +261,8 @@ proc c0 {i} {global c0 track_pitch; expr {$c0 + $i * $track_pitch}}
 proc c1 {i} {global c1 track_pitch; expr {$c1 + $i * $track_pitch}}
 
 # Booster row, from the centre line out: top booster, control, segment booster.
-# Shared devices are half-width pairs; the 0.2 um pull-down MNB cannot be halved
-# below the kit's 0.15 um, so it sits on the centre line, turned.
+# Shared devices are half-width pairs.
 # Fingers are at most 1 um wide, so the row is 1 um high.
-axis_device MNB nmos 0.2 0.13 $row_b [c1 0] [c0 12] [c0 10]       ;# whole 0.2 um
 set x [device MIT nmos 0.5 0.13 1 -1.5 $row_b]                 ;# half of 1 um
 set x [device MKT nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
 set x [device MSTT nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 1 um
@@ -303,17 +276,18 @@ set x [device MUT pmos 0.15 0.26 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
 
 # Control inverters A to G: sample_bar, top_track, delay_true, hold, track, late_hold, top_late_hold
 set x [device MNA nmos 0.5 0.13 1 [expr {$x - 2.0}] $row_b]    ;# half of 1 um
-set x [device MNC nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
+set x [device MNB nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
+set x [device MNC nmos 0.3 0.13 1 [expr {$x - 0.9}] $row_b]    ;# half of 0.6 um
 set x [device MND nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
-set x [device MNE nmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
+set x [device MNE nmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# half of 1 um
 set x [device MNF nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
 set x [device MNG nmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
 set x [device MPA pmos 1 0.13 1 [expr {$x - 2.0}] $row_b]      ;# half of 2 um
 set x [device MPB pmos 0.15 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.3 um
 set x [device MPC pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
-set x [device MPD pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# half of 1 um
+set x [device MPD pmos 1 0.13 1 [expr {$x - 0.9}] $row_b]      ;# half of 2 um
 set x [device MPE pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# half of 1 um
-set x [device MPF pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
+set x [device MPF pmos 0.5 0.13 1 [expr {$x - 0.9}] $row_b]    ;# half of 1 um
 set x [device MPG pmos 0.25 0.13 1 [expr {$x - 0.9}] $row_b]   ;# half of 0.5 um
 
 # Segment booster of the p half; its NAND pull-ups share the control well
@@ -408,7 +382,7 @@ track [c1 7] {*}[ups [c1 7] MRT 1 MOT 0] 0
 track [c0 1] [down MRT [c0 1]] 0
 track [c0 0] {*}[downs [c0 0] MCT MUT MIT MKT] 0
 track [c0 2] [down MPT [c0 2]] 0
-track [c0 10] {*}[downs [c0 10] MBT MOT] 0
+track [c0 6] {*}[downs [c0 6] MBT MOT] 0
 
 # Segment booster: sources and drains
 set cap_x [expr {($p_end + [lindex [get MOp contacts] end]) / 2.0}]
@@ -433,32 +407,32 @@ track [c0 2] [down MPp [c0 2]] $pass_trunk
 
 # Control: outputs up, inputs down, each output on a trunk to the tracks of its loads
 # Trunks and output tracks are ordered so that no inverter's input runs next to its output.
-track [c1 0] {*}[ups [c1 0] MNA 0 MNC 0 MND 0 MNE 0 MNF 0 MNG 0]
+track [c1 0] {*}[ups [c1 0] MNA 0 MNB 0 MNC 0 MND 0 MNE 0 MNF 0 MNG 0]
 track [c1 1] {*}[ups [c1 1] MPA 0 MPB 0 MPC 0 MPD 0 MPE 0 MPF 0 MPG 0]
 set x [lindex [get MNA contacts] end]
 foreach {net out gate pair} {
-    sample_bar 2 10 {MPA 1 MNA 1}
-    hold 3 4 {MPD 1 MND 1}
-    top_track 4 12 {MPB 1}
-    late_hold 5 8 {MPF 1 MNF 1}
+    sample_bar 2 6 {MPA 1 MNA 1}
+    hold 3 8 {MPD 1 MND 1}
+    top_track 4 12 {MPB 1 MNB 1}
+    late_hold 5 10 {MPF 1 MNF 1}
     delay_true 6 2 {MPC 1 MNC 1}
-    top_late_hold 7 14 {MPG 1 MNG 1}
-    track 8 6 {MPE 1 MNE 1}
+    top_late_hold 7 16 {MPG 1 MNG 1}
+    track 8 4 {MPE 1 MNE 1}
 } {
     set x [expr {$x - 0.8}]
     set trunks($net) $x
     track [c1 $out] {*}[ups [c1 $out] {*}$pair] $x
     trunk $x [c1 $out] [c0 $gate]
 }
-track [c0 16] {*}[downs [c0 16] MPA MNA] 0
-track [c0 10] {*}[downs [c0 10] MPB MPC MNC] $trunks(sample_bar) 0
+track [c0 14] {*}[downs [c0 14] MPA MNA] 0
+track [c0 6] {*}[downs [c0 6] MPB MNB MPC MNC] $trunks(sample_bar) 0
 track [c0 2] {*}[downs [c0 2] MPD MND] $trunks(delay_true)
-track [c0 4] {*}[downs [c0 4] MPE MNE MBp MOp MQp] $trunks(hold) 0
-track [c0 6] {*}[downs [c0 6] MPF MNF MSTp] $trunks(track) 0
-track [c0 8] {*}[downs [c0 8] MHp MLp MWp] $trunks(late_hold) 0
+track [c0 8] {*}[downs [c0 8] MPE MNE MBp MOp MQp] $trunks(hold) 0
+track [c0 4] {*}[downs [c0 4] MPF MNF MSTp] $trunks(track) 0
+track [c0 10] {*}[downs [c0 10] MHp MLp MWp] $trunks(late_hold) 0
 track [c0 12] {*}[downs [c0 12] MPG MNG MSTT] $trunks(top_track) 0
-track [c0 14] [down MHT [c0 14]] $trunks(top_late_hold) 0
-pin sample m3 0 [c0 16]
+track [c0 16] [down MHT [c0 16]] $trunks(top_late_hold) 0
+pin sample m3 0 [c0 14]
 
 # Trunks between the channels
 trunk $gate_trunk [c0 0] [c1 3] $s_gate
@@ -518,8 +492,16 @@ plate CBp top [c1 2]
 plate CBp bottom [c1 5]
 
 # Shared capacitors on the centre line, top down: delay, late hold, top late hold, top boost
-# The three small ones have their bottom plates on vss, joined in Metal5.
-capacitor CD 3.5 0 7.35
+# The three small ones have their bottom plates on vss, joined in Metal5 across a 0.5 um gap.
+# CD's plate keeps its top edge at 9.7 um, where its top plate meets the gate channel.
+# CBT sits 3.15 um of Metal5 below CG, room for its top strap and bottom tab.
+set cd_side 2.5
+set cf_side 3.5
+set cg_side 6.0
+set cd_y [expr {9.1 - $cd_side / 2.0}]
+set cf_y [expr {$cd_y - ($cd_side + $cf_side) / 2.0 - 1.7}]
+set cg_y [expr {$cf_y - ($cf_side + $cg_side) / 2.0 - 1.7}]
+capacitor CD $cd_side 0 $cd_y
 top_up CD 0
 bottom_tab CD -1.3
 plate CD bottom [c1 0]
@@ -528,15 +510,17 @@ wire m4 -0.1 [expr {$y - 0.145}] 0.1 12.145
 cut via3 0 12.0
 track 12.0 0 $trunks(delay_true)
 trunk $trunks(delay_true) 12.0 [c0 2]
-capacitor CF 3.5 0 2.15
+capacitor CF $cf_side 0 $cf_y
 top_side CF -6.2
-plate CF top [c0 8]
-capacitor CG 3.0 0 -2.8
+plate CF top [c0 10]
+capacitor CG $cg_side 0 $cg_y
 top_side CG -7.2
-plate CG top [c0 14]
-wire m5 -1.6 -0.8 -1.0 -0.1
-wire m5 -1.6 4.4 -1.0 5.1
-capacitor CBT 11.5 0 -13.75
+plate CG top [c0 16]
+foreach {upper lower} [list $cd_y $cf_y $cf_y $cg_y] side [list $cd_side $cf_side] {
+    set gap [expr {$upper - $side / 2.0 - 0.6}]
+    wire m5 -1.6 [expr {$gap - 0.6}] -1.0 [expr {$gap + 0.1}]
+}
+capacitor CBT 11.5 0 [expr {$cg_y - $cg_side / 2.0 - 10.1}]
 top_up CBT -4.5
 bottom_tab CBT -2.5
 plate CBT top [c1 2]
