@@ -406,20 +406,23 @@ track [c0 0] {*}[downs [c0 0] MCp MUp MIp MKp] $gate_trunk
 track [c0 2] [down MPp [c0 2]] $pass_trunk
 
 # Control: outputs up, inputs down, each output on a trunk to the tracks of its loads
-# Trunks and output tracks are ordered so that no inverter's input runs next to its output.
+# Each net has an output track, a trunk slot and an input track. In all three, no inverter's
+# input lies next to its output, and the weakly held top_track, hold and late_hold lie next to
+# no net whose edge comes while they are held by their small device. Output tracks 3 and 9 and
+# trunk slots 2 and 8 stay empty for this.
 track [c1 0] {*}[ups [c1 0] MNA 0 MNB 0 MNC 0 MND 0 MNE 0 MNF 0 MNG 0]
 track [c1 1] {*}[ups [c1 1] MPA 0 MPB 0 MPC 0 MPD 0 MPE 0 MPF 0 MPG 0]
-set x [lindex [get MNA contacts] end]
-foreach {net out gate pair} {
-    sample_bar 2 6 {MPA 1 MNA 1}
-    hold 3 8 {MPD 1 MND 1}
-    top_track 4 12 {MPB 1 MNB 1}
-    late_hold 5 10 {MPF 1 MNF 1}
-    delay_true 6 2 {MPC 1 MNC 1}
-    top_late_hold 7 16 {MPG 1 MNG 1}
-    track 8 4 {MPE 1 MNE 1}
+set first [lindex [get MNA contacts] end]
+foreach {net out slot gate pair} {
+    delay_true 2 1 2 {MPC 1 MNC 1}
+    hold 4 3 8 {MPD 1 MND 1}
+    sample_bar 5 4 6 {MPA 1 MNA 1}
+    late_hold 6 5 10 {MPF 1 MNF 1}
+    top_late_hold 7 6 12 {MPG 1 MNG 1}
+    track 8 7 4 {MPE 1 MNE 1}
+    top_track 10 9 16 {MPB 1 MNB 1}
 } {
-    set x [expr {$x - 0.8}]
+    set x [expr {$first - 0.8 * $slot}]
     set trunks($net) $x
     track [c1 $out] {*}[ups [c1 $out] {*}$pair] $x
     trunk $x [c1 $out] [c0 $gate]
@@ -430,8 +433,8 @@ track [c0 2] {*}[downs [c0 2] MPD MND] $trunks(delay_true)
 track [c0 8] {*}[downs [c0 8] MPE MNE MBp MOp MQp] $trunks(hold) 0
 track [c0 4] {*}[downs [c0 4] MPF MNF MSTp] $trunks(track) 0
 track [c0 10] {*}[downs [c0 10] MHp MLp MWp] $trunks(late_hold) 0
-track [c0 12] {*}[downs [c0 12] MPG MNG MSTT] $trunks(top_track) 0
-track [c0 16] [down MHT [c0 16]] $trunks(top_late_hold) 0
+track [c0 16] {*}[downs [c0 16] MPG MNG MSTT] $trunks(top_track) 0
+track [c0 12] [down MHT [c0 12]] $trunks(top_late_hold) 0
 pin sample m3 0 [c0 14]
 
 # Trunks between the channels
@@ -515,7 +518,7 @@ top_side CF -6.2
 plate CF top [c0 10]
 capacitor CG $cg_side 0 $cg_y
 top_side CG -7.2
-plate CG top [c0 16]
+plate CG top [c0 12]
 foreach {upper lower} [list $cd_y $cf_y $cf_y $cg_y] side [list $cd_side $cf_side] {
     set gap [expr {$upper - $side / 2.0 - 0.6}]
     wire m5 -1.6 [expr {$gap - 0.6}] -1.0 [expr {$gap + 0.1}]

@@ -1,7 +1,7 @@
 * Reference netlist of newdip_bootstrap
-* Written by xschem 3.4.7 (make netlist) from cells/newdip_bootstrap.sch as it stood at commit 7e114d4,
-* the repaired switch, where the cell was a grid of devices joined by net labels. The schematic
-* check compares the netlist of the redrawn cell with this one; change it only with the cell itself.
+* Written by xschem 3.4.7 (make netlist) from cells/newdip_bootstrap.sch as it stood at commit c806e5c,
+* the switch with its control sized for the drawn tracks. The schematic check compares the
+* netlist of the cell with this one; change it only with the cell itself.
 .subckt newdip_bootstrap vinp vinn botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn vcm sample
 + vdd vss
 *.PININFO vinp:B vinn:B botp1:B botp2:B botp3:B botp4:B botp5:B botp6:B botn1:B botn2:B botn3:B botn4:B botn5:B botn6:B topp:B
@@ -9,18 +9,18 @@
 XMPA sample_bar sample vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMNA sample_bar sample vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPB top_track sample_bar vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMNB top_track sample_bar vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMNB top_track sample_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPC delay_true sample_bar vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMNC delay_true sample_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMPD hold delay_true vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMNC delay_true sample_bar vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMPD hold delay_true vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMND hold delay_true vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMPE track hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMNE track hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMPF late_hold track vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNE track hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMPF late_hold track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMNF late_hold track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPG top_late_hold top_track vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMNG top_late_hold top_track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XCD delay_true vss cap_cmim w=3.5u l=3.5u m=1
+XCD delay_true vss cap_cmim w=2.5u l=2.5u m=1
 XCBT boost_top base_top cap_cmim w=11.5u l=11.5u m=1
 XMCT boost_top gate_top vdd boost_top sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMPT gate_top pass_gate_top boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -69,7 +69,7 @@ XMSn4 botn4 gate_n vinn vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XMSn5 botn5 gate_n vinn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMSn6 botn6 gate_n vinn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XCF late_hold vss cap_cmim w=3.5u l=3.5u m=1
-XCG top_late_hold vss cap_cmim w=3u l=3u m=1
+XCG top_late_hold vss cap_cmim w=6u l=6u m=1
 XMLp pulldown_p late_hold stack_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMQp pulldown_p hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMWp pulldown_p late_hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1

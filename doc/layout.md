@@ -8,7 +8,7 @@ The picture is drawn by `scripts/plot_layout.py` from the GDS of the committed s
 
 ## Floorplan
 
-The drawn cell is 130.5 um wide and 50.8 um high, 6,632 um² by the area figure of `signoff run signoff/bootstrap.toml -j 2`. The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
+The drawn cell is 133.1 um wide and 53.5 um high, 7,115 um² by the area figure of `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1`. The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
 
 | Band, bottom to top | Contents |
 |---|---|
@@ -21,9 +21,22 @@ The drawn cell is 130.5 um wide and 50.8 um high, 6,632 um² by the area figure 
 
 Each device has its gate contacts below its channel and its sources and drains above it. A gate goes down on metal 2 to a metal 3 track of the gate channel, a source or drain goes up on metal 2 to a track of the source and drain channel, and metal 4 trunks join the two channels. Metal 5 and TopMetal1 carry only the capacitor plates and their straps.
 
-The control's hold, track and late_hold reach both segment boosters and cross the centre line, so their tracks are about 110 um long. They lie one empty track apart, and no inverter's input runs beside its output, in the tracks or in the trunks. In the first drawn version they lay at the minimum pitch, and the extracted switch opened its segments 4.3 ns after the top switches at cold, against 1.2 ns in the schematic, as the design failure note on the late segment opening describes.
+The control's hold, track and late_hold reach both segment boosters and cross the centre line, so their tracks are about 110 um long. sample_bar, top_track, top_late_hold and sample cross the top booster to the centre line. Each control net has three places: an output track in the source and drain channel, a metal 4 trunk between the channels, and an input track in the gate channel. The script orders all three so that no inverter's input lies next to its output. The edge at an inverter's input turns off the device that holds its output at a rail, so a coupled input edge pushes the output past that rail. The weakly held nets top_track, hold and late_hold also lie next to no net that moves away from their rail while their small device holds them.
 
-The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. The 0.2 um pull-down MNB cannot be halved, since 0.1 um is below the kit's smallest width. It sits on the centre line turned by 90 degrees, so its gate crosses the line and the device is its own mirror image. The four shared capacitors sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5.
+| Gate channel track, from the bottom | Net | Output track | Trunk slot |
+|---|---|---|---|
+| 2 | delay_true | 2 | 1 |
+| 4 | track | 8 | 7 |
+| 6 | sample_bar | 5 | 4 |
+| 8 | hold | 4 | 3 |
+| 10 | late_hold | 6 | 5 |
+| 12 | top_late_hold | 7 | 6 |
+| 14 | sample | none, a port | none |
+| 16 | top_track | 10 | 9 |
+
+Output tracks 3 and 9 and trunk slots 2 and 8 stay empty, and the odd tracks of the gate channel stay empty along the long control tracks. In earlier versions the gate channel held the chain in its own order, so each inverter's input ran two tracks from its output, and the extracted switch put up to 0.160 V of overstress on its devices, as the design failure note on the overstress of the drawn switch describes.
+
+The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. MNB is 0.3 um wide so that it halves into two devices of the kit's smallest width, 0.15 um. The four shared capacitors sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5. CBT sits 3.15 um below CG's plate, which leaves the TopMetal1 space of 1.64 um between CBT's top strap and CG.
 
 ## Segments
 
