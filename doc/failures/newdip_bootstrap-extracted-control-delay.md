@@ -22,9 +22,9 @@ The top switches' gate drive fell from 0.93 V to 0.72 V at cold because gate_top
 
 The gate channel now keeps an empty track between the long control tracks, and the output tracks and trunks of the control are ordered so that no inverter's input runs beside its output. This cut the coupling between hold and track to 8 fF and the total on hold to 37 fF, and brought the cold SFDR back to 85.62 dB. Shield tracks on vss between the long tracks were tried and added more load than they removed (68 fF on hold), and so were Metal5 lines in place of the long metal 3 tracks (39 fF on hold).
 
-## Still open
+## Rest of the fix
 
-At cold the segments still open 2.76 ns after the top switches, later than the 2.5 ns between the fall of sample and the rise of en. Shorter control tracks need a floorplan with the segment boosters nearer the centre line, or the delay chain re-sized for the extracted loads (CD and CF smaller, or drivers D and E stronger), which then has to be checked again on the overstress bench.
+At cold the segments still opened 2.76 ns after the top switches, later than the 2.5 ns between the fall of sample and the rise of en. The delay chain was then sized for the drawn loads on the edges at the fall of sample, together with the repair of the overstress on the drawn switch. The segments now open 1281 ps after the top switches at cold, as the design failure note "Bootstrapped switch: overstress and late segments on the drawn switch" describes in its results.
 
 ## Source of the figures
 
