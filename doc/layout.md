@@ -78,7 +78,7 @@ The planted fault `tests/faults/bootstrap_segment_contact.patch` leaves the last
 | KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1` on the final script |
 | LVS, Magic and netgen | 70 devices and 20 ports match | the same run |
 | Extracted wiring | 417.5 fF in all, capacitance only | the same run |
-| Planted fault | LVS fails on it | FAULT_RUN |
+| Planted fault | LVS fails on it | `signoff run signoff/bootstrap.toml --only faults -j 1` |
 | Mirror check | 0 differences over 44 nets | `make check` |
 
 The extracted wiring on the nets that the schematic's estimates once covered, and on the control chain, is given below.
@@ -96,8 +96,8 @@ The control chain is sized for these loads on the edges that set the segment del
 |---|---|---|---|---|
 | typ | 0.0692 V | 0.0707 V | 99.01 | 816 |
 | cold | 0.0711 V | 0.0778 V | 88.36 | 1281 |
-| slow | 0.0648 V | 0.0665 V | SFDR_SLOW | DELAY_SLOW |
-| fast | 0.0717 V | 0.0658 V | SFDR_FAST | DELAY_FAST |
+| slow | 0.0648 V | 0.0665 V | 93.50 | 1257 |
+| fast | 0.0717 V | 0.0658 V | 104.78 | 558 |
 | Limit | 0.1 V or less | 0.1 V or less | 64 dB or more | below 2500 |
 
 The worst extracted device is a half of MRT at cold, gate to source. At the start of tracking, pass_gate_top falls before MPT starts to charge gate_top, and its edge pulls the undriven gate_top 72 mV and pulldown_top 78 mV below vss. The segments now open before en rises 2.5 ns after the fall of sample at every corner. The held-output SFDR row still counts as met on the schematic and stands in `signoff/pending`, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet. The top switches' gate drive is 0.73 V at cold against 0.93 V in the schematic, because of the wiring on gate_top.

@@ -56,5 +56,5 @@ The drawn switch of attempt 7 gives the figures below.
 |---|---|---|---|---|---|
 | Overstress, extracted | 0.0707 V | 0.0665 V | 0.0778 V | 0.0658 V | `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1` |
 | Overstress, schematic | 0.0692 V | 0.0648 V | 0.0711 V | 0.0717 V | the same with `--schematic` |
-| segment_delay_ps, extracted | 816 | DELAY_SLOW | 1281 | DELAY_FAST | `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` |
-| sfdr_db, extracted | 99.01 | SFDR_SLOW | 88.36 | SFDR_FAST | the same run |
+| segment_delay_ps, extracted | 816 | 1257 | 1281 | 558 | `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` |
+| sfdr_db, extracted | 99.01 | 93.50 | 88.36 | 104.78 | the same run |
