@@ -90,7 +90,7 @@ The extracted wiring on the nets that the schematic's estimates once covered, an
 | delay_true, hold, track, late_hold | 31.7, 33.0, 30.8 and 39.0 fF | none |
 | sample_bar, top_track, top_late_hold | 31.4, 21.2 and 32.9 fF | none |
 
-The control chain is sized for these loads on the edges that set the segment delay, and CG keeps the top boost base held until the drawn gate_top has risen. The overstress row comes from `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with the extracted switch and, with `--schematic`, on the schematic. The held-output SFDR and the segment delay come from `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` with the extracted switch, all on the final script.
+The control chain is sized for these loads on the edges that set the segment delay, and CG keeps the top boost base held until the drawn gate_top has risen. The overstress row comes from `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with the extracted switch, and with `--schematic` on the schematic. The held-output SFDR and the segment delay come from `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` with the extracted switch, all on the final script.
 
 | Corner | Overstress, schematic | Overstress, extracted | sfdr_db, extracted | segment_delay_ps, extracted |
 |---|---|---|---|---|
@@ -98,6 +98,6 @@ The control chain is sized for these loads on the edges that set the segment del
 | cold | 0.0711 V | 0.0778 V | 88.36 | 1281 |
 | slow | 0.0648 V | 0.0665 V | 93.50 | 1257 |
 | fast | 0.0717 V | 0.0658 V | 104.78 | 558 |
-| Limit | 0.1 V or less | 0.1 V or less | 64 dB or more | below 2500 |
+| Limit or goal | 0.1 V or less | 0.1 V or less | 64 dB or more | below 2500, the goal |
 
-The worst extracted device is a half of MRT at cold, gate to source. At the start of tracking, pass_gate_top falls before MPT starts to charge gate_top, and its edge pulls the undriven gate_top 72 mV and pulldown_top 78 mV below vss. The segments now open before en rises 2.5 ns after the fall of sample at every corner. The held-output SFDR row still counts as met on the schematic and stands in `signoff/pending`, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet. The top switches' gate drive is 0.73 V at cold against 0.93 V in the schematic, because of the wiring on gate_top.
+The worst extracted device is a half of MRT at cold, gate to source. At the start of tracking, pass_gate_top falls before MPT starts to charge gate_top, and its edge pulls the undriven gate_top 72 mV and pulldown_top 78 mV below vss. The segments now open before en rises 2.5 ns after the fall of sample at every corner. The schematic, which has none of the wiring, opens them 550 ps after the top switches at cold and 270 ps at fast, still after the top switches, with 95.92 and 102.33 dB of held-output SFDR, from `signoff sim signoff/newdip.toml sampler --corner cold --schematic --samples 0 -j 1` and the same at fast. The held-output SFDR row still counts as met on the schematic and stands in `signoff/pending`, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet. The top switches' gate drive is 0.73 V at cold against 0.93 V in the schematic, because of the wiring on gate_top.

@@ -38,7 +38,7 @@ Attempts 1 to 5 edited a copy of the extracted netlist in the cold deck of `sign
 |---|---|---|---|---|
 | Drawn switch before | | 0.160 V | top_track to top_late_hold | 3.40 ns on the overstress bench, 2765 ps on the sampler bench |
 | Diagnosis | Couplings between each inverter's input and output moved to vss, sizes as before | 0.149 V | base_top to top_track | |
-| 1 | B 1 um and 0.5 um, D and E doubled, CG 4.5 um | 0.137 V | top_track to top_late_hold | 2.84 ns |
+| 1 | MPB 1 um and MNB 0.5 um, D and E doubled, CG 4.5 um | 0.137 V | top_track to top_late_hold | 2.84 ns |
 | 2 | As 1, with MPT 4 um in place of the larger CG | 0.138 V | base_top to top_track | |
 | 3 | As 1 with F doubled, CD and CF 2.5 um, CG 5 um, and the input to output couplings moved to vss | 0.100 V | base_top to top_track | 1.77 ns |
 | 4 | As 3 with CG 6.5 um | 0.094 V | pulldown_top to vdd | 1.77 ns |
@@ -58,3 +58,7 @@ The drawn switch of attempt 7 gives the figures below.
 | Overstress, schematic | 0.0692 V | 0.0648 V | 0.0711 V | 0.0717 V | the same with `--schematic` |
 | segment_delay_ps, extracted | 816 | 1257 | 1281 | 558 | `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` |
 | sfdr_db, extracted | 99.01 | 93.50 | 88.36 | 104.78 | the same run |
+| segment_delay_ps, schematic | | | 550 | 270 | `signoff sim signoff/newdip.toml sampler --corner CORNER --schematic --samples 0 -j 1` |
+| sfdr_db, schematic | | | 95.92 | 102.33 | the same run |
+
+The stronger drivers make the schematic, which has none of the wiring, open its segments sooner than before, 550 ps after the top switches at cold against 1163 ps. At fast they still open 270 ps after the top switches.
