@@ -8,7 +8,7 @@ The picture is drawn by `scripts/plot_layout.py` from the GDS of the committed s
 
 ## Floorplan
 
-The drawn cell is 130.5 um wide and 50.8 um high, 6,632 um² by the area figure of `signoff run signoff/bootstrap.toml -j 2`. The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
+The drawn cell is 133.1 um wide and 53.5 um high, 7,115 um² by the area figure of `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1`. The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
 
 | Band, bottom to top | Contents |
 |---|---|
@@ -21,9 +21,22 @@ The drawn cell is 130.5 um wide and 50.8 um high, 6,632 um² by the area figure 
 
 Each device has its gate contacts below its channel and its sources and drains above it. A gate goes down on metal 2 to a metal 3 track of the gate channel, a source or drain goes up on metal 2 to a track of the source and drain channel, and metal 4 trunks join the two channels. Metal 5 and TopMetal1 carry only the capacitor plates and their straps.
 
-The control's hold, track and late_hold reach both segment boosters and cross the centre line, so their tracks are about 110 um long. They lie one empty track apart, and no inverter's input runs beside its output, in the tracks or in the trunks. In the first drawn version they lay at the minimum pitch, and the extracted switch opened its segments 4.3 ns after the top switches at cold, against 1.2 ns in the schematic, as the design failure note on the late segment opening describes.
+The control's hold, track and late_hold reach both segment boosters and cross the centre line, so their tracks are about 110 um long. sample_bar, top_track, top_late_hold and sample cross the top booster to the centre line. Each control net has three places: an output track in the source and drain channel, a metal 4 trunk between the channels, and an input track in the gate channel. The script orders all three so that no inverter's input lies next to its output. The edge at an inverter's input turns off the device that holds its output at a rail, so a coupled input edge pushes the output past that rail. The weakly held nets top_track, hold and late_hold also lie next to no net that moves away from their rail while their small device holds them.
 
-The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. The 0.2 um pull-down MNB cannot be halved, since 0.1 um is below the kit's smallest width. It sits on the centre line turned by 90 degrees, so its gate crosses the line and the device is its own mirror image. The four shared capacitors sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5.
+| Gate channel track, from the bottom | Net | Output track | Trunk slot |
+|---|---|---|---|
+| 2 | delay_true | 2 | 1 |
+| 4 | track | 8 | 7 |
+| 6 | sample_bar | 5 | 4 |
+| 8 | hold | 4 | 3 |
+| 10 | late_hold | 6 | 5 |
+| 12 | top_late_hold | 7 | 6 |
+| 14 | sample | none, a port | none |
+| 16 | top_track | 10 | 9 |
+
+Output tracks 3 and 9 and trunk slots 2 and 8 stay empty, and the odd tracks of the gate channel stay empty along the long control tracks. In earlier versions the gate channel held the chain in its own order, so each inverter's input ran two tracks from its output, and the extracted switch put up to 0.160 V of overstress on its devices, as the design failure note on the overstress of the drawn switch describes.
+
+The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. MNB is 0.3 um wide so that it halves into two devices of the kit's smallest width, 0.15 um. The four shared capacitors sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5. CBT sits 3.15 um below CG's plate, which leaves the TopMetal1 space of 1.64 um between CBT's top strap and CG.
 
 ## Segments
 
@@ -62,30 +75,29 @@ The planted fault `tests/faults/bootstrap_segment_contact.patch` leaves the last
 
 | Check | Result | Run |
 |---|---|---|
-| KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml -j 2` on the final script |
+| KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1` on the final script |
 | LVS, Magic and netgen | 70 devices and 20 ports match | the same run |
-| Planted fault | LVS fails on it | the same run |
-| Extracted wiring | 411.5 fF in all, capacitance only | `signoff run signoff/bootstrap.toml --only pex` |
+| Extracted wiring | 417.5 fF in all, capacitance only | the same run |
+| Planted fault | LVS fails on it | `signoff run signoff/bootstrap.toml --only faults -j 1` |
 | Mirror check | 0 differences over 44 nets | `make check` |
 
-The extracted wiring on the nets that the schematic's estimates covered, and on the control chain, is given below.
+The extracted wiring on the nets that the schematic's estimates once covered, and on the control chain, is given below.
 
 | Net | Extracted wiring | Schematic estimate |
 |---|---|---|
 | gate_p, gate_n | 22.9 fF each | 5 fF each |
-| gate_top | 39.5 fF | 3 fF |
-| delay_true, hold, track, late_hold | 33.0, 36.6, 31.4 and 38.3 fF | none |
-| sample_bar, top_track, top_late_hold | 28.9, 25.1 and 30.2 fF | none |
+| gate_top | 39.2 fF | 3 fF |
+| delay_true, hold, track, late_hold | 31.7, 33.0, 30.8 and 39.0 fF | none |
+| sample_bar, top_track, top_late_hold | 31.4, 21.2 and 32.9 fF | none |
 
-The held-output SFDR comes from the sampler bench of `signoff/newdip.toml`, with the schematic from `signoff sim signoff/newdip.toml sampler --corner typ,cold --schematic -j 2` and with the extracted switch from `signoff sim signoff/newdip.toml sampler --corner typ,cold -j 2` and `--corner slow,fast`, all on the final script.
+The control chain is sized for these loads on the edges that set the segment delay, and CG keeps the top boost base held until the drawn gate_top has risen. The overstress row comes from `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with the extracted switch, and with `--schematic` on the schematic. The held-output SFDR and the segment delay come from `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` with the extracted switch, all on the final script.
 
-| Corner | sfdr_db, schematic | sfdr_db, extracted switch | segment_delay_ps, extracted | Limit |
+| Corner | Overstress, schematic | Overstress, extracted | sfdr_db, extracted | segment_delay_ps, extracted |
 |---|---|---|---|---|
-| typ | 100.78 | 98.68 | 1679 | 64 dB or more |
-| cold | 97.05 | 85.62 | 2765 | 64 dB or more |
-| slow | | 94.17 | 2713 | 64 dB or more |
-| fast | | 105.2 | 1127 | 64 dB or more |
+| typ | 0.0692 V | 0.0707 V | 99.01 | 816 |
+| cold | 0.0711 V | 0.0778 V | 88.36 | 1281 |
+| slow | 0.0648 V | 0.0665 V | 93.50 | 1257 |
+| fast | 0.0717 V | 0.0658 V | 104.78 | 558 |
+| Limit or goal | 0.1 V or less | 0.1 V or less | 64 dB or more | below 2500, the goal |
 
-The whole run of `signoff/bootstrap.toml` gave the same four values on the extracted switch. Its verdict is not a pass, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet, so the row counts as met on the schematic and stands in `signoff/pending`.
-
-The extracted switch meets the row at every corner, at worst 85.62 dB at cold, but it loses 11 dB there against the schematic. Its segments open 2.8 ns after the top switches at cold, against 1.2 ns in the schematic, later than the 2.5 ns from the fall of sample to the rise of en. The top switches' gate drive is 0.73 V at cold against 0.93 V in the schematic, because of the wiring on gate_top.
+The worst extracted device is a half of MRT at cold, gate to source. At the start of tracking, pass_gate_top falls before MPT starts to charge gate_top, and its edge pulls the undriven gate_top 72 mV and pulldown_top 78 mV below vss. The segments now open before en rises 2.5 ns after the fall of sample at every corner. The schematic, which has none of the wiring, opens them 550 ps after the top switches at cold and 270 ps at fast, still after the top switches, with 95.92 and 102.33 dB of held-output SFDR, from `signoff sim signoff/newdip.toml sampler --corner cold --schematic --samples 0 -j 1` and the same at fast. The held-output SFDR row still counts as met on the schematic and stands in `signoff/pending`, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet. The top switches' gate drive is 0.73 V at cold against 0.93 V in the schematic, because of the wiring on gate_top.
