@@ -40,7 +40,7 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 | Edge | Event |
 |---|---|
 | R_0 | sample rises: top plates to vcm, bottom plates track the input |
-| R_3 | sample falls: the top-plate switches open and set the sampling instant, and the segments open later, 1.7 ns at typ and 2.8 ns at cold on the extracted switch |
+| R_3 | sample falls: the top-plate switches open and set the sampling instant, and the segments open later, 0.8 ns at typ and 1.3 ns at cold on the extracted switch |
 | F_3 | en rises and the DAC drivers apply code 16 |
 | R_4 to R_8 | comp_clk strobes the comparator for the first half of each cycle |
 | F_4 to F_7 | bits 1 to 4 are latched and the next trial bit is set |
@@ -57,7 +57,7 @@ The figures below come from the schematic of every block, except the rows marked
 |---|---|---|---|
 | Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 95.5 dB | slow |
 | Held-output SFDR, extracted switch (7) | 64 dB or more | 86.3 dB | cold |
-| Bootstrap device voltage above vdd (8) | 0.1 V or less | 0.076 V on the schematic, 0.160 V extracted, not met | cold |
+| Bootstrap device voltage above vdd (8) | 0.1 V or less | 0.071 V on the schematic, 0.078 V extracted | cold |
 | Held-output SFDR, 5 mismatch samples (1) | 64 dB or more | 101.0 dB | typ only |
 | Residue range over 64 levels, both dither signs | 0.5 V or less | 0.313 V | fast |
 | Residue range next to the thresholds and at both ends (2) | 0.5 V or less | 0.375 V | fast |
@@ -79,7 +79,7 @@ The figures below come from the schematic of every block, except the rows marked
 5. `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4`, after valid moved to the third conversion.
 6. `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4`, with the preamp on the summing nodes. The feedback factor is 0.051 at fast and 0.055 to 0.060 at the other corners.
 7. `signoff sim signoff/newdip.toml sampler --corner cold -j 1` with the extracted switch at reltol 1e-3. `doc/layout.md` gives the other corners, at worst this one.
-8. `signoff sim signoff/newdip.toml overstress --corner typ,slow,cold,fast -j 4`, on the schematic before the layout key and on the extracted switch after it. The extracted figure stands in `signoff/pending`.
+8. `signoff sim signoff/newdip.toml overstress --corner typ,slow,cold,fast`, with `--schematic` and without it, on the drawn switch with its control tracks reordered and its delay chain resized.
 
 The clean-clone `.ci/run` on the extracted switch had finished these benches of `signoff/newdip.toml` when this was written. Their figures, read from its run folders, simulate the extracted switch with every other block as schematic.
 
