@@ -145,12 +145,12 @@ The first landing of the stage was read again against its benches. The findings 
    * - f
      - serious
      - The startup bench loaded vbn with ten units of the bias diode for the preamp's tail, which had 28. With the real preamp as load the bias settled 310 ns after pd fell at cold, against 300 ns.
-     - The preamp mirrors its tail from a local diode fed from vbp, so its gates leave the constant-gm loop, and the startup bench loads the bias with the real preamp.
+     - The preamp mirrors its tail and its bleed sources from local diodes fed from vbp through one gate, so its gates leave the constant-gm loop, and the startup bench loads the bias with the real preamp.
      - Row ``bias_startup`` on ``benches/startup.sp`` at every corner, and the design failure note on the bias start-up bench.
    * - g
      - minor
      - The preamp's gain was 4.53 at slow and its time constant 0.162 ns at cold, against the plan's 5 and 0.15 ns.
-     - PMOS bleed sources beside the loads, smaller loads and more tail current.
+     - PMOS bleed sources beside the loads, biased from a local diode, smaller loads and more tail current. The offset sigma at the preamp is 1.84 mV on 30 samples at typ.
      - Rows ``preamp_gain`` and ``preamp_time_constant`` on the comparator bench at every corner.
 
 Preamp input pair

@@ -10,8 +10,8 @@ The preamp's tail gates hung on vbn, the node inside the constant-gm loop, and e
 
 ## Fix
 
-The preamp now mirrors its tail from a local diode. A PMOS of four bias units on vbp feeds an NMOS diode of four units, which shares the cut switch with the tail, and the tail is 39 units of that diode. vbn no longer reaches the preamp, and vbp sees the local source and the bleed sources only. The startup bench loads the bias with the real preamp in place of the stand-in, and its figure at cold is 241 ns. Because the local diode sits above the same cut switch, the tail now carries its full ratio, and 39 units give the current that 52 units gave before.
+The preamp now mirrors its tail from a local diode. A PMOS of four bias units on vbp feeds an NMOS diode of four units, which shares the cut switch with the tail, and the tail is 39 units of that diode. vbn no longer reaches the preamp, and vbp sees the local source and the bleed sources only. The startup bench loads the bias with the real preamp in place of the stand-in, and its figure at cold is 241 ns. The bleed sources' gates later moved from vbp to a local PMOS diode, and the figures became 211 to 253 ns over the four corners, at worst at slow. Because the local diode sits above the same cut switch, the tail now carries its full ratio, and 39 units give the current that 52 units gave before.
 
 ## Source of the figures
 
-The figures come from `signoff sim signoff/newdip.toml startup --corner cold` on the schematic, with each version of the preamp's netlist.
+The figures come from `signoff sim signoff/newdip.toml startup --corner cold` on the schematic, with each version of the preamp's netlist, and the last from `signoff sim signoff/newdip.toml comparator startup loop powerdown --corner typ,slow,cold,fast --samples 0 -j 4`.

@@ -17,13 +17,14 @@ The gain is gm R and the time constant R C, so both targets together ask for gm 
 | Pair as before, 2.4 kohm, 40 to 48-unit tail | 4.56 to 4.80 | 0.120 to 0.143 | not run |
 | Pair as before, 2.3 kohm, 52-unit tail from vbn, PMOS bleed | 5.14 | 0.143 | 2.38 |
 | As above, 39-unit tail from a local mirror | 5.14 | 0.144 | 2.36 |
+| As above, bleed gates on a local PMOS diode | 5.14 | 0.144 | 1.84 |
 
 The minimum-length pair met both targets but doubled the offset sigma, since the kit's mismatch grows quickly at short channel, so it was dropped.
 
 ## Fix
 
-Two PMOS sources from vbp, M7 and M8, each five units of the bias PMOS at half its length, now carry about a fifth of each side's current from vdd. The load resistors then take a larger value for the same drop, and the tail carries about 290 uA at typ. The tail later moved to a local mirror, as the design failure note on the bias start-up bench describes, and kept its current with 39 units. The offset sigma rises from 1.75 to 2.36 mV, since the bleed sources and the shorter loads add mismatch of their own, and stays inside the plan's 2.5 mV design figure. With its local mirror the preamp draws 0.49 mW at typ in place of 0.28 mW. The loop bench's phase margins at fast are 74.4 and 62.8 degrees, against 73.7 and 56.7 degrees before.
+Two PMOS sources, M7 and M8, each five units of the bias PMOS at half its length, now carry about a fifth of each side's current from vdd. The load resistors then take a larger value for the same drop, and the tail carries about 290 uA at typ. The tail later moved to a local mirror, as the design failure note on the bias start-up bench describes, and kept its current with 39 units. The bleed gates later moved from vbp to a local PMOS diode, as the design failure note on the time-step failure at vbn describes, with the same bleed current. The offset sigma then came to 1.84 mV, against 1.75 mV before the bleed sources, inside the plan's 2.5 mV design figure. With its local mirror and that diode the preamp draws 0.50 mW at typ in place of 0.28 mW. The loop bench's phase margins at fast are 74.4 and 62.3 degrees, against 73.7 and 56.7 degrees before.
 
 ## Source of the figures
 
-The gains and time constants come from `signoff sim signoff/newdip.toml comparator --corner slow,cold --samples 0` on the schematic, the sweeps between them from copies of those decks with the preamp's sizes changed, and the offsets from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3`. The power and the phase margins come from `signoff sim signoff/newdip.toml startup comparator loop --corner typ,slow,cold,fast --samples 0 -j 3` with the final preamp.
+The gains and time constants come from `signoff sim signoff/newdip.toml comparator --corner slow,cold --samples 0` on the schematic, the sweeps between them from copies of those decks with the preamp's sizes changed, and the offsets from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3`. The power and the phase margins come from `signoff sim signoff/newdip.toml comparator startup loop powerdown --corner typ,slow,cold,fast --samples 0 -j 4` with the final preamp.
