@@ -123,7 +123,51 @@ The signoff simulations run at `reltol=1e-3` with Gear integration. Before that 
 
 `.ci/run` prints the CPU time of every simulation from the run folders (`scripts/ci_cost.py`) and the shell's own account of its commands' CPU time.
 
-The budget of 180 CPU-minutes and 30 minutes of wall time on 8 cores is not met yet. In the clean-clone run on the extracted switch, `signoff/bootstrap.toml` took 959 s for its four extracted sampler runs, and the stage runs of `signoff/newdip.toml`, which simulate two extracted switches, were still running after 32 minutes. `signoff/pending` lists it as `ci_budget`.
+The budget of 180 CPU-minutes and 30 minutes of wall time on 8 cores is not met yet. The clean-clone `.ci/run` on the extracted switch took 78 minutes of wall time and 524 CPU-minutes of simulation, as `scripts/ci_cost.py` printed from its run folders. The stage bench alone took 9856 s of CPU in its four runs. `signoff/pending` lists the budget as `ci_budget`.
+
+The back-end sampler of the benches now simulates its copy of the switch from the schematic, as `bench_bootstrap`, which the Makefile writes from the schematic netlist of `newdip_bootstrap`. The stage's own switch stays extracted, and each run folder's `cells.spice` holds its extracted netlist. The stage, threshold, wake-up, power and power-down benches therefore carry one extracted switch instead of two. You can see the effect on the stage bench at fast below, run once before and once after the change, side by side on the same machine (`signoff sim signoff/newdip.toml stage --corner fast -j 1`). The CPU time is the user time of `signoff sim`, and the figures are extracted in both runs.
+
+| Stage bench at fast | Back-end switch extracted | Back-end switch schematic |
+|---|---|---|
+| CPU time (s) | 1895 | 1410 |
+| error_lsb | 0.0169 | 0.0177 |
+| residue_max_v | 0.3124 | 0.3124 |
+| gain_error_pct | 0.069 | 0.067 |
+| hold_step_mv | 0.008 | 0.006 |
+| first_code31_mv | 476.56 | 476.56 |
+| Fitted gain | 7.9945 | 7.9946 |
+
+The codes of all 68 conversions are the same in both runs, and no held residue moves by more than 0.014 mV.
+
+The shorter benches were run the same way, before and after, extracted in both.
+
+| Bench, corner, command | Figure | Back-end switch extracted | Back-end switch schematic |
+|---|---|---|---|
+| wakeup, fast, `signoff sim signoff/newdip.toml wakeup --corner fast -j 1` | CPU time (s) | 471 | 346 |
+| | wake_ns | 307.8 | 307.8 |
+| | valid_unsettled | 0 | 0 |
+| | Output common mode when held, 20th conversion (V) | 0.6743 | 0.6714 |
+| power, typ, `signoff sim signoff/newdip.toml power --corner typ -j 1` | CPU time (s) | 83 | 69 |
+| | power_mw | 0.8043 | 0.8003 |
+| | analog_mw | 0.7957 | 0.7938 |
+| powerdown, fast at 100 C, `signoff sim signoff/newdip.toml powerdown --corner fast --at temp=100 -j 1` | CPU time (s) | 48 | 34 |
+| | idd_ua | 0.4647 | 0.4249 |
+| | analog_ua | 0.3241 | 0.3241 |
+| | reference_ua | 0.1406 | 0.1009 |
+
+In the wake-up runs the codes of all 20 conversions are the same, and the held residues agree within 0.006 mV from the second conversion on. The power falls by 0.5% because the bench's supply also charges the back-end switch, whose schematic has no wiring capacitance. The power-down current falls by 0.040 uA, all of it in the current that the back-end's switch draws from vcm, while the stage's own supply current is unchanged. Both figures still count the back-end, which is a part of the bench and not of the stage.
+
+`signoff/bootstrap.toml` keeps `reltol=1e-4`. Its sampler bench was run at cold and typ as it stands (`signoff sim signoff/bootstrap.toml sampler --corner cold,typ -j 2`) and from a copy of the file with `reltol=1e-3`, with the figures below. Both runs are extracted.
+
+| Sampler bench, extracted switch | reltol 1e-4 | reltol 1e-3 |
+|---|---|---|
+| sfdr_db at cold | 85.67 | 86.33 |
+| sfdr_db at typ | 99.72 | 98.03 |
+| segment_delay_ps at cold | 2763.6 | 2764.1 |
+| segment_delay_ps at typ | 1678.3 | 1686.7 |
+| CPU time of both runs (s) | 1146 | 804 |
+
+At 1e-3 the worst corner reads 0.66 dB better and typ 1.7 dB worse. At that setting the configuration would also repeat the sampler runs of `signoff/newdip.toml` figure for figure, so the tighter tolerance is the only thing it adds, and it stays.
 
 ## Sign-off
 
