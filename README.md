@@ -139,7 +139,7 @@ The back-end sampler of the benches now simulates its copy of the switch from th
 
 The codes of all 68 conversions are the same in both runs, and no held residue moves by more than 0.014 mV.
 
-The shorter benches were run the same way, before and after, extracted in both.
+The shorter benches were run the same way, before and after, extracted in both. The CPU time is the user time of `signoff sim`, except in the threshold runs (1).
 
 | Bench, corner, command | Figure | Back-end switch extracted | Back-end switch schematic |
 |---|---|---|---|
@@ -150,12 +150,20 @@ The shorter benches were run the same way, before and after, extracted in both.
 | power, typ, `signoff sim signoff/newdip.toml power --corner typ -j 1` | CPU time (s) | 83 | 69 |
 | | power_mw | 0.8043 | 0.8003 |
 | | analog_mw | 0.7957 | 0.7938 |
+| thresholds, fast, `signoff sim signoff/newdip.toml thresholds --corner fast -j 1`, corner run only (1) | ngspice time of the run (s) | 195 | 151 |
+| | residue_max_v | 0.3753 | 0.3753 |
+| | attenuation | 0.5665 | 0.5664 |
+| | strobe_settling_lsb | 0.0437 | 0.0436 |
+| | wrong_decisions | 4 | 4 |
+| | msb_fall_ns and msb_rise_ns | 0.070 and 0.257 | 0.070 and 0.257 |
 | powerdown, fast at 100 C, `signoff sim signoff/newdip.toml powerdown --corner fast --at temp=100 -j 1` | CPU time (s) | 48 | 34 |
 | | idd_ua | 0.4647 | 0.4249 |
 | | analog_ua | 0.3241 | 0.3241 |
 | | reference_ua | 0.1406 | 0.1009 |
 
-In the wake-up runs the codes of all 20 conversions are the same, and the held residues agree within 0.006 mV from the second conversion on. The power falls by 0.5% because the bench's supply also charges the back-end switch, whose schematic has no wiring capacitance. The power-down current falls by 0.040 uA, all of it in the current that the back-end's switch draws from vcm, while the stage's own supply current is unchanged. Both figures still count the back-end, which is a part of the bench and not of the stage.
+1. The threshold runs were stopped after the corner run, while they went on to the mismatch samples that `--corner fast` adds, so their time is the one that ngspice printed for the single-thread corner run (`rusage totalcputime`).
+
+In the wake-up runs the codes of all 20 conversions are the same, and the held residues agree within 0.006 mV from the second conversion on. In the threshold runs the codes of all 10 conversions are the same and the held residues agree within 0.014 mV. The power falls by 0.5% because the bench's supply also charges the back-end switch, whose schematic has no wiring capacitance. The power-down current falls by 0.040 uA, all of it in the current of the vcm source, which also feeds the back-end's switch, while the supply current is unchanged. Both figures still count the back-end, which is a part of the bench and not of the stage.
 
 `signoff/bootstrap.toml` keeps `reltol=1e-4`. Its sampler bench was run at cold and typ as it stands (`signoff sim signoff/bootstrap.toml sampler --corner cold,typ -j 2`) and from a copy of the file with `reltol=1e-3`, with the figures below. Both runs are extracted.
 
