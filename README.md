@@ -51,48 +51,54 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 
 ## Results
 
-The figures below come from the schematic of every block, except the rows marked extracted, which simulate the drawn bootstrapped switch with its extracted capacitance and every other block as schematic. No whole CI run on the extracted switch is recorded here: `.ci/run` was started in a clean clone on the commit that merged the bench repairs and was still running when these figures were written. The rows without a mark were printed by the whole `signoff run signoff/newdip.toml` that `.ci/run` made in a clean clone, at the four corners of `signoff/newdip.limits.toml`, on the commit that widened the amplifier's reset switches. The marked rows were measured again with `signoff sim` after the benches and the logic changed, as listed below the table. The worst corner is named where the row runs at several.
+Every figure below comes from one clean-clone `.ci/run`, on the commit that merged the benches' schematic back-end switch, with an empty HOME. Its `signoff run signoff/newdip.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and `signoff run signoff/bootstrap.toml` ended SIGNOFF OPEN on the held-output SFDR alone, since the CDAC that loads the switch is not drawn. Each bench simulates the drawn bootstrapped switch with its extracted capacitance and every other block as schematic. The logic bench runs in Icarus. The worst corner is named where the row runs at several.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 95.5 dB | slow |
-| Held-output SFDR, extracted switch (7) | 64 dB or more | 86.3 dB | cold |
-| Bootstrap device voltage above vdd (8) | 0.1 V or less | 0.071 V on the schematic, 0.078 V extracted | cold |
-| Held-output SFDR, 5 mismatch samples (1) | 64 dB or more | 101.0 dB | typ only |
-| Residue range over 64 levels, both dither signs | 0.5 V or less | 0.313 V | fast |
-| Residue range next to the thresholds and at both ends (2) | 0.5 V or less | 0.375 V | fast |
-| Residue range next to the thresholds, 10 mismatch samples (3) | 0.5 V or less | 0.427 V | typ only |
-| Comparator offset sigma, 30 mismatch samples (4) | 4 mV or less | 1.75 mV at the preamp input, 2.86 mV at the stage input | typ only |
-| Power at 10 MS/s | 4 mW or less | 0.78 mW, logic not included | typ only |
-| Power-down current | 10 uA or less | 0.41 uA, logic not included | fast, 100 C |
-| Wake time to a settled, valid residue (5) | 1000 ns or less | 308 ns | every corner |
-| Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.026 LSB | fast |
-| Residue gain error before calibration (stretch) | 3% or less | 0.36% | slow |
-| Amplifier phase margin, differential and common mode (6) | 60 and 45 degrees or more | 73.7 and 56.7 degrees | fast |
-| Bias start-up from zero current | 300 ns or less | 255 ns | cold |
+| Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 88.4 dB | cold |
+| Held-output SFDR, 5 mismatch samples | 64 dB or more | 97.8 dB | typ only |
+| Bootstrap device voltage above vdd | 0.1 V or less | 0.078 V | cold |
+| Residue range over 64 levels, both dither signs | 0.5 V or less | 0.315 V | cold |
+| Residue range next to the thresholds and at both ends | 0.5 V or less | 0.375 V | fast |
+| Residue range next to the thresholds, 10 mismatch samples | 0.5 V or less | 0.437 V | typ only |
+| Comparator offset sigma at the preamp input, 30 mismatch samples (1) | 4 mV or less | 1.84 mV | typ only |
+| Preamp gain | 5 or more | 5.14 | slow |
+| Preamp output time constant | 0.15 ns or less | 0.144 ns | cold |
+| Power at 10 MS/s (2) | 4 mW or less | 1.02 mW, logic not included | typ only |
+| Power-down current (2) | 10 uA or less | 0.48 uA, logic not included | fast, 100 C |
+| Wake time to a settled, valid residue | 1000 ns or less | 308 ns | every corner |
+| Reconstruction error over 64 levels (3) | 1 LSB (10-bit) or less | 0.397 LSB | cold |
+| Residue gain error before calibration (stretch) | 3% or less | 0.39% | slow |
+| Amplifier phase margin, differential and common mode | 60 and 45 degrees or more | 74.4 and 62.3 degrees | fast |
+| Bias start-up from zero current | 300 ns or less | 253 ns | slow |
 | DPCSN failures, unknown outputs after reset | 0 | 0 and 0 | Icarus |
 
-1. `signoff sim signoff/newdip.toml sampler --corner typ --samples 5 -j 4`.
-2. `signoff sim signoff/newdip.toml thresholds --corner typ,slow,cold,fast -j 4`.
-3. `signoff sim signoff/newdip.toml thresholds --corner typ --samples 10 -j 4`. After each feedback capacitor Cf was drawn as four unit instances, the same run at `-j 2`, with the drawn switch and its extracted capacitance and every other block as schematic, gave 0.459 V at worst, in sample 7, and 0.374 V at best.
-4. `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4`, with the comparator biased from newdip_bias. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, 0.611 at typ in run 2 (`attenuation`, the first decision's top-plate step over its ideal 0.25 V). The attenuation is 0.636 at slow, 0.675 at cold and 0.568 at fast.
-5. `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4`, after valid moved to the third conversion.
-6. `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4`, with the preamp on the summing nodes. The feedback factor is 0.051 at fast and 0.055 to 0.060 at the other corners.
-7. `signoff sim signoff/newdip.toml sampler --corner cold -j 1` with the extracted switch at reltol 1e-3. `doc/layout.md` gives the other corners, at worst this one.
-8. `signoff sim signoff/newdip.toml overstress --corner typ,slow,cold,fast`, with `--schematic` and without it, on the drawn switch with its control tracks reordered and its delay chain resized.
+1. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, which the threshold bench prints as `attenuation`, the first decision's top-plate step over its ideal 0.25 V. It is 0.577 at typ, so the offset sigma at the stage input is 3.19 mV.
+2. The power and power-down benches also count the benches' back-end sampler, which is not a part of the stage.
+3. The error is 0.016 to 0.023 LSB at typ, slow and fast. At cold it follows the input's sign, between -0.32 and +0.40 LSB, while the reltol comparison under CI cost, on the schematic circuits of an earlier version, gave 0.021 LSB at cold. Its cause is not found yet.
 
-The clean-clone `.ci/run` on the extracted switch had finished these benches of `signoff/newdip.toml` when this was written. Their figures, read from its run folders, simulate the extracted switch with every other block as schematic.
+The same run gave these figures at each corner.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
-| Held-output SFDR (dB) | 98.03 | 93.38 | 86.33 | 106.17 |
+| Held-output SFDR (dB) | 99.01 | 93.50 | 88.36 | 104.78 |
+| Segments opening after the top switches (ps) | 816 | 1257 | 1281 | 558 |
+| Bootstrap device voltage above vdd (V) | 0.071 | 0.067 | 0.078 | 0.066 |
+| Residue range over 64 levels (V) | 0.312 | 0.311 | 0.315 | 0.312 |
+| Reconstruction error (LSB) | 0.020 | 0.023 | 0.397 | 0.016 |
+| Residue gain error (%) | 0.089 | 0.393 | 0.368 | 0.073 |
+| Residue range next to the thresholds (V) | 0.375 | 0.373 | 0.373 | 0.375 |
+| Top-plate attenuation | 0.577 | 0.605 | 0.644 | 0.531 |
+| Preamp gain | 5.99 | 5.14 | 5.71 | 6.65 |
+| Preamp output time constant (ns) | 0.121 | 0.126 | 0.144 | 0.110 |
+| Amplifier phase margin (deg) | 79.5 | 83.2 | 89.5 | 74.4 |
+| Common-mode loop phase margin (deg) | 70.5 | 78.4 | 78.1 | 62.3 |
+| Feedback factor | 0.054 | 0.058 | 0.058 | 0.049 |
+| Bias start-up (ns) | 222 | 253 | 225 | 211 |
 | Wake time (ns) | 307.8 | 307.8 | 307.8 | 307.8 |
 | Valid residues outside 1% | 0 | 0 | 0 | 0 |
-| Amplifier phase margin (deg) | 78.8 | 82.6 | 88.7 | 73.7 |
-| Common-mode loop phase margin (deg) | 66.5 | 76.0 | 75.4 | 56.7 |
-| Bias start-up (ns) | 234.8 | 189.2 | 255.1 | 214.3 |
 
-The same run gave 0.804 mW of power at typ and 0.465 uA of power-down current at fast and 100 C, both without the logic. Its stage, threshold and mismatch runs had not finished.
+`signoff/bootstrap.toml`, which runs the same sampler bench at reltol 1e-4, gave 99.01, 92.32, 88.08 and 105.57 dB at typ, slow, cold and fast.
 
 The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings`. Every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.4% short after 50 ns. That table was made before the preamp got its bleed sources and local mirror and before the switch's control was resized, and `make crossings` has not been run again since. After those changes the comparator bench ran at all seven crossings with a preamp gain of 5.05 to 6.81, a time constant of 0.093 to 0.144 ns and a decision time of 0.65 ns at worst (`signoff sim benches/crossings.toml comparator --samples 0` at each crossing). The startup and loop benches ran there with the local mirror but before the bleed gates moved to their own diode, with start-up at worst 287 ns and phase margins at worst 73.5 and 63.1 degrees.
 
@@ -100,7 +106,7 @@ The power and power-down figures leave out the logic, which runs as its d_cosim 
 
 ![Reconstruction error against the input](doc/plots/stage_error_typ.png)
 
-The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. It was drawn by `benches/stage_post.py` in the typical-corner run of `signoff sim signoff/newdip.toml stage wakeup loop --corner cold,slow,fast,typ` on the schematic, on the same circuits as the CI run, whose typical error (0.0152 LSB) it matches.
+The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. `benches/stage_post.py` drew it in the typical-corner stage run of the CI run above, with the extracted switch.
 
 Rows that are not met, and the parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
