@@ -129,7 +129,7 @@ The signoff simulations run at `reltol=1e-3` with Gear integration. Before that 
 
 `.ci/run` prints the CPU time of every simulation from the run folders (`scripts/ci_cost.py`) and the shell's own account of its commands' CPU time.
 
-The budget of 180 CPU-minutes and 30 minutes of wall time on 8 cores is not met yet. The clean-clone `.ci/run` on the extracted switch took 78 minutes of wall time and 524 CPU-minutes of simulation, as `scripts/ci_cost.py` printed from its run folders. The stage bench alone took 9856 s of CPU in its four runs. `signoff/pending` lists the budget as `ci_budget`.
+The budget of 180 CPU-minutes and 30 minutes of wall time on 8 cores is not met yet. The first clean-clone `.ci/run` on the extracted switch took 78 minutes of wall time and 524 CPU-minutes of simulation, as `scripts/ci_cost.py` printed from its run folders, with 9856 s of CPU in the stage bench. The run whose figures the Results give, after the change below and the resized switch control, took 40 minutes of wall time and 263.5 CPU-minutes, with 4386 s in the stage bench, 3516 s in the nine sampler runs and 2334 s in the fourteen threshold runs. `signoff/pending` lists the budget as `ci_budget`.
 
 The back-end sampler of the benches now simulates its copy of the switch from the schematic, as `bench_bootstrap`, which the Makefile writes from the schematic netlist of `newdip_bootstrap`. The stage's own switch stays extracted, and each run folder's `cells.spice` holds its extracted netlist. The stage, threshold, wake-up, power and power-down benches therefore carry one extracted switch instead of two. You can see the effect on the stage bench at fast below, run once before and once after the change, side by side on the same machine (`signoff sim signoff/newdip.toml stage --corner fast -j 1`). The CPU time is the user time of `signoff sim`, and the figures are extracted in both runs.
 
