@@ -75,7 +75,7 @@ Every figure below comes from one clean-clone `.ci/run`, on the commit that merg
 
 1. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, which the threshold bench prints as `attenuation`, the first decision's top-plate step over its ideal 0.25 V. It is 0.577 at typ, so the offset sigma at the stage input is 3.19 mV.
 2. The power and power-down benches also count the benches' back-end sampler, which is not a part of the stage.
-3. The error is 0.016 to 0.023 LSB at typ, slow and fast. At cold it follows the input's sign, between -0.32 and +0.40 LSB, while the reltol comparison under CI cost, on the schematic circuits of an earlier version, gave 0.021 LSB at cold. Its cause is not found yet.
+3. The error is 0.016 to 0.023 LSB at typ, slow and fast. At cold it follows the input's sign, between -0.32 and +0.40 LSB, while the schematic switch gives 0.022 LSB at cold. On the extracted switch the top-plate switches get too little gate drive at cold to settle the top plates before the sampling instant, as the design failure note on the cold error describes, and that is not mended yet.
 
 The same run gave these figures at each corner.
 

@@ -19,8 +19,22 @@ The error comes with the extracted switch, in both drawn versions, and not with 
 
 ## Cause
 
-Not found yet. The drawn switch differs from its schematic at cold in two ways that the sampler bench shows. The boosted gates carry the extracted wiring, which shares the boost capacitors' charge, and the top-plate switches get 0.73 V of gate drive against 0.93 V on the schematic, since gate_top carries 39 fF of wiring. Either could leave the bottom plates or the top plates short of their final value at the sampling instant by an amount that depends on the step from the previous conversion's DAC levels to the input. The next step is a stage run at cold that saves the bottom and top plates around the sampling instant, on the extracted and the schematic switch.
+The top plates are not back at vcm when the top-plate switches open. A short copy of the stage bench at cold, ten conversions with the top and bottom plates saved, shows the differential top-plate voltage at the sampling instant.
+
+| Input (mV) | Top plates, extracted switch (mV) | Top plates, schematic switch (mV) |
+|---|---|---|
+| +492.2 | +0.579 | 0.000 |
+| -492.2 | -0.173 | +0.001 |
+| +242.2 | +0.204 | 0.000 |
+| -335.9 | -0.118 | 0.000 |
+| +398.4 | +0.168 | 0.000 |
+
+The bottom plates track the input to within 0.05 mV in both. When tracking starts, the bottom plates step from the previous conversion's DAC levels to the input and kick the top plates through the CDAC, and the top-plate switches must pull them back to vcm before the sampling instant. On the drawn switch gate_top carries 39 fF of wiring, which takes a share of the top boost capacitor's charge, so the top switches' gate drive at cold is 0.730 V against 0.933 V on the schematic (the sampler bench's `top_drive_v`). The switches are then too slow to settle the kick within the tracking time, and what is left follows the input.
 
 ## Fix
 
-None yet.
+None yet. The top switches need their gate drive back at cold, for example a larger top boost capacitor CBT for the drawn load on gate_top, or a shorter gate_top track. The drawn switch then has to be checked again on the overstress and sampler benches, and the stage at cold must show the top plates settled.
+
+## Source of the figures
+
+The top-plate figures come from copies of the CI run's stage deck at cold, cut to ten conversions with the plates saved, one with the extracted switch and one with the schematic switch (`--schematic`). The drive figures come from the sampler bench at cold in the CI run and in a schematic run of the same bench.
