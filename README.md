@@ -100,7 +100,7 @@ The same run gave these figures at each corner.
 
 `signoff/bootstrap.toml`, which runs the same sampler bench at reltol 1e-4, gave 99.01, 92.32, 88.08 and 105.57 dB at typ, slow, cold and fast.
 
-The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings`. Every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.4% short after 50 ns. That table was made before the preamp got its bleed sources and local mirror and before the switch's control was resized, and `make crossings` has not been run again since. After those changes the comparator bench ran at all seven crossings with a preamp gain of 5.05 to 6.81, a time constant of 0.093 to 0.144 ns and a decision time of 0.65 ns at worst (`signoff sim benches/crossings.toml comparator --samples 0` at each crossing). The startup and loop benches ran there with the local mirror but before the bleed gates moved to their own diode, with start-up at worst 287 ns and phase margins at worst 73.5 and 63.1 degrees.
+The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings` on the schematic. On the circuits of the CI run above every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.5% short after 50 ns. The seven crossings of that table ran side by side as seven `signoff sim benches/crossings.toml` commands, one a crossing, each with the make target's benches, and `scripts/crossings_table.py` wrote the table from their logs.
 
 The power and power-down figures leave out the logic, which runs as its d_cosim model and draws no current until the synthesised kit-cell netlist replaces it. The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
 
