@@ -9,9 +9,9 @@ T {M1: input pair, 25 um^2 at L = 0.25 um for matching} -560 -40 0 0 0.2 0.2 {}
 T {M2: input pair, as M1} 200 -40 0 0 0.2 0.2 {}
 T {R1: load, 2.3 kohm, gain 5 at slow with tau under 0.15 ns at cold} -560 -250 0 0 0.2 0.2 {}
 T {R2: load, as R1} 200 -250 0 0 0.2 0.2 {}
-T {M7: bleed, 5 units of M13 at half length, about a fifth of the pair current, so the load can be larger for the same drop} -720 -250 0 0 0.2 0.2 {}
+T {M7: bleed, 5 units of M13 at half length, 47 uA, a quarter of its side's current, so the load can be larger for the same drop} -720 -250 0 0 0.2 0.2 {}
 T {M8: bleed, as M7} 320 -200 0 0 0.2 0.2 {}
-T {M3: tail, 39 units of the local diode, 290 uA at typ for gm over output capacitance} 60 120 0 0 0.2 0.2 {}
+T {M3: tail, 39 units of the local diode, 368 uA at typ for gm over output capacitance} 60 120 0 0 0.2 0.2 {}
 T {M4: minimum length, cut switch for power-down, shared by M3 and M10} 60 230 0 0 0.2 0.2 {}
 T {C1, C2: output wire estimates} 330 80 0 0 0.2 0.2 {}
 T {M9: local source, four units of the bias PMOS, the preamp's only gate on vbp} -560 60 0 0 0.2 0.2 {}

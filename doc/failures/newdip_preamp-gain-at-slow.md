@@ -23,7 +23,7 @@ The minimum-length pair met both targets but doubled the offset sigma, since the
 
 ## Fix
 
-Two PMOS sources, M7 and M8, each five units of the bias PMOS at half its length, now carry about a fifth of each side's current from vdd. The load resistors then take a larger value for the same drop, and the tail carries about 290 uA at typ. The tail later moved to a local mirror, as the design failure note on the bias start-up bench describes, and kept its current with 39 units. The bleed gates later moved from vbp to a local PMOS diode, as the design failure note on the time-step failure at vbn describes, with the same bleed current. The offset sigma then came to 1.84 mV, against 1.75 mV before the bleed sources, inside the plan's 2.5 mV design figure. With its local mirror and that diode the preamp draws 0.50 mW at typ in place of 0.28 mW. The loop bench's phase margins at fast are 74.4 and 62.3 degrees, against 73.7 and 56.7 degrees before.
+Two PMOS sources, M7 and M8, each five units of the bias PMOS at half its length, now carry a quarter of each side's current from vdd. The load resistors then take a larger value for the same drop. The tail later moved to a local mirror, as the design failure note on the bias start-up bench describes, and kept its current with 39 units. With the final preamp the tail carries 368 uA at typ and each bleed source 47 uA, read with meters added to a copy of the CI run's comparator deck at typ. The bleed gates later moved from vbp to a local PMOS diode, as the design failure note on the time-step failure at vbn describes, with the same bleed current. The offset sigma then came to 1.84 mV, against 1.75 mV before the bleed sources, inside the plan's 2.5 mV design figure. With its local mirror and that diode the preamp draws 0.50 mW at typ in place of 0.28 mW. The loop bench's phase margins at fast are 74.4 and 62.3 degrees, against 73.7 and 56.7 degrees before.
 
 ## Source of the figures
 
