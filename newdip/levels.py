@@ -6,6 +6,9 @@ LEVEL_STEP = 1.0 / LEVELS
 SETTLING = (32, 0, 63, 31)
 ORDER_STRIDE = 37
 CONVERSION_NS = 100.0
+# The logic's first R_0 comes 12.5 ns into a bench run: rst_n rises at 2 ns, the first two
+# rising edges at 2.5 and 7.5 ns pass the synchroniser and the third starts conversion 0.
+FIRST_START_NS = 12.5
 CHANGE_NS = 50.0
 RAMP_NS = 1.0
 

@@ -6,11 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from newdip.levels import level_volts, pwl_points, sequence, threshold_sequence  # noqa: E402
-
-# The logic's first R_0 comes 12.5 ns into the run: rst_n rises at 2 ns, the first two
-# rising edges at 2.5 and 7.5 ns pass the synchroniser and the third starts conversion 0.
-FIRST_START_NS = 12.5
+from newdip.levels import FIRST_START_NS, level_volts, pwl_points, sequence, threshold_sequence  # noqa: E402
 
 
 def source(name, node, points):

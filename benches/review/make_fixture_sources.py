@@ -6,12 +6,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from newdip.levels import level_volts  # noqa: E402
+from newdip.levels import CONVERSION_NS, FIRST_START_NS, level_volts  # noqa: E402
 
 SETTLING = (32, 32, 32)
 MEASURED = (0, 9, 18, 27, 36, 45, 54, 63)
-FIRST_START_NS = 12.5
-CONVERSION_NS = 100.0
 CYCLE_NS = 5.0
 EDGE_NS = 0.05
 

@@ -6,11 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from newdip.levels import CHANGE_NS, CONVERSION_NS, RAMP_NS  # noqa: E402
+from newdip.levels import CHANGE_NS, CONVERSION_NS, FIRST_START_NS, RAMP_NS  # noqa: E402
 from newdip.sweep import SWEEP_SLICES, settling_inputs, sweep_slices  # noqa: E402
-
-# The logic's first R_0 comes 12.5 ns into the run, as in the stage bench.
-FIRST_START_NS = 12.5
 
 
 def selected(values):
