@@ -47,8 +47,9 @@ T {MTp: top switch, boosted, linear near vcm} -940 -300 0 0 0.2 0.2 {}
 T {MTn: as MTp} -760 -330 0 0 0.2 0.2 {}
 T {MIT: takes the boost base to the input} -500 -360 0 1 0.2 0.2 {}
 T {MCT: recharges the boost cap in hold} -160 -740 0 0 0.2 0.2 {}
-T {CBT: top booster cap, 200 fF for 0.85 of vdd
-on the top-switch gates} -150 -540 0 0 0.2 0.2 {}
+T {CBT: top booster cap, 1 pF in two mirrored
+30u x 11.5u halves, so the drawn gate_top wiring
+still leaves 0.93 of vdd on the top-switch gates} -150 -540 0 0 0.2 0.2 {}
 T {MBT: grounds the boost base in hold, 3u
 keeps it within 0.1 V of vss} -160 90 0 0 0.2 0.2 {}
 T {MHT: holds the base low while the gate
@@ -144,7 +145,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -6050 -340 0 0 {name=MNF l=0.13u w=0.3u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} -5060 -460 0 0 {name=MPG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -5060 -340 0 0 {name=MNG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -6730 -200 0 0 {name=CD model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -180 -460 0 0 {name=CBT model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -180 -460 0 0 {name=CBT model=cap_cmim w=30u l=11.5u m=2 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -640 0 0 {name=MCT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -500 0 0 {name=MPT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MUT l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

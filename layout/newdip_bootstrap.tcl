@@ -197,15 +197,16 @@ proc downs {y args} {
     return $xs
 }
 
-# MIM capacitor centred at x, y, and its mirror unless x is 0
-proc capacitor {name side x y} {
+# MIM capacitor centred at x, y, and its mirror unless x is 0; square unless given a height
+proc capacitor {name side x y {height {}}} {
     global devices
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side doports 0]
+    if {$height eq {}} {set height $side}
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $height doports 0]
     foreach at [expr {$x == 0 ? {0} : [list $x [expr {-$x}]]}] {
         box values 0 0 0 0
         getcell $cell child 0 0 parent [g $at]um [g $y]um
     }
-    set devices($name) [dict create x $x y $y side $side edge [expr {$y + $side / 2.0 + 0.6}]]
+    set devices($name) [dict create x $x y $y side $side edge [expr {$y + $height / 2.0 + 0.6}]]
 }
 
 # TopVia1 island at x, y for a top plate, with a Via4 below it
@@ -357,12 +358,12 @@ track $s_vinp {*}$xs [set vinp_trunk [expr {[lindex $contacts 1] - 0.2}]]
 pin vinp m3 [lindex $xs end] $s_vinp
 track $s_gate [down MSp $s_gate 0 [lindex $contacts 2]] [set gate_trunk [expr {[lindex $contacts 2] + 0.6}]]
 
-# Top switch: drains to topp, sources to vcm, gate to gate_top
+# Top switch: drains to topp, sources to vcm, gate to gate_top on one trunk on the centre line
 track $bar {*}[ups $bar MTp 0 MTp 2 MTp 4]
 pin topp m3 [lindex [get MTp contacts] 0] $bar
 track $s_vcm {*}[ups $s_vcm MTp 1 MTp 3] 0
 pin vcm m3 0 $s_vcm
-track $s_vinp [down MTp $s_vinp 0 [lindex [get MTp contacts] 2]] [set top_gate_trunk -0.6]
+track $s_vinp [down MTp $s_vinp 0 [lindex [get MTp contacts] 2]] [set top_gate_trunk 0]
 
 # Ring taps to vss
 track $s_vss [strap [expr {$seg_left + 0.18}] $ring_bottom [expr {$ring_bottom + 0.36}] $s_vss] 0
@@ -379,9 +380,12 @@ track [c1 4] {*}[ups [c1 4] MIT 1] 0 -1.8
 track [c1 7] {*}[ups [c1 7] MRT 1 MOT 0] 0
 
 # Top booster: gates
-track [c0 1] [down MRT [c0 1]] 0
+# Every femtofarad on gate_top takes a share of CBT's charge, so nothing runs beside its
+# track to the centre line: MRT's vdd track ends at MRT and the pass gate's trunk stands
+# between MPT and MCT.
+set top_vdd_gate [down MRT [c0 1]]
 track [c0 0] {*}[downs [c0 0] MCT MUT MIT MKT] 0
-track [c0 2] [down MPT [c0 2]] 0
+track [c0 2] [down MPT [c0 2]] [set top_pass_trunk [between MPT MCT]]
 track [c0 6] {*}[downs [c0 6] MBT MOT] 0
 
 # Segment booster: sources and drains
@@ -442,7 +446,7 @@ trunk $gate_trunk [c0 0] [c1 3] $s_gate
 trunk $vinp_trunk [c1 4] $s_vinp
 trunk $top_gate_trunk [c0 0] [c1 3] $s_vinp
 trunk $pass_trunk [c0 2] [c1 6]
-trunk 0 [c0 2] [c1 6]
+trunk $top_pass_trunk [c0 2] [c1 6]
 trunk -1.8 [c1 4] $s_vcm
 
 # Taps above the booster row: substrate to vss, wells to vdd or their boost nodes
@@ -480,7 +484,7 @@ strap $well_strap $tap_bottom $tap_top [c1 2]
 # Supplies along the whole row
 track [c1 0] [expr {$p_end - 0.5}] 0
 track [c1 1] $p_end 0
-track [c0 1] $p_end 0
+track [c0 1] $p_end $top_vdd_gate
 trunk [expr {$p_end + 0.4}] [c0 1] [c1 1]
 track $s_vss [expr {$p_end - 0.5}]
 trunk [expr {$p_end - 0.5}] [c1 0] $s_vss
@@ -494,10 +498,11 @@ bottom_tab CBp $cap_bottom_x
 plate CBp top [c1 2]
 plate CBp bottom [c1 5]
 
-# Shared capacitors on the centre line, top down: delay, late hold, top late hold, top boost
+# Shared capacitors about the centre line, top down: delay, late hold, top late hold, top boost
 # The three small ones have their bottom plates on vss, joined in Metal5 across a 0.5 um gap.
 # CD's plate keeps its top edge at 9.7 um, where its top plate meets the gate channel.
-# CBT sits 3.15 um of Metal5 below CG, room for its top strap and bottom tab.
+# CBT is a mirrored pair of 30 um by 11.5 um plates, the generator's widest, 3.15 um of Metal5
+# below CG, room for their top straps and bottom tabs.
 set cd_side 2.5
 set cf_side 3.5
 set cg_side 6.0
@@ -523,7 +528,9 @@ foreach {upper lower} [list $cd_y $cf_y $cf_y $cg_y] side [list $cd_side $cf_sid
     set gap [expr {$upper - $side / 2.0 - 0.6}]
     wire m5 -1.6 [expr {$gap - 0.6}] -1.0 [expr {$gap + 0.1}]
 }
-capacitor CBT 11.5 0 [expr {$cg_y - $cg_side / 2.0 - 10.1}]
+set cbt_width 30.0
+set cbt_height 11.5
+capacitor CBT $cbt_width [expr {-$cbt_width / 2.0 - 1.0}] [expr {$cg_y - $cg_side / 2.0 - 4.35 - $cbt_height / 2.0}] $cbt_height
 top_up CBT -4.5
 bottom_tab CBT -2.5
 plate CBT top [c1 2]

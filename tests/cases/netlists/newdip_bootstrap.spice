@@ -1,6 +1,6 @@
 * Reference netlist of newdip_bootstrap
-* Written by xschem 3.4.7 (make netlist) from cells/newdip_bootstrap.sch as it stood at commit c806e5c,
-* the switch with its control sized for the drawn tracks. The schematic check compares the
+* Written by xschem 3.4.7 (make netlist) from cells/newdip_bootstrap.sch as it stood when the top boost
+* capacitor CBT was sized for the drawn gate_top. The schematic check compares the
 * netlist of the cell with this one; change it only with the cell itself.
 .subckt newdip_bootstrap vinp vinn botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn vcm sample
 + vdd vss
@@ -21,7 +21,7 @@ XMNF late_hold track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPG top_late_hold top_track vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMNG top_late_hold top_track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XCD delay_true vss cap_cmim w=2.5u l=2.5u m=1
-XCBT boost_top base_top cap_cmim w=11.5u l=11.5u m=1
+XCBT boost_top base_top cap_cmim w=30u l=11.5u m=2
 XMCT boost_top gate_top vdd boost_top sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMPT gate_top pass_gate_top boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMUT pass_gate_top gate_top boost_top boost_top sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1

@@ -12,7 +12,7 @@ The drawn cell is 133.1 um wide and 53.5 um high, 7,115 um² by the area figure 
 
 | Band, bottom to top | Contents |
 |---|---|
-| Capacitors | CBp under the segment booster, CBn mirrored; on the centre line CD, CF, CG and CBT |
+| Capacitors | CBp under the segment booster, CBn mirrored; on the centre line CD, CF and CG, and below them the two halves of CBT |
 | Gate channel | 17 metal 3 tracks that take the booster row's gates, with empty tracks between the long control tracks |
 | Booster row | Top booster next to the centre line, then the control inverters, then the segment booster with its NAND pull-downs |
 | Source and drain channel | Metal 3 tracks that take the booster row's sources and drains, and the segment row's gates and sources |
@@ -36,7 +36,9 @@ The control's hold, track and late_hold reach both segment boosters and cross th
 
 Output tracks 3 and 9 and trunk slots 2 and 8 stay empty, and the odd tracks of the gate channel stay empty along the long control tracks. In earlier versions the gate channel held the chain in its own order, so each inverter's input ran two tracks from its output, and the extracted switch put up to 0.160 V of overstress on its devices, as the design failure note on the overstress of the drawn switch describes.
 
-The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. MNB is 0.3 um wide so that it halves into two devices of the kit's smallest width, 0.15 um. The four shared capacitors sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5. CBT sits 3.15 um below CG's plate, which leaves the TopMetal1 space of 1.64 um between CBT's top strap and CG.
+The top booster and the control are shared by both halves. Each of their devices is drawn as a pair of half-width devices, one in each half, on tracks that cross the centre line, so LVS merges each pair into the schematic's device. MNB is 0.3 um wide so that it halves into two devices of the kit's smallest width, 0.15 um. The shared capacitors CD, CF and CG sit on the centre line, one above the other. CF and CG take their top plates out sideways on TopMetal1, and their bottom plates join CD's on Metal5. CBT is drawn below them as a mirrored pair of 30 um by 11.5 um plates, one on each side of the centre line, since the kit's generator draws no plate wider than 30 um. Its plates sit 3.15 um below CG's, which leaves the TopMetal1 space of 1.64 um between CBT's top straps and CG.
+
+Every femtofarad on gate_top takes a share of CBT's charge, and one to a rail or to pass_gate_top costs more than its value, as the design failure note on the cold reconstruction error describes. So MRT's vdd track in the gate channel ends at MRT, pass_gate_top's trunk stands between MPT and MCT, and one trunk on the centre line takes gate_top to the top switches. Neither vdd nor pass_gate_top runs beside gate_top's track from MRT to the centre line.
 
 ## Segments
 
@@ -77,7 +79,7 @@ The planted fault `tests/faults/bootstrap_segment_contact.patch` leaves the last
 |---|---|---|
 | KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1` on the final script |
 | LVS, Magic and netgen | 70 devices and 20 ports match | the same run |
-| Extracted wiring | 417.5 fF in all, capacitance only | the same run |
+| Extracted wiring | 416.0 fF in all, capacitance only | the same run |
 | Planted fault | LVS fails on it | `signoff run signoff/bootstrap.toml --only faults -j 1` |
 | Mirror check | 0 differences over 44 nets | `make check` |
 
@@ -86,18 +88,20 @@ The extracted wiring on the nets that the schematic's estimates once covered, an
 | Net | Extracted wiring | Schematic estimate |
 |---|---|---|
 | gate_p, gate_n | 22.9 fF each | 5 fF each |
-| gate_top | 39.2 fF | 3 fF |
-| delay_true, hold, track, late_hold | 31.7, 33.0, 30.8 and 39.0 fF | none |
-| sample_bar, top_track, top_late_hold | 31.4, 21.2 and 32.9 fF | none |
+| gate_top | 31.6 fF | 3 fF |
+| delay_true, hold, track, late_hold | 31.6, 33.0, 30.0 and 39.0 fF | none |
+| sample_bar, top_track, top_late_hold | 31.5, 21.3 and 32.8 fF | none |
 
-The control chain is sized for these loads on the edges that set the segment delay, and CG keeps the top boost base held until the drawn gate_top has risen. The overstress row comes from `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with the extracted switch, and with `--schematic` on the schematic. The held-output SFDR and the segment delay come from `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` with the extracted switch, all on the final script.
+The control chain is sized for these loads on the edges that set the segment delay, and CG keeps the top boost base held until the drawn gate_top has risen. CBT, 1.035 pF, is sized for the drawn gate_top, so that the top switches' gate drive at cold is 1.004 V on the extracted switch and 1.049 V on the schematic (`top_drive_v` of the sampler bench at cold). The overstress row comes from `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with the extracted switch, and with `--schematic` on the schematic. The held-output SFDR and the segment delay come from `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` with the extracted switch, all on the final script.
 
 | Corner | Overstress, schematic | Overstress, extracted | sfdr_db, extracted | segment_delay_ps, extracted |
 |---|---|---|---|---|
-| typ | 0.0692 V | 0.0707 V | 99.01 | 816 |
-| cold | 0.0711 V | 0.0778 V | 88.36 | 1281 |
-| slow | 0.0648 V | 0.0665 V | 93.50 | 1257 |
-| fast | 0.0717 V | 0.0658 V | 104.78 | 558 |
+| typ | 0.1068 V | 0.0817 V | 100.03 | 756 |
+| cold | 0.1238 V | 0.0720 V | 97.31 | 1208 |
+| slow | 0.1020 V | 0.0710 V | 95.56 | 1176 |
+| fast | 0.1002 V | 0.0841 V | 101.23 | 509 |
 | Limit or goal | 0.1 V or less | 0.1 V or less | 64 dB or more | below 2500, the goal |
 
-The worst extracted device is a half of MRT at cold, gate to source. At the start of tracking, pass_gate_top falls before MPT starts to charge gate_top, and its edge pulls the undriven gate_top 72 mV and pulldown_top 78 mV below vss. The segments now open before en rises 2.5 ns after the fall of sample at every corner. The schematic, which has none of the wiring, opens them 550 ps after the top switches at cold and 270 ps at fast, still after the top switches, with 95.92 and 102.33 dB of held-output SFDR, from `signoff sim signoff/newdip.toml sampler --corner cold --schematic --samples 0 -j 1` and the same at fast. The held-output SFDR row still counts as met on the schematic and stands in `signoff/pending`, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet. The top switches' gate drive is 0.73 V at cold against 0.93 V in the schematic, because of the wiring on gate_top.
+The worst extracted device is a half of MBT at every corner, gate to source, at the fall of sample. sample_bar overshoots vdd by about 40 mV as it rises, while boost_top, still falling, pulls base_top through CBT 30 to 40 mV below vss. The segments open before en rises 2.5 ns after the fall of sample at every corner. The schematic, which has none of the wiring, opens them 537 ps after the top switches at cold and 251 ps at fast, still after the top switches, with 97.22 and 103.32 dB of held-output SFDR, from `signoff sim signoff/newdip.toml sampler --corner cold --schematic --samples 0 -j 1` and the same at fast. The held-output SFDR row still counts as met on the schematic and stands in `signoff/pending`, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet.
+
+The schematic exceeds the overstress limit at every corner, by 0.2 mV at fast and by 24 mV at cold. Without the wiring its control edges are faster and its gate drive is higher, so at the fall of sample MBT pulls base_top down faster than gate_top follows, which puts up to 1.307 V on MIT from gate to drain at typ, and at cold MOT pulls pulldown_top down before gate_top, which puts 1.204 V on MRT from drain to source. The row is judged on the extracted switch, which meets it at every corner, and this stands open.
