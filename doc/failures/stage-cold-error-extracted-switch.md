@@ -82,6 +82,16 @@ The fix meets the goals for the drive on the extracted switch and brings the rec
 | Overstress | 0.0817 V | 0.0710 V | 0.0720 V | 0.0841 V | `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1` |
 | Overstress, schematic | 0.1068 V | 0.1020 V | 0.1238 V | 0.1002 V | the same with `--schematic` |
 
+The top plates are now settled at the sampling instant. A copy of the stage deck at cold on the fix, cut to ten conversions with the top plates saved, as in Cause, reads the differential top-plate voltage where sample falls through vdd/2.
+
+| Input (mV) | Top plates, extracted switch (mV) | Top plates, schematic switch (mV) |
+|---|---|---|
+| +492.2 | +0.003 | 0.000 |
+| -492.2 | -0.001 | +0.001 |
+| +242.2 | +0.001 | 0.000 |
+| -335.9 | -0.002 | 0.000 |
+| +398.4 | +0.002 | 0.000 |
+
 The drawn switch meets DRC and LVS, 70 devices and 20 ports, by `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1`, and keeps its area of 7,115 um².
 
 ## Still open
@@ -99,4 +109,4 @@ A smaller CBT does not help either. A straight line between the schematic's cold
 
 ## Source of the figures
 
-The top-plate figures come from copies of the CI run's stage deck at cold, cut to ten conversions with the plates saved, one with the extracted switch and one with the schematic switch (`--schematic`). The drive figures before the fix come from the sampler bench at cold in the CI run and in a schematic run of the same bench, `signoff sim signoff/newdip.toml sampler --corner cold --samples 0 -j 1` with and without `--schematic`, which gave 0.73009 and 0.9328 V again on the version before the fix. The hold and tracking voltages across CBT and the wiring shares come from the four-conversion copies of attempt 1. The changes to MBT and MOT under Still open edited the schematic's width of the device in copies of the decks of `signoff sim signoff/newdip.toml overstress --corner CORNER --schematic -j 1` at typ and cold, run with `ngspice -b` and read with the bench's own `benches/overstress_post.py`. Every other figure names its run in its table.
+The top-plate figures come from copies of the CI run's stage deck at cold, cut to ten conversions with the plates saved, one with the extracted switch and one with the schematic switch (`--schematic`). The drive figures before the fix come from the sampler bench at cold in the CI run and in a schematic run of the same bench, `signoff sim signoff/newdip.toml sampler --corner cold --samples 0 -j 1` with and without `--schematic`, which gave 0.73009 and 0.9328 V again on the version before the fix. The hold and tracking voltages across CBT and the wiring shares come from the four-conversion copies of attempt 1. The top-plate figures of the fix come from the decks of the two stage runs of the fix in Runs, cut in the same way and run with `ngspice -b`. The changes to MBT and MOT under Still open edited the schematic's width of the device in copies of the decks of `signoff sim signoff/newdip.toml overstress --corner CORNER --schematic -j 1` at typ and cold, run with `ngspice -b` and read with the bench's own `benches/overstress_post.py`. Every other figure names its run in its table.
