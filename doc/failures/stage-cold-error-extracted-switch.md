@@ -96,7 +96,7 @@ The drawn switch meets DRC and LVS, 70 devices and 20 ports, by `signoff run sig
 
 ## Still open
 
-The schematic now exceeds the overstress limit of 0.1 V at every corner, by 0.2 mV at fast and 24 mV at cold, while the extracted switch meets it with 16 mV to spare at worst. Without the wiring the schematic's control edges are faster and its gate drive is 1.049 V at cold. At the fall of sample MBT pulls base_top down faster than gate_top follows through MPT, which puts up to 1.307 V on MIT from gate to drain at typ. At cold MOT pulls pulldown_top down before gate_top, which puts 1.204 V on MRT from drain to source. Two changes tried on copies of the schematic's overstress decks move the stress between the two devices and do not remove it.
+The schematic now exceeds the overstress limit of 0.1 V at every corner, by 0.2 mV at fast and 24 mV at cold, while the extracted switch meets it with 16 mV to spare at worst. Without the wiring the schematic's control edges are faster and its gate drive is 1.049 V at cold. At the fall of sample MBT pulls base_top down faster than gate_top follows through MPT, which puts up to 1.307 V on MIT from gate to drain at typ. At cold MOT pulls pulldown_top down before gate_top, which puts 1.204 V on MRT from drain to source. Changes tried on copies of the schematic's overstress decks mostly move the stress between the two devices.
 
 | Change to the schematic, CBT of the fix | Overstress at typ | Overstress at cold |
 |---|---|---|
@@ -104,9 +104,11 @@ The schematic now exceeds the overstress limit of 0.1 V at every corner, by 0.2 
 | MBT 2 um | 0.088 V, MTp gate to drain | 0.172 V, MRT drain to source |
 | MBT 1.5 um | 0.088 V, MTp gate to drain | 0.194 V, MRT drain to source |
 | MOT 0.5 um | 0.133 V, MIT gate to drain | 0.125 V, MIT gate to drain |
+| MRT 4 um | 0.115 V, MIT gate to drain | 0.109 V, MIT gate to drain |
+| MBT 2 um and MRT 4 um | 0.081 V, MTp gate to drain | 0.095 V, MTp gate to drain |
 
-A smaller CBT does not help either. A straight line between the schematic's cold overstress before and after the fix, with the charge-sharing relation above, puts the limit at a schematic drive of about 1.0 V at cold, from a CBT of about 370 fF typical, where the extracted drive would be about 0.89 V, 0.1 V below the schematic's. That is an estimate, not a run. The top booster's turn-off needs gate_top to fall with base_top and pulldown_top on the schematic, and that is not mended yet.
+MBT 2 um with MRT 4 um keeps the schematic under the limit at every corner, 0.094 V at slow and 0.083 V at fast as well, but the same widths edited into copies of the extracted decks give 0.113 V at typ, 0.098 V at cold, 0.099 V at slow and 0.120 V at fast, each on a half of MBT from gate to source, over the limit at typ and fast. A smaller CBT does not help either. A straight line between the schematic's cold overstress before and after the fix, with the charge-sharing relation above, puts the limit at a schematic drive of about 1.0 V at cold, from a CBT of about 370 fF typical, where the extracted drive would be about 0.89 V, 0.1 V below the schematic's. That is an estimate, not a run. The top booster's turn-off needs gate_top to fall with base_top and pulldown_top on the schematic, and that is not mended yet.
 
 ## Source of the figures
 
-The top-plate figures come from copies of the CI run's stage deck at cold, cut to ten conversions with the plates saved, one with the extracted switch and one with the schematic switch (`--schematic`). The drive figures before the fix come from the sampler bench at cold in the CI run and in a schematic run of the same bench, `signoff sim signoff/newdip.toml sampler --corner cold --samples 0 -j 1` with and without `--schematic`, which gave 0.73009 and 0.9328 V again on the version before the fix. The hold and tracking voltages across CBT and the wiring shares come from the four-conversion copies of attempt 1. The top-plate figures of the fix come from the decks of the two stage runs of the fix in Runs, cut in the same way and run with `ngspice -b`. The changes to MBT and MOT under Still open edited the schematic's width of the device in copies of the decks of `signoff sim signoff/newdip.toml overstress --corner CORNER --schematic -j 1` at typ and cold, run with `ngspice -b` and read with the bench's own `benches/overstress_post.py`. Every other figure names its run in its table.
+The top-plate figures come from copies of the CI run's stage deck at cold, cut to ten conversions with the plates saved, one with the extracted switch and one with the schematic switch (`--schematic`). The drive figures before the fix come from the sampler bench at cold in the CI run and in a schematic run of the same bench, `signoff sim signoff/newdip.toml sampler --corner cold --samples 0 -j 1` with and without `--schematic`, which gave 0.73009 and 0.9328 V again on the version before the fix. The hold and tracking voltages across CBT and the wiring shares come from the four-conversion copies of attempt 1. The top-plate figures of the fix come from the decks of the two stage runs of the fix in Runs, cut in the same way and run with `ngspice -b`. The changes under Still open edited the widths of the devices, in the schematic or in both halves of the extracted devices, in copies of the decks of `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with and without `--schematic`, run with `ngspice -b` and read with the bench's own `benches/overstress_post.py`. Every other figure names its run in its table.
