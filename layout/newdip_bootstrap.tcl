@@ -380,9 +380,9 @@ track [c1 4] {*}[ups [c1 4] MIT 1] 0 -1.8
 track [c1 7] {*}[ups [c1 7] MRT 1 MOT 0] 0
 
 # Top booster: gates
-# Every femtofarad on gate_top takes a share of CBT's charge, so nothing runs beside its
-# track to the centre line: MRT's vdd track ends at MRT and the pass gate's trunk stands
-# between MPT and MCT.
+# Every femtofarad on gate_top takes a share of CBT's charge, so neither vdd nor the pass
+# gate runs beside its track to the centre line. MRT's vdd track ends at MRT, and the pass
+# gate's trunk stands between MPT and MCT.
 set top_vdd_gate [down MRT [c0 1]]
 track [c0 0] {*}[downs [c0 0] MCT MUT MIT MKT] 0
 track [c0 2] [down MPT [c0 2]] [set top_pass_trunk [between MPT MCT]]
