@@ -63,7 +63,13 @@ set count = 100
 * transient fallback, with the boost capacitors charging in the first hold phase.
 save topp topn vinp vcm xboot.gate_p xboot.gate_top
 let stop = ($settle + $count - 1) * 100n + 25n + 1n
-tran 50p $&stop 0 100p uic
+
+* Set this bench's own tolerance and step
+* The harmonics lie 90 dB below a 0.45 V sample, so the held values need some 20 uV of accuracy.
+* At reltol 1e-4 a 250 ps maximum step came within 2 dB of a 50 ps step at cold, at a
+* quarter of its time points (README, CI cost).
+option reltol=1e-4
+tran 50p $&stop 0 250p uic
 
 * Measure both boosted gate drives late in a track phase
 let drive = v(xboot.gate_p) - v(vinp)

@@ -21,9 +21,14 @@ rinn vin_n_source vinn 50
 + v(code_new1) v(code_new2) v(code_new3) v(code_new4) v(code_new5)
 * Start from power-on with every node at zero and the logic in reset
 * The whole stage's operating point does not converge reliably, so no run depends on it.
-.tran 20p 2300n 0 100p uic
+.tran 100p 2300n 0 1n uic
 
 .control
+
+* Restore ngspice's default truncation tolerance
+* ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present. Here that more
+* than doubled the time points, so the deck sets it back (README, CI cost).
+set xtrtol=7
 run
 
 * Sample each conversion held after the release
