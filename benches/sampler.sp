@@ -65,7 +65,7 @@ save topp topn vinp vcm xboot.gate_p xboot.gate_top
 let stop = ($settle + $count - 1) * 100n + 25n + 1n
 
 * Set this bench's own tolerance and step
-* The harmonics lie 90 dB below a 0.45 V sample, so the held values need some 20 uV of accuracy.
+* The harmonics lie 90 dB below a 0.45 V sample, so the held values need about 15 uV of accuracy.
 * At reltol 1e-4 a 250 ps maximum step came within 2 dB of a 50 ps step at cold, at a
 * quarter of its time points (README, CI cost).
 option reltol=1e-4
