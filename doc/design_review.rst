@@ -131,7 +131,7 @@ The first landing of the stage was read again against its benches. The findings 
      - serious
      - The bootstrapped switch put 1.49 to 1.57 V across MPG, MSTT, MHT and MND for a few hundred picoseconds at typ. The top boost base fell below vss when tracking started, and the long-channel delay inverters were kicked past the rails.
      - Minimum-length delay inverters with cap_cmim loads, 3 um top base holds, a gate discharge gated by hold and late_hold that keeps the node under each cascode at vdd in track, and smaller buffers.
-     - Row ``bootstrap_overstress`` on ``benches/overstress.sp`` at every corner. On the schematic switch the worst device sits 0.065 to 0.072 V above vdd. The first drawn switch put 0.150 to 0.160 V above vdd, from wire coupling between each control inverter's input and output tracks. With the tracks reordered and the delay chain resized for the drawn loads, the extracted switch gives 0.066 to 0.078 V, as the design failure note on the extracted switch's overstress describes.
+     - Row ``bootstrap_overstress`` on ``benches/overstress.sp`` at every corner. On the schematic switch the worst device sits 0.065 to 0.072 V above vdd. The first drawn switch put 0.150 to 0.160 V above vdd, from wire coupling between each control inverter's input and output tracks. With the tracks reordered and the delay chain resized for the drawn loads, the extracted switch gave 0.066 to 0.078 V, as the design failure note on the extracted switch's overstress describes. The top boost capacitor then grew to 1 pF for the drawn gate_top, as the design failure note on the cold reconstruction error describes. The extracted switch gives 0.071 to 0.084 V in the clean-clone CI run, while the schematic alone, without the drawing's wiring, reaches 0.100 to 0.124 V, which ``signoff/pending`` lists.
    * - d
      - minor
      - The loop and sampler benches loaded each top plate with 20 fF for the preamp, whose input presents several hundred fF. The feedback factor in the stage is then about 0.06, not the benches' 0.08, so the phase margins were signed off on another load.

@@ -40,7 +40,7 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 | Edge | Event |
 |---|---|
 | R_0 | sample rises: top plates to vcm, bottom plates track the input |
-| R_3 | sample falls: the top-plate switches open and set the sampling instant, and the segments open later, 0.8 ns at typ and 1.3 ns at cold on the extracted switch |
+| R_3 | sample falls: the top-plate switches open and set the sampling instant, and the segments open later, 0.7 ns at typ and 1.2 ns at cold on the extracted switch |
 | F_3 | en rises and the DAC drivers apply code 16 |
 | R_4 to R_8 | comp_clk strobes the comparator for the first half of each cycle |
 | F_4 to F_7 | bits 1 to 4 are latched and the next trial bit is set |
@@ -51,23 +51,23 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run`, on the commit that merged the benches' schematic back-end switch, with an empty HOME. Its `signoff run signoff/newdip.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and `signoff run signoff/bootstrap.toml` ended SIGNOFF OPEN on the held-output SFDR alone, since the CDAC that loads the switch is not drawn. Each bench simulates the drawn bootstrapped switch with its extracted capacitance and every other block as schematic. The logic bench runs in Icarus. The worst corner is named where the row runs at several.
+Every figure below comes from one clean-clone `.ci/run`, on the commit that ran the crossed corners again with the 1 pF top boost capacitor and the benches' present steps, with an empty HOME. Its `signoff run signoff/newdip.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and `signoff run signoff/bootstrap.toml` ended SIGNOFF OPEN on the held-output SFDR alone, since the CDAC that loads the switch is not drawn. Each bench simulates the drawn bootstrapped switch with its extracted capacitance and every other block as schematic. The logic bench runs in Icarus. The worst corner is named where the row runs at several.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 88.4 dB | cold |
-| Held-output SFDR, 5 mismatch samples | 64 dB or more | 97.8 dB | typ only |
-| Bootstrap device voltage above vdd | 0.1 V or less | 0.078 V | cold |
-| Residue range over 64 levels, both dither signs | 0.5 V or less | 0.315 V | cold |
+| Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 95.3 dB | slow |
+| Held-output SFDR, 5 mismatch samples | 64 dB or more | 99.4 dB | typ only |
+| Bootstrap device voltage above vdd | 0.1 V or less | 0.084 V | fast |
+| Residue range over 64 levels, both dither signs | 0.5 V or less | 0.312 V | fast |
 | Residue range next to the thresholds and at both ends | 0.5 V or less | 0.375 V | fast |
-| Residue range next to the thresholds, 10 mismatch samples | 0.5 V or less | 0.437 V | typ only |
+| Residue range next to the thresholds, 10 mismatch samples | 0.5 V or less | 0.452 V | typ only |
 | Comparator offset sigma at the preamp input, 30 mismatch samples (1) | 4 mV or less | 1.84 mV | typ only |
 | Preamp gain | 5 or more | 5.14 | slow |
 | Preamp output time constant | 0.15 ns or less | 0.144 ns | cold |
 | Power at 10 MS/s (2) | 4 mW or less | 1.02 mW, logic not included | typ only |
 | Power-down current (2) | 10 uA or less | 0.48 uA, logic not included | fast, 100 C |
 | Wake time to a settled, valid residue | 1000 ns or less | 308 ns | every corner |
-| Reconstruction error over 64 levels (3) | 1 LSB (10-bit) or less | 0.397 LSB | cold |
+| Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.020 LSB | fast |
 | Residue gain error before calibration (stretch) | 3% or less | 0.39% | slow |
 | Amplifier phase margin, differential and common mode | 60 and 45 degrees or more | 74.4 and 62.3 degrees | fast |
 | Bias start-up from zero current | 300 ns or less | 253 ns | slow |
@@ -75,30 +75,30 @@ Every figure below comes from one clean-clone `.ci/run`, on the commit that merg
 
 1. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, which the threshold bench prints as `attenuation`, the first decision's top-plate step over its ideal 0.25 V. It is 0.577 at typ, so the offset sigma at the stage input is 3.19 mV.
 2. The power and power-down benches also count the benches' back-end sampler, which is not a part of the stage.
-3. The error is 0.016 to 0.023 LSB at typ, slow and fast. At cold it follows the input's sign, between -0.32 and +0.40 LSB, while the schematic switch gives 0.022 LSB at cold. On the extracted switch the top-plate switches get too little gate drive at cold to settle the top plates before the sampling instant, as the design failure note on the cold error describes, and that is not mended yet.
 
 The same run gave these figures at each corner.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
-| Held-output SFDR (dB) | 99.01 | 93.50 | 88.36 | 104.78 |
-| Segments opening after the top switches (ps) | 816 | 1257 | 1281 | 558 |
-| Bootstrap device voltage above vdd (V) | 0.071 | 0.067 | 0.078 | 0.066 |
-| Residue range over 64 levels (V) | 0.312 | 0.311 | 0.315 | 0.312 |
-| Reconstruction error (LSB) | 0.020 | 0.023 | 0.397 | 0.016 |
-| Residue gain error (%) | 0.089 | 0.393 | 0.368 | 0.073 |
-| Residue range next to the thresholds (V) | 0.375 | 0.373 | 0.373 | 0.375 |
-| Top-plate attenuation | 0.577 | 0.605 | 0.644 | 0.531 |
+| Held-output SFDR (dB) | 100.86 | 95.30 | 95.32 | 100.99 |
+| Segments opening after the top switches (ps) | 748 | 1187 | 1219 | 502 |
+| Top switches' gate drive (V) | 1.111 | 1.005 | 1.004 | 1.214 |
+| Bootstrap device voltage above vdd (V) | 0.082 | 0.071 | 0.072 | 0.084 |
+| Residue range over 64 levels (V) | 0.312 | 0.311 | 0.312 | 0.312 |
+| Reconstruction error (LSB) | 0.009 | 0.015 | 0.012 | 0.020 |
+| Residue gain error (%) | 0.099 | 0.390 | 0.167 | 0.078 |
+| Residue range next to the thresholds (V) | 0.375 | 0.374 | 0.375 | 0.375 |
+| Top-plate attenuation | 0.577 | 0.608 | 0.647 | 0.531 |
 | Preamp gain | 5.99 | 5.14 | 5.71 | 6.65 |
 | Preamp output time constant (ns) | 0.121 | 0.126 | 0.144 | 0.110 |
 | Amplifier phase margin (deg) | 79.5 | 83.2 | 89.5 | 74.4 |
 | Common-mode loop phase margin (deg) | 70.5 | 78.4 | 78.1 | 62.3 |
 | Feedback factor | 0.054 | 0.058 | 0.058 | 0.049 |
 | Bias start-up (ns) | 222 | 253 | 225 | 211 |
-| Wake time (ns) | 307.8 | 307.8 | 307.8 | 307.8 |
+| Wake time (ns) | 307.9 | 307.9 | 307.9 | 307.9 |
 | Valid residues outside 1% | 0 | 0 | 0 | 0 |
 
-`signoff/bootstrap.toml`, which runs the same sampler bench at reltol 1e-4, gave 99.01, 92.32, 88.08 and 105.57 dB at typ, slow, cold and fast.
+`signoff/bootstrap.toml` runs the same sampler bench with the same settings, and gave the same four SFDR figures.
 
 The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings` on the schematic. On the circuits of the CI run above every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.5% short after 50 ns. The seven crossings of that table ran side by side as seven `signoff sim benches/crossings.toml` commands, one a crossing, each with the make target's benches, and `scripts/crossings_table.py` wrote the table from their logs.
 
@@ -116,72 +116,64 @@ In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resis
 
 ## CI cost
 
-The signoff simulations run at `reltol=1e-3` with Gear integration. Before that setting was kept, the stage bench was run on the schematic at both settings, with these results (`signoff sim` of a copy of `signoff/newdip.toml` at each setting, `build/compare/`). The runs at 1e-4 at typ and slow did not finish within the bench's time-out on the loaded machine, so their place is taken by the CI run of the first landing at 1e-4 (0.0152 LSB at typ and 0.36% gain error at slow, before the switch was repaired).
+`.ci/run` prints the time of every simulation from the run folders (`scripts/ci_cost.py`) and the shell's own account of its commands' CPU time. Each run is a single-thread ngspice process, so its time from deck to log is its CPU time. The budget is 180 CPU-minutes and 30 minutes of wall time on 8 cores.
 
-| Corner | reltol | error_lsb | residue_max_v | gain_error_pct | hold_step_mv |
-|---|---|---|---|---|---|
-| cold | 1e-4 | 0.0204 | 0.3122 | 0.137 | 0.017 |
-| cold | 1e-3 | 0.0206 | 0.3122 | 0.137 | 0.017 |
-| fast | 1e-4 | 0.0279 | 0.3125 | 0.070 | 0.006 |
-| fast | 1e-3 | 0.0284 | 0.3125 | 0.069 | 0.005 |
-| typ | 1e-3 | 0.0137 | 0.3123 | 0.088 | 0.007 |
-| slow | 1e-3 | 0.0227 | 0.3115 | 0.364 | 0.010 |
+The clean-clone `.ci/run` of the Results ended with exit 0 after 22 minutes of wall time, and its simulations took 147.2 CPU-minutes in 87 runs, as `scripts/ci_cost.py` printed, and the shell counted 147.6 minutes of user time for all of its commands. `signoff run signoff/bootstrap.toml` took about 4 minutes of that and `signoff run signoff/newdip.toml` about 18.
 
-`.ci/run` prints the CPU time of every simulation from the run folders (`scripts/ci_cost.py`) and the shell's own account of its commands' CPU time.
+| Configuration | Bench | Runs | CPU s | Longest run s |
+|---|---|---|---|---|
+| newdip | sampler | 9 | 2299 | 263 |
+| newdip | stage | 4 | 2000 | 522 |
+| newdip | thresholds | 14 | 1001 | 74 |
+| bootstrap | sampler | 4 | 967 | 247 |
+| newdip | comparator | 34 | 892 | 29 |
+| newdip | wakeup | 4 | 645 | 165 |
+| newdip | loop | 8 | 477 | 67 |
+| newdip | overstress | 4 | 416 | 106 |
+| newdip | power | 1 | 61 | 61 |
+| newdip | startup | 4 | 40 | 10 |
+| newdip | powerdown | 1 | 32 | 32 |
 
-The budget of 180 CPU-minutes and 30 minutes of wall time on 8 cores is not met yet. The first clean-clone `.ci/run` on the extracted switch took 78 minutes of wall time and 524 CPU-minutes of simulation, as `scripts/ci_cost.py` printed from its run folders, with 9856 s of CPU in the stage bench. The run whose figures the Results give, after the change below and the resized switch control, took 40 minutes of wall time and 263.5 CPU-minutes, with 4386 s in the stage bench, 3516 s in the nine sampler runs and 2334 s in the fourteen threshold runs. `signoff/pending` lists the budget as `ci_budget`.
+### Simulator settings
 
-The back-end sampler of the benches now simulates its copy of the switch from the schematic, as `bench_bootstrap`, which the Makefile writes from the schematic netlist of `newdip_bootstrap`. The stage's own switch stays extracted, and each run folder's `cells.spice` holds its extracted netlist. The stage, threshold, wake-up, power and power-down benches therefore carry one extracted switch instead of two. You can see the effect on the stage bench at fast below, run once before and once after the change, side by side on the same machine (`signoff sim signoff/newdip.toml stage --corner fast -j 1`). The CPU time is the user time of `signoff sim`, and the figures are extracted in both runs.
+The signoff simulations run at `reltol=1e-3` with Gear integration. Four benches set their own step or tolerance in their decks.
 
-| Stage bench at fast | Back-end switch extracted | Back-end switch schematic |
+| Bench | Setting | Reason |
 |---|---|---|
-| CPU time (s) | 1895 | 1410 |
-| error_lsb | 0.0169 | 0.0177 |
-| residue_max_v | 0.3124 | 0.3124 |
-| gain_error_pct | 0.069 | 0.067 |
-| hold_step_mv | 0.008 | 0.006 |
-| first_code31_mv | 476.56 | 476.56 |
-| Fitted gain | 7.9945 | 7.9946 |
+| comparator | reltol 1e-4, trap integration | Its ramps step by 0.1 mV. The design failure note on the preamp bias time step gives the reason for trap. |
+| sampler | reltol 1e-4, maximum step 250 ps | The harmonics lie some 90 dB below the held sample, so the held values need about 15 uV of accuracy. |
+| stage, thresholds, wakeup | maximum step 1 ns, trtol 7 | ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, as the d_cosim logic is. With a 100 ps maximum step that more than doubled the time points. |
 
-The codes of all 68 conversions are the same in both runs, and no held residue moves by more than 0.014 mV.
+Before the three stage benches moved to the present setting, each was run at both settings on the drawn switch, with `signoff sim signoff/newdip.toml BENCH --corner CORNER --samples 0 -j 1`. At typ, slow and fast the earlier setting's figures are those of the clean-clone CI run before the top boost capacitor grew, and the present setting ran on the same circuits. At cold both runs have the 1 pF top boost capacitor. All figures are extracted.
 
-The shorter benches were run the same way, before and after, extracted in both. The CPU time is the user time of `signoff sim`, except in the threshold runs (1).
+| Stage bench | Setting | error_lsb | residue_max_v | gain_error_pct | hold_step_mv | Run time (s) |
+|---|---|---|---|---|---|---|
+| typ | 100 ps, trtol 1 | 0.0204 | 0.3123 | 0.089 | 0.006 | 1111 |
+| typ | 1 ns, trtol 7 | 0.0199 | 0.3124 | 0.088 | 0.006 | 510 |
+| slow | 100 ps, trtol 1 | 0.0231 | 0.3114 | 0.393 | 0.012 | 1078 |
+| slow | 1 ns, trtol 7 | 0.0197 | 0.3114 | 0.386 | 0.013 | 506 |
+| fast | 100 ps, trtol 1 | 0.0160 | 0.3124 | 0.073 | 0.005 | 1090 |
+| fast | 1 ns, trtol 7 | 0.0166 | 0.3124 | 0.072 | 0.006 | 505 |
+| cold | 100 ps, trtol 1 | 0.0115 | 0.3121 | 0.168 | 0.021 | 946 |
+| cold | 1 ns, trtol 7 | 0.0116 | 0.3121 | 0.167 | 0.023 | 461 |
 
-| Bench, corner, command | Figure | Back-end switch extracted | Back-end switch schematic |
-|---|---|---|---|
-| wakeup, fast, `signoff sim signoff/newdip.toml wakeup --corner fast -j 1` | CPU time (s) | 471 | 346 |
-| | wake_ns | 307.8 | 307.8 |
-| | valid_unsettled | 0 | 0 |
-| | Output common mode when held, 20th conversion (V) | 0.6743 | 0.6714 |
-| power, typ, `signoff sim signoff/newdip.toml power --corner typ -j 1` | CPU time (s) | 83 | 69 |
-| | power_mw | 0.8043 | 0.8003 |
-| | analog_mw | 0.7957 | 0.7938 |
-| thresholds, fast, `signoff sim signoff/newdip.toml thresholds --corner fast -j 1`, corner run only (1) | ngspice time of the run (s) | 195 | 151 |
-| | residue_max_v | 0.3753 | 0.3753 |
-| | attenuation | 0.5665 | 0.5664 |
-| | strobe_settling_lsb | 0.0437 | 0.0436 |
-| | wrong_decisions | 4 | 4 |
-| | msb_fall_ns and msb_rise_ns | 0.070 and 0.257 | 0.070 and 0.257 |
-| powerdown, fast at 100 C, `signoff sim signoff/newdip.toml powerdown --corner fast --at temp=100 -j 1` | CPU time (s) | 48 | 34 |
-| | idd_ua | 0.4647 | 0.4249 |
-| | analog_ua | 0.3241 | 0.3241 |
-| | reference_ua | 0.1406 | 0.1009 |
+At every corner the codes of all 68 conversions are the same under both settings, and after the four start-up conversions no held residue moves by more than 0.084 mV. The threshold bench gave a residue_max_v of 0.3752 V at fast under both settings and 0.3740 and 0.3747 V at cold, in 181 and 76 s at fast and 137 and 75 s at cold. Its levels 0.05 mV from a threshold are decided by what is left of the comparator's offset and by the simulator's error, so two or three of those decisions change with the setting. Either decision is correct there, which is what the redundancy is for. The wake-up bench gave 307.8 and 307.9 ns and no unsettled valid residue at cold under both, in 293 and 153 s.
 
-1. The threshold runs were stopped after the corner run, while they went on to the mismatch samples that `--corner fast` adds, so their time is the one that ngspice printed for the single-thread corner run (`rusage totalcputime`).
+The sampler's step was chosen on the extracted switch at cold, which reads the SFDR lowest, with `signoff sim` of copies of the bench at each setting.
 
-In the wake-up runs the codes of all 20 conversions are the same, and the held residues agree within 0.006 mV from the second conversion on. In the threshold runs the codes of all 10 conversions are the same and the held residues agree within 0.014 mV. The power falls by 0.5% because the bench's supply also charges the back-end switch, whose schematic has no wiring capacitance. The power-down current falls by 0.040 uA, all of it in the current of the vcm source, which also feeds the back-end's switch, while the supply current is unchanged. Both figures still count the back-end, which is a part of the bench and not of the stage.
-
-`signoff/bootstrap.toml` keeps `reltol=1e-4`. Its sampler bench was run at cold and typ as it stands (`signoff sim signoff/bootstrap.toml sampler --corner cold,typ -j 2`) and from a copy of the file with `reltol=1e-3`, with the figures below. Both runs are extracted.
-
-| Sampler bench, extracted switch | reltol 1e-4 | reltol 1e-3 |
+| Sampler at cold | Before the top boost capacitor grew | With the 1 pF top boost capacitor |
 |---|---|---|
-| sfdr_db at cold | 85.67 | 86.33 |
-| sfdr_db at typ | 99.72 | 98.03 |
-| segment_delay_ps at cold | 2763.6 | 2764.1 |
-| segment_delay_ps at typ | 1678.3 | 1686.7 |
-| CPU time of both runs (s) | 1146 | 804 |
+| reltol 1e-4, 50 ps | 88.08 dB | not run |
+| reltol 1e-4, 100 ps | 88.08 dB | 97.11 dB, 400 s |
+| reltol 1e-4, 250 ps | 89.88 dB | 95.32 dB, 241 s |
+| reltol 1e-3, 100 ps | 88.36 dB | 97.31 dB, 325 s |
+| reltol 1e-3, 250 ps | 84.25 dB | not run |
+| reltol 1e-3, 1 ns | 77.73 dB | not run |
+| reltol 1e-4, 1 ns | 76.72 dB | not run |
 
-At 1e-3 the worst corner reads 0.66 dB better and typ 1.7 dB worse. At that setting the configuration would also repeat the sampler runs of `signoff/newdip.toml` figure for figure, so the tighter tolerance is the only thing it adds, and it stays.
+A step of 1 ns loses 11 dB whatever the tolerance, while 100 ps and 50 ps agree. At 250 ps and reltol 1e-4 the figure stays within 2 dB of the converged one, and the bench now runs there in both configurations.
+
+The benches' back-end sampler simulates its copy of the switch from the schematic, as `bench_bootstrap`, which the Makefile writes from the schematic netlist of `newdip_bootstrap`. The stage's own switch stays extracted, so the stage, threshold, wake-up, power and power-down benches carry one extracted switch and not two. That change took the stage bench at fast from 1895 to 1410 CPU-seconds with the same codes and held residues within 0.014 mV.
 
 ## Sign-off
 
