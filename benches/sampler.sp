@@ -66,8 +66,8 @@ let stop = ($settle + $count - 1) * 100n + 25n + 1n
 
 * Set this bench's own tolerance and step
 * The harmonics lie 90 dB below a 0.45 V sample, so the held values need about 15 uV of accuracy.
-* At reltol 1e-4 a 250 ps maximum step came within 2 dB of a 50 ps step at cold, at a
-* quarter of its time points (README, CI cost).
+* At reltol 1e-4 a 250 ps maximum step reads within 2 dB of a 50 or 100 ps step at cold, in
+* some 60% of the time of a 100 ps step (README, CI cost).
 option reltol=1e-4
 tran 50p $&stop 0 250p uic
 

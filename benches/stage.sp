@@ -24,8 +24,8 @@ rinn vin_n_source vinn 50
 .control
 
 * Restore ngspice's default truncation tolerance
-* ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present. Here that more
-* than doubled the time points, so the deck sets it back (README, CI cost).
+* ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present. Set back to 7, with
+* the 1 ns maximum step, it halves the time points of the stage decks (README, CI cost).
 set xtrtol=7
 run
 

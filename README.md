@@ -142,7 +142,7 @@ The signoff simulations run at `reltol=1e-3` with Gear integration. Four benches
 |---|---|---|
 | comparator | reltol 1e-4, trap integration | Its ramps step by 0.1 mV. The design failure note on the preamp bias time step gives the reason for trap. |
 | sampler | reltol 1e-4, maximum step 250 ps | The harmonics lie some 90 dB below the held sample, so the held values need about 15 uV of accuracy. |
-| stage, thresholds, wakeup | maximum step 1 ns, trtol 7 | ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, as the d_cosim logic is. With a 100 ps maximum step that more than doubled the time points. |
+| stage, thresholds, wakeup | maximum step 1 ns, trtol 7 | ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, as the d_cosim logic is. On a twelve-conversion copy of the CI run's stage deck at typ, run with `ngspice -b` on the extracted switch before the top boost capacitor grew, trtol 7 alone took the time points from 25,582 to 19,695, and with the 1 ns step to 11,561. |
 
 Before the three stage benches moved to the present setting, each was run at both settings on the drawn switch, with `signoff sim signoff/newdip.toml BENCH --corner CORNER --samples 0 -j 1`. At typ, slow and fast the earlier setting's figures are those of the clean-clone CI run before the top boost capacitor grew, and the present setting ran on the same circuits. At cold both runs have the 1 pF top boost capacitor. All figures are extracted.
 
@@ -159,7 +159,7 @@ Before the three stage benches moved to the present setting, each was run at bot
 
 At every corner the codes of all 68 conversions are the same under both settings, and after the four start-up conversions no held residue moves by more than 0.084 mV. The threshold bench gave a residue_max_v of 0.3752 V at fast under both settings and 0.3740 and 0.3747 V at cold, in 181 and 76 s at fast and 137 and 75 s at cold. Its levels 0.05 mV from a threshold are decided by what is left of the comparator's offset and by the simulator's error, so two or three of those decisions change with the setting. Either decision is correct there, which is what the redundancy is for. The wake-up bench gave 307.8 and 307.9 ns and no unsettled valid residue at cold under both, in 293 and 153 s.
 
-The sampler's step was chosen on the extracted switch at cold, which reads the SFDR lowest, with `signoff sim` of copies of the bench at each setting.
+The sampler's step was chosen on the extracted switch at cold, which reads the SFDR lowest. Before the top boost capacitor grew, the figures at 100 ps come from the earlier clean-clone CI run, reltol 1e-3 from `signoff/newdip.toml` and 1e-4 from `signoff/bootstrap.toml`, and the others from `signoff sim signoff/newdip.toml` of copies of the bench at each setting. With the 1 pF capacitor each figure comes from `signoff sim ... sampler --corner cold --samples 0 -j 1`, of `signoff/newdip.toml` and of `signoff/bootstrap.toml` with the bench before its change, and of the present bench. The run times come from those runs' folders.
 
 | Sampler at cold | Before the top boost capacitor grew | With the 1 pF top boost capacitor |
 |---|---|---|
