@@ -27,18 +27,18 @@ module newdip_sar (
     localparam logic [3:0] VALID_FROM = 4'd3;
 
     logic       gated_clk;
+    logic       clear_n;
     logic [1:2] release_sync;
     logic       run_n;
     logic [4:0] cycle, cycle_next;
     logic [3:0] conversions;
     logic       sign;
-    logic [1:5] trial;
+    logic [1:4] trial;
     logic       strobe_window;
     logic       last, final_code;
     logic       amp_armed, amp_window;
     logic       code_lsb;
-    logic [1:5] dithered;
-    logic [1:5] dac_bits;
+    logic [1:5] dac_code;
 
     // Stop the clock at the root in power-down
     newdip_clock_gate root_gate (
@@ -48,8 +48,11 @@ module newdip_sar (
     );
 
     // Synchronise the release of reset and power-down
-    always_ff @(posedge gated_clk or negedge rst_n or posedge pd)
-        if (!rst_n || pd)
+    // Both clear through one active-low input, since a kit flip-flop has a single reset pin.
+    assign clear_n = rst_n & ~pd;
+
+    always_ff @(posedge gated_clk or negedge clear_n)
+        if (!clear_n)
             release_sync <= 2'b00;
         else
             release_sync <= {1'b1, release_sync[1]};
@@ -115,36 +118,40 @@ module newdip_sar (
     assign amp_rst  = ~amp_window;
     assign term     = final_code;
 
-    // Search bits 1 to 4, trial bit 5
+    // Search bits 1 to 4
     always_ff @(negedge gated_clk or negedge run_n)
         if (!run_n)
-            trial <= 5'b00000;
+            trial <= 4'b0000;
         else if (cycle == 5'd3)
-            trial <= 5'b10000;
+            trial <= 4'b1000;
         else if (cycle >= 5'd4 && cycle <= 5'd7) begin
             trial[cycle - 5'd3] <= comp;
-            trial[cycle - 5'd2] <= 1'b1;
+            if (cycle != 5'd7)
+                trial[cycle - 5'd2] <= 1'b1;
         end
 
-    // Take the last decision into the DPCSN
+    // Take the trial bit 5 and the last decision into the DPCSN
+    // The DPCSN's muxes carry the search and the dithered code alike, so nothing
+    // else lies between its bit-5 flip-flop and the DAC.
     assign last = cycle == 5'd8;
 
     newdip_dpcsn dpcsn (
         .clk       (gated_clk),
         .rst_n     (run_n),
+        .start     (cycle == 5'd3),
+        .trial_lsb (cycle == 5'd7),
         .last      (last),
         .decision  (comp),
-        .code_upper(trial[1:4]),
+        .code_upper(trial),
         .sign      (sign),
         .dither_en (dither_en),
         .code_lsb  (code_lsb),
-        .code_new  (dithered)
+        .dac_code  (dac_code)
     );
 
-    // Drive the DAC with the search, then the dithered code
-    assign dac_bits = final_code ? dithered : trial;
-    assign dacn     = dac_bits;
-    assign dacp     = ~dac_bits;
+    // Drive the DAC
+    assign dacn = dac_code;
+    assign dacp = ~dac_code;
 
     // Report the held conversion at R_19
     always_ff @(posedge gated_clk or negedge run_n)
@@ -155,9 +162,9 @@ module newdip_sar (
             valid       <= 1'b0;
             conversions <= 4'd0;
         end else if (cycle_next == 5'd19) begin
-            code        <= {trial[1:4], code_lsb};
-            code_new    <= dithered;
-            dither      <= dithered > {trial[1:4], code_lsb};
+            code        <= {trial, code_lsb};
+            code_new    <= dac_code;
+            dither      <= dac_code > {trial, code_lsb};
             valid       <= conversions >= VALID_FROM - 4'd1;
             if (conversions != 4'd15)
                 conversions <= conversions + 4'd1;

@@ -40,7 +40,7 @@ module sar_tb;
     wire [63:0] registers = {dut.release_sync, dut.cycle, dut.sample, dut.amp_armed, dut.hold,
                              dut.en, dut.strobe_window, dut.final_code, dut.amp_window, dut.trial,
                              dut.code, dut.code_new, dut.dither, dut.valid, dut.conversions,
-                             dut.dpcsn.lsb_match, dut.dither_source.state};
+                             dut.dpcsn.lsb_match, dut.dpcsn.lsb_base, dut.dither_source.state};
 
     // Count unknown output bits
     task automatic check_known(string where);
