@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematic-check levels layout test check bench stage signoff crossings clean review-dr2 review-dr4 review-dr9 review-dr12
+.PHONY: all netlist schematic-check levels layout test check bench stage signoff crossings clean review-dr2 review-dr4 review-dr9 review-dr12 flow flow-loads flow-reference
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -166,6 +166,20 @@ review-dr9: all
 # Release power-down on a rising clock edge (DR12)
 review-dr12: all
 	signoff sim $(REVIEW) wakeup --corner $(REVIEW_CORNERS) --at release_ns=202.5 -j 4
+
+# Run the logic through the kit's OpenROAD flow and time it
+FLOW_OUT ?= build/flow
+
+flow:
+	$(PYTHON) flow/bench.py $(FLOW_OUT)
+
+# Measure the loads of the logic's analog pins for the SDC
+# ngspice finds the kit's models through the kit's .spiceinit in its working folder.
+flow-loads: all
+	@mkdir -p build/flow-loads
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/flow-loads/
+	cd build/flow-loads && PDK=ihp-sg13g2 ngspice -b ../../flow/pin_loads.sp > pin_loads.log 2>&1
+	@grep '^load_' build/flow-loads/pin_loads.log
 
 clean:
 	rm -rf build

@@ -1,0 +1,83 @@
+# Newdip logic constraints
+
+source /opt/signoff/sdc.tcl
+
+# Clock the logic at the bit clock, 200 MHz
+create_clock -name clk -period 5.0 [get_ports clk]
+
+# Derate every cell and net by 5%, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive the inputs as a buffer of drive 4 would
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
+
+# Load each analog pin with its gates and 10 fF of wire, in pF
+# The gate charge of each pin comes from flow/pin_loads.sp at ss, 1.08 V, 100 C, and the
+# 10 fF is the wire estimate that the stage puts on its long logic nets.
+set_load 0.010 [all_outputs]
+set_load 0.031 [get_ports {dacp[1] dacn[1]}]
+set_load 0.025 [get_ports {dacp[2] dacn[2]}]
+set_load 0.019 [get_ports {dacp[3] dacn[3]}]
+set_load 0.015 [get_ports {dacp[4] dacn[4]}]
+set_load 0.013 [get_ports {dacp[5] dacn[5] term}]
+set_load 0.122 [get_ports en]
+set_load 0.016 [get_ports {sample hold}]
+set_load 0.024 [get_ports comp_clk]
+set_load 0.032 [get_ports amp]
+set_load 0.067 [get_ports amp_rst]
+
+# Count the port budgets from the registers' mean clock arrival
+set outside [at_mean_arrival clk]
+
+# Take comp 1 ns after the strobe
+# The StrongARM latch decides within 1 ns of the rising edge that strobes it at the slow
+# corner, and a falling-edge register takes the decision half a cycle later. Its output
+# cannot move before the strobe.
+set_input_delay {*}$outside -max 1.0 [get_ports comp]
+set_input_delay {*}$outside -min 0.0 [get_ports comp]
+
+# Settle the DAC pins 2 ns before the next strobe
+# A trial bit or the final code leaves a falling-edge register 2.5 ns before the next
+# rising edge, and the DAC and the preamp need 2 ns of that half cycle to settle an
+# 8-LSB step to 0.1 LSB at slow (time constants of 0.25 and 0.15 ns), which leaves the
+# logic 0.5 ns from its clock to the pin. en and term switch the same drivers.
+set dac_pins [get_ports {dacp* dacn* term en}]
+set_output_delay {*}$outside -max 2.0 $dac_pins
+set_output_delay {*}$outside -min 0.0 $dac_pins
+
+# Reach the phase pins before the next edge of either polarity
+# The phase plan puts each analog event half a cycle from the next one that depends on it.
+set phase_pins [get_ports {comp_clk amp amp_rst}]
+set_output_delay {*}$outside -max 0.0 $phase_pins
+set_output_delay {*}$outside -max 0.0 -clock_fall -add_delay $phase_pins
+set_output_delay {*}$outside -min 0.0 $phase_pins
+set_output_delay {*}$outside -min 0.0 -clock_fall -add_delay $phase_pins
+
+# Open the top-plate switches 1.2 ns before en
+# sample falls at R_3, and the switch's segments open up to 1.2 ns after its top-plate
+# switches (extracted, at cold), all before en turns the DAC drivers on at F_3.
+set_output_delay {*}$outside -max 1.2 -clock_fall [get_ports sample]
+set_output_delay {*}$outside -min 0.0 [get_ports sample]
+
+# Hold the back-end 0.3 ns before the amplifier lets go
+# hold rises at R_19, the back-end's switch opens up to 0.3 ns after it, and amp falls
+# at F_19.
+set_output_delay {*}$outside -max 0.3 -clock_fall [get_ports hold]
+set_output_delay {*}$outside -min 0.0 [get_ports hold]
+
+# Give the reported codes one cycle
+# They change at R_19 and stay for the 20 cycles of a conversion, so the back-end reads
+# them at leisure.
+set report_pins [get_ports {code* code_new* dither valid}]
+set_output_delay {*}$outside -max 0.0 $report_pins
+set_output_delay {*}$outside -min 0.0 $report_pins
+
+# Bound the asynchronous inputs by one cycle
+# rst_n and pd come from the system without a clock and are synchronised inside, and
+# dither_en changes only between telemetry bursts.
+# The input delay only ties them to the clock, and the bound replaces its setup check.
+set async_pins [get_ports {rst_n pd dither_en}]
+set_input_delay {*}$outside 0.0 $async_pins
+set_max_delay 5.0 -ignore_clock_latency -from $async_pins
+set_false_path -hold -from $async_pins
