@@ -173,6 +173,10 @@ FLOW_OUT ?= build/flow
 flow:
 	$(PYTHON) flow/bench.py $(FLOW_OUT)
 
+# Synthesise the DPCSN and the conventional adder, and compare their decision to DAC at slow
+flow-reference:
+	$(PYTHON) flow/reference.py build/flow-reference
+
 # Measure the loads of the logic's analog pins for the SDC
 # ngspice finds the kit's models through the kit's .spiceinit in its working folder.
 flow-loads: all
