@@ -72,6 +72,12 @@ def main():
         log = work / f"timing_{corner}.log"
         run(["openroad", "-threads", "1", "-no_init", "-exit", str(ROOT / "flow" / "report.tcl")], log, env)
         text = log.read_text()
+
+        # Refuse a slack that unconstrained paths could hide
+        warnings = [line for line in text.splitlines() if "Warning" in line]
+        if warnings:
+            print("\n".join(warnings))
+            fail(f"the timing session at {corner} warned, see {log}")
         figures[corner] = {name: figure(text, f"{name}_{corner}_ns")
                            for name in ("setup_slack", "hold_slack", "decision_to_dac")}
 

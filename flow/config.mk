@@ -26,8 +26,8 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
 # Keep the floorplan small
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.70
 
 # Time the ports against the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
