@@ -25,6 +25,11 @@ export NEWDIP_SDC = $(FLOW_DIR)/newdip_sar.sdc
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
+# Repair setup without the buffer moves
+# They hung a chain of 16 buffers on the DPCSN's branch to code_new, which then missed
+# setup at slow by 0.5 ns, and the DAC pins gained nothing from them.
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone
+
 # Keep the floorplan small
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.70

@@ -1,0 +1,121 @@
+# Logic flow
+
+The logic `newdip_sar`, with the DPCSN, the dither generator and the kit's clock gate, goes through the stock OpenROAD flow of the kit (ORFS, platform ihp-sg13g2) from synthesis to detailed routing. OpenSTA then times the routed logic with its extracted wiring, once at the slow Liberty corner (slow_1p08V_125C) and once at the fast one (fast_1p32V_m40C), each in a session of its own, with a 5% derate on every cell and net, early and late.
+
+## Files
+
+| File | Contents |
+|---|---|
+| `flow/config.mk` | The ORFS configuration of `newdip_sar` |
+| `flow/newdip_sar.sdc` | The constraints, each with its reason |
+| `flow/post_cts.tcl` | The timing repair after the clock tree, against the built tree |
+| `flow/make_tracks.tcl`, `flow/fastroute.tcl`, `flow/fill.tcl` | The kit's routing tracks, the global-routing layer adjustment and the fillers before detailed routing |
+| `flow/report.tcl` | The routed timing at one corner |
+| `flow/bench.py` | The `flow` command bench: runs the flow into an empty folder, times both corners and prints the figures |
+| `flow/pin_loads.sp` | The ngspice deck that measures the loads of the analog pins |
+| `flow/reference.mk`, `flow/reference.sdc`, `flow/reference.tcl`, `flow/reference.py` | The synthesis and timing of the DPCSN beside the conventional adder |
+| `tests/cases/flow/newdip_dpcsn_adder.sv` | The conventional adder, with the DPCSN's ports |
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/newdip.toml flow --out DIR` | Runs the `flow` bench, which prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `decision_to_dac_ns` |
+| `make flow` | Runs the same bench into `build/flow` |
+| `make flow-reference` | Synthesises the DPCSN and the adder and prints their decision-to-DAC delays at slow |
+| `make flow-loads` | Measures the loads of the analog pins that the SDC uses |
+
+The bench reads SystemVerilog through the flow's slang frontend (`SYNTH_HDL_FRONTEND = slang`), which defines `SYNTHESIS`. The flow reads the kit's Liberty cells before the RTL, and read_slang takes them as black boxes, so `sg13g2_lgcp_1` needs no stub. The flow's `make lvs` fails as installed and the bench leaves it out. It writes no GDS. A run leaves its ODB and logs in the `orfs` folder of its run folder, which you must not commit.
+
+## Settings
+
+The flow takes these settings from the kit's list of traps between a stock flow and sign-off.
+
+| Setting | Value | Reason |
+|---|---|---|
+| `CORNERS` | slow fast | The flow then repairs both Liberty corners, not one |
+| `HOLD_SLACK_MARGIN` | 0.05 ns | Repairs hold with some margin at both corners |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | The port budgets count from the built tree, so the SDC is read again after it and before the repair |
+| `SKIP_REPORT_METRICS` | 1 | pd gates the clock ahead of every reference pin, where report_checks -from never ends |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | The Liberty fanout limit of 8 binds the clock tree too |
+| `MAKE_TRACKS`, `FASTROUTE_TCL` | 0.48 um by 0.42 um on Metal1 to Metal5, adjustment 0.3 | The platform's tracks miss the cells' grid |
+| `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2, placed before detailed routing | No decap cells |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 50%, 0.70 | Keeps the floorplan small |
+| `NUM_CORES` | 2 | |
+
+The die is 130.8 um square, most of it the 17.5 um margin of the kit's power ring. The routed logic has 274 cells from synthesis, 50 of them flip-flops, and fills 69% of its core after repair.
+
+## Constraints
+
+The clock is the 200 MHz bit clock, 5 ns. Every port budget counts from the registers' mean clock arrival (`at_mean_arrival` of the sign-off tool's `sdc.tcl`), so it follows the built tree. The SDC names ports only.
+
+| Ports | Budget | Where the number comes from |
+|---|---|---|
+| comp | arrives 1.0 ns after the rising edge, at the earliest on it | The StrongARM latch decides within 1 ns of the strobe at slow, and a falling-edge register takes the decision |
+| dacp1 to dacp5, dacn1 to dacn5, term, en | reach the pin 2.0 ns before the next rising edge | A trial bit or the final code leaves its falling-edge register 2.5 ns before the next strobe. The DAC (time constant 0.25 ns or less) and the preamp (0.15 ns or less) need 2 ns of that half cycle to settle an 8-LSB step to 0.1 LSB at slow, as the phase plan of the architecture and finding DR9 of its design review set. That leaves the logic 0.5 ns from its clock to the pin |
+| comp_clk, amp, amp_rst | reach the pin before the next edge of either polarity | The phase plan puts each analog event half a cycle from the next one that depends on it |
+| sample | reaches the pin 1.2 ns before the next falling edge | The switch's segments open up to 1.2 ns after its top-plate switches (extracted, at cold), all before en turns the drivers on at F_3 |
+| hold | reaches the pin 0.3 ns before the next falling edge | The back-end's switch opens up to 0.3 ns after hold rises at R_19 (DR4), before amp falls at F_19 |
+| code1 to code5, code_new1 to code_new5, dither, valid | reach the pin within one cycle | They stay for the 20 cycles of a conversion |
+| rst_n, pd, dither_en | 5 ns, no hold check | Asynchronous: rst_n and pd are synchronised inside, and dither_en changes only between telemetry bursts |
+
+The 2 ns settling budget is the slow corner's, and the SDC keeps it at fast. Each input is driven as by sg13g2_buf_4. Each analog pin carries the gate charge that `make flow-loads` measured on the schematics at ss, wcs, 1.08 V and 100 C, plus 10 fF of wire, which is the stage's estimate for its long logic nets. The other outputs carry 10 fF.
+
+| Pin | Gates (fF) | Load in the SDC (fF) |
+|---|---|---|
+| dacp1, dacn1 | 20.9 | 31 |
+| dacp2, dacn2 | 14.9 | 25 |
+| dacp3, dacn3 | 8.8 | 19 |
+| dacp4, dacn4 | 4.7 | 15 |
+| dacp5, dacn5, term | 2.4 | 13 |
+| en | 111.7 | 122 |
+| sample | 5.6 | 16 |
+| comp_clk | 13.3 | 24 |
+| amp | 21.4 | 32 |
+| amp_rst | 57.0 | 67 |
+| hold (the benches' back-end switch) | 5.6 | 16 |
+
+## Results
+
+The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout.
+
+| Figure | slow | fast | Row |
+|---|---|---|---|
+| Setup slack (ns) | -0.752 | -0.019 | setup_slack, at least 0: missed |
+| Hold slack (ns) | 0.071 | 0.028 | hold_slack, at least 0: met |
+| Violations after detailed routing | 0 | | route_violations, at most 0: met |
+| Decision to DAC pin (ns) | 2.019 | 0.843 | decision_path, 1.0 or less at slow (stretch): missed |
+
+Every setup miss ends at a DAC pin. The worst starts at a search register, trial[2], and runs through the precomputed block value and the DPCSN's mux to dacp3. A search bit is settled a cycle before the last decision selects the block value, so this path has a cycle more than the SDC gives it, but the SDC does not claim that exception, since it would take the mux's leaf pins, which synthesis renames.
+
+The decision path starts at the clock pin, runs through the clock gate, the tree and the inverter of the falling-edge clock to the bit-5 flip-flop, dpcsn.lsb_match, and on to the worst DAC pin, dacn3.
+
+| Cell | Delay at slow (ns) | Arrival (ns) |
+|---|---|---|
+| clk input, sg13g2_buf_4 drive | 0.019 | 0.019 |
+| Clock gate root_gate.gate, sg13g2_lgcp_1 | 0.164 | 0.183 |
+| Three tree buffers, sg13g2_buf_4 | 0.455 | 0.637 |
+| Clock inverter, sg13g2_inv_1 | 0.057 | 0.694 |
+| Bit-5 flip-flop, sg13g2_dfrbpq_2, clock to Q | 0.319 | 1.012 |
+| sg13g2_nand2_2 (fanout 7) | 0.159 | 1.171 |
+| Placement buffer, sg13g2_buf_2 | 0.185 | 1.357 |
+| sg13g2_nor4_2 | 0.243 | 1.600 |
+| Placement buffer, sg13g2_buf_1 | 0.203 | 1.804 |
+| sg13g2_nor3_2 | 0.058 | 1.862 |
+| Output buffer, sg13g2_buf_2, into 19 fF | 0.157 | 2.019 |
+
+The clock reaches the flip-flop 0.69 ns after the pin, and the register's clock to Q and the logic after it take 1.33 ns. The same path's slack against its 2 ns settling budget is -0.726 ns.
+
+The whole bench took 2.7 CPU-minutes and 2.1 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (2m31 s of user and 12 s of system time). Detailed routing took 70 s of it and global routing 17 s.
+
+## DPCSN against the conventional adder
+
+`make flow-reference` first runs the DPCSN's own Icarus bench, tb/dpcsn_tb.sv, on the adder with only the module's name changed, and it passes all 384 cases. It then synthesises `newdip_dpcsn` and `newdip_dpcsn_adder` alone through the same stock synthesis on the same cells, and OpenSTA times each synthesised netlist at slow with the 5% derate and the DAC pins' loads. The netlists have no tree and no wiring, so each path runs from the clock pin through the falling-edge clock's inverter to the bit-5 flip-flop and on to the worst bit of dac_code.
+
+| Design | Decision to DAC at slow (ns) |
+|---|---|
+| DPCSN, `newdip_dpcsn` | 1.245 |
+| Conventional adder, `newdip_dpcsn_adder` | 1.700 |
+| Ratio, DPCSN to adder | 0.73 |
+
+In the DPCSN four gates follow the flip-flop, where synthesis has merged the mux into the carry conditions. In the adder four gates follow it too, and the last drives its load with a 0.58 ns slope.
