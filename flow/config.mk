@@ -27,7 +27,7 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # Repair setup without the buffer moves
 # They hung a chain of 16 buffers on the DPCSN's branch to code_new, which then missed
-# setup at slow by 0.5 ns, and the DAC pins gained nothing from them.
+# setup at slow by 0.5 ns, for 7 ps at the DAC pins.
 export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone
 
 # Keep the floorplan small

@@ -34,6 +34,14 @@ report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -dig
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# List every endpoint that misses
+report_checks -path_delay max -group_path_count 100 -endpoint_path_count 1 -slack_max 0 -format end -digits 3
+report_checks -path_delay min -group_path_count 100 -endpoint_path_count 1 -slack_max 0 -format end -digits 3
+
+# Give comp's margin to its falling-edge registers
+set comp_path [find_timing_paths -from [get_ports comp] -path_delay max]
+puts [format "comp_slack_%s_ns = %.3f" $corner [get_property $comp_path slack]]
+
 set setup [worst_slack -max]
 set hold [worst_slack -min]
 puts [format "setup_slack_%s_ns = %.3f" $corner $setup]

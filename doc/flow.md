@@ -29,12 +29,13 @@ The bench reads SystemVerilog through the flow's slang frontend (`SYNTH_HDL_FRON
 
 ## Settings
 
-The flow takes these settings from the kit's list of traps between a stock flow and sign-off.
+The flow takes these settings from the kit's list of traps between a stock flow and sign-off, except the setup move sequence and the floorplan, which are its own.
 
 | Setting | Value | Reason |
 |---|---|---|
 | `CORNERS` | slow fast | The flow then repairs both Liberty corners, not one |
 | `HOLD_SLACK_MARGIN` | 0.05 ns | Repairs hold with some margin at both corners |
+| `SETUP_MOVE_SEQUENCE` | unbuffer, sizeup, swap, clone | With the buffer moves the repair hung a chain of 16 buffers on the DPCSN's branch to code_new, which then missed setup at slow by 0.50 ns, while the DAC pins' worst slack came out only 0.007 ns better |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | The port budgets count from the built tree, so the SDC is read again after it and before the repair |
 | `SKIP_REPORT_METRICS` | 1 | pd gates the clock ahead of every reference pin, where report_checks -from never ends |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | The Liberty fanout limit of 8 binds the clock tree too |
@@ -43,7 +44,7 @@ The flow takes these settings from the kit's list of traps between a stock flow 
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 50%, 0.70 | Keeps the floorplan small |
 | `NUM_CORES` | 2 | |
 
-The die is 130.8 um square, most of it the 17.5 um margin of the kit's power ring. The routed logic has 274 cells from synthesis, 50 of them flip-flops, and fills 69% of its core after repair.
+The die is 130.8 um square, most of it the 17.5 um margin of the kit's power ring. Synthesis gives 274 cells.
 
 ## Constraints
 
@@ -77,36 +78,36 @@ The 2 ns settling budget is the slow corner's, and the SDC keeps it at fast. Eac
 
 ## Results
 
-The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout.
+The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final2`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Setup slack (ns) | -0.752 | -0.019 | setup_slack, at least 0: missed |
-| Hold slack (ns) | 0.071 | 0.028 | hold_slack, at least 0: met |
+| Setup slack (ns) | -0.759 | -0.027 | setup_slack, at least 0: missed |
+| Hold slack (ns) | 0.070 | 0.026 | hold_slack, at least 0: met |
 | Violations after detailed routing | 0 | | route_violations, at most 0: met |
-| Decision to DAC pin (ns) | 2.019 | 0.843 | decision_path, 1.0 or less at slow (stretch): missed |
+| Decision to DAC pin (ns) | 2.057 | 0.865 | decision_path, 1.0 or less at slow (stretch): missed |
 
-Every setup miss ends at a DAC pin. The worst starts at a search register, trial[2], and runs through the precomputed block value and the DPCSN's mux to dacp3. A search bit is settled a cycle before the last decision selects the block value, so this path has a cycle more than the SDC gives it, but the SDC does not claim that exception, since it would take the mux's leaf pins, which synthesis renames.
+Every setup miss ends at a DAC pin, all ten at slow and dacp2, dacn2 and dacn3 at fast, and the worst path to each starts at the bit-5 flip-flop. comp meets its falling-edge registers with 0.612 ns to spare at slow, which the timing log of the run prints as comp_slack_slow_ns.
 
-The decision path starts at the clock pin, runs through the clock gate, the tree and the inverter of the falling-edge clock to the bit-5 flip-flop, dpcsn.lsb_match, and on to the worst DAC pin, dacn3.
+The decision path starts at the clock pin, runs through the clock gate, the tree and the inverter of the falling-edge clock to the bit-5 flip-flop, dpcsn.lsb_match, and on to the worst DAC pin, dacp2.
 
 | Cell | Delay at slow (ns) | Arrival (ns) |
 |---|---|---|
-| clk input, sg13g2_buf_4 drive | 0.019 | 0.019 |
-| Clock gate root_gate.gate, sg13g2_lgcp_1 | 0.164 | 0.183 |
-| Three tree buffers, sg13g2_buf_4 | 0.455 | 0.637 |
-| Clock inverter, sg13g2_inv_1 | 0.057 | 0.694 |
-| Bit-5 flip-flop, sg13g2_dfrbpq_2, clock to Q | 0.319 | 1.012 |
-| sg13g2_nand2_2 (fanout 7) | 0.159 | 1.171 |
-| Placement buffer, sg13g2_buf_2 | 0.185 | 1.357 |
-| sg13g2_nor4_2 | 0.243 | 1.600 |
-| Placement buffer, sg13g2_buf_1 | 0.203 | 1.804 |
-| sg13g2_nor3_2 | 0.058 | 1.862 |
-| Output buffer, sg13g2_buf_2, into 19 fF | 0.157 | 2.019 |
+| clk input, driven as by sg13g2_buf_4 | 0.017 | 0.017 |
+| Clock gate root_gate.gate, sg13g2_lgcp_1 | 0.166 | 0.183 |
+| Three tree buffers, sg13g2_buf_4 | 0.460 | 0.644 |
+| Clock inverter, sg13g2_inv_1 | 0.054 | 0.698 |
+| Bit-5 flip-flop, sg13g2_dfrbpq_2, clock to Q | 0.324 | 1.022 |
+| sg13g2_nand2_2, fanout 7 | 0.184 | 1.206 |
+| Placement buffer, sg13g2_buf_2 | 0.196 | 1.403 |
+| sg13g2_nor4_2 | 0.180 | 1.582 |
+| sg13g2_or4_1 | 0.256 | 1.838 |
+| sg13g2_inv_2 | 0.085 | 1.923 |
+| Output buffer, sg13g2_buf_8, into 27 fF with its wire | 0.133 | 2.057 |
 
-The clock reaches the flip-flop 0.69 ns after the pin, and the register's clock to Q and the logic after it take 1.33 ns. The same path's slack against its 2 ns settling budget is -0.726 ns.
+The clock reaches the flip-flop 0.70 ns after the pin, and the register's clock to Q and the logic after it take 1.36 ns. In the RTL of main, synthesis merges the DPCSN's mux with the carry conditions and the end-code flag, so four gates follow the flip-flop. The design failure note on the late DAC pins gives the cause and what closing it needs.
 
-The whole bench took 2.7 CPU-minutes and 2.1 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (2m31 s of user and 12 s of system time). Detailed routing took 70 s of it and global routing 17 s.
+The routed logic has 1273 instances, of which 899 are fillers and 50 flip-flops, and fills 65% of its core. The whole bench took 2.1 CPU-minutes and 1.6 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (1 min 57 s of user and 11 s of system time). Global routing took 15 s of wall time and detailed routing 46 s. With the 147 CPU-minutes of the present CI run the bench brings CI to about 149 of its 180 CPU-minutes.
 
 ## DPCSN against the conventional adder
 
