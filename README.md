@@ -181,7 +181,7 @@ The project needs `signoff`, the installed sign-off command, which judges every 
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Magic, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Magic, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module. The logic flow also needs the OpenROAD flow scripts under `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA.
 
 | Command | What it does |
 |---|---|
@@ -196,6 +196,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 | `make review-dr4` | Moves the back-end's edge by 0.3 ns either way at slow and fast and compares the held residues |
 | `make review-dr9` | Converts levels 2 mV either side of each of the 31 comparator thresholds at slow and prints every decision with its residue |
 | `make review-dr12` | Runs the wakeup bench with pd released on a rising clock edge at the four corners |
+| `make flow` | Runs the logic through the kit's OpenROAD flow to detailed routing and times it at slow and fast, as the `flow` bench does |
+| `make flow-reference` | Synthesises the DPCSN and a conventional post-dither adder and prints their decision-to-DAC delays at slow |
+| `make flow-loads` | Measures the gate loads of the logic's analog pins for the flow's constraints |
 
 CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints `signoff/pending`.
 
@@ -207,9 +210,10 @@ CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and
 | `layout/` | The Magic Tcl script that draws the bootstrapped switch, described in `doc/layout.md` |
 | `spice/` | The hand-written top level `newdip_stage` |
 | `rtl/` | The logic in SystemVerilog and the d_cosim wrapper |
+| `flow/` | The OpenROAD flow of the logic, its constraints and its command bench, described in `doc/flow.md` |
 | `tb/` | Self-checking Icarus benches of the logic |
 | `benches/` | ngspice benches and their post scripts |
 | `newdip/` | Measurement code in Python |
 | `tests/` | pytest cases, bench inputs and reference netlists in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
-| `doc/` | The design review, the layout description, the crossed-corner table and notes on design failures |
+| `doc/` | The design review, the layout description, the logic flow, the crossed-corner table and notes on design failures |

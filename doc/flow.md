@@ -35,14 +35,16 @@ The flow takes these settings from the kit's list of traps between a stock flow 
 |---|---|---|
 | `CORNERS` | slow fast | The flow then repairs both Liberty corners, not one |
 | `HOLD_SLACK_MARGIN` | 0.05 ns | Repairs hold with some margin at both corners |
-| `SETUP_MOVE_SEQUENCE` | unbuffer, sizeup, swap, clone | With the buffer moves the repair hung a chain of 16 buffers on the DPCSN's branch to code_new, which then missed setup at slow by 0.50 ns, while the DAC pins' worst slack came out only 0.007 ns better |
+| `SETUP_MOVE_SEQUENCE` | unbuffer, sizeup, swap, clone | With the buffer moves the repair hung a chain of 16 buffers on the DPCSN's branch to code_new, which then missed setup at slow (1) |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | The port budgets count from the built tree, so the SDC is read again after it and before the repair |
-| `SKIP_REPORT_METRICS` | 1 | pd gates the clock ahead of every reference pin, where report_checks -from never ends |
+| `SKIP_REPORT_METRICS` | 1 | pd gates the clock ahead of every reference pin, the case in which the kit's notes say that report_checks -from never ends |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | The Liberty fanout limit of 8 binds the clock tree too |
 | `MAKE_TRACKS`, `FASTROUTE_TCL` | 0.48 um by 0.42 um on Metal1 to Metal5, adjustment 0.3 | The platform's tracks miss the cells' grid |
 | `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2, placed before detailed routing | No decap cells |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 50%, 0.70 | Keeps the floorplan small |
 | `NUM_CORES` | 2 | |
+
+1. `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final`, on the commit before the setup move sequence, left code_new[4] and code_new[5] late at slow by 0.50 and 0.41 ns, and the DAC pins' worst slack 7 ps better than the results below give.
 
 The die is 130.8 um square, most of it the 17.5 um margin of the kit's power ring. Synthesis gives 274 cells.
 
@@ -78,7 +80,7 @@ The 2 ns settling budget is the slow corner's, and the SDC keeps it at fast. Eac
 
 ## Results
 
-The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final2`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout.
+The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final3`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -107,7 +109,7 @@ The decision path starts at the clock pin, runs through the clock gate, the tree
 
 The clock reaches the flip-flop 0.70 ns after the pin, and the register's clock to Q and the logic after it take 1.36 ns. In the RTL of main, synthesis merges the DPCSN's mux with the carry conditions and the end-code flag, so four gates follow the flip-flop. The design failure note on the late DAC pins gives the cause and what closing it needs.
 
-The routed logic has 1273 instances, of which 899 are fillers and 50 flip-flops, and fills 65% of its core. The whole bench took 2.1 CPU-minutes and 1.6 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (1 min 57 s of user and 11 s of system time). Global routing took 15 s of wall time and detailed routing 46 s. With the 147 CPU-minutes of the present CI run the bench brings CI to about 149 of its 180 CPU-minutes.
+The routed logic has 1273 instances, of which 899 are fillers and 50 flip-flops, and fills 65% of its core. The whole bench took 2.1 CPU-minutes and 1.6 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (1 min 55 s of user and 10 s of system time). Global routing took 14 s of wall time and detailed routing 46 s. With the 147 CPU-minutes of the present CI run the bench brings CI to about 149 of its 180 CPU-minutes.
 
 ## DPCSN against the conventional adder
 
