@@ -74,8 +74,8 @@ set_output_delay {*}$outside -max 0.0 $report_pins
 set_output_delay {*}$outside -min 0.0 $report_pins
 
 # Bound the asynchronous inputs by one cycle
-# rst_n and pd come from the system without a clock and are synchronised inside, and
-# dither_en changes only between telemetry bursts.
+# rst_n and pd come from the system without a clock, and the logic synchronises their
+# release. dither_en is a mode setting with no clock of its own.
 # The input delay only ties them to the clock, and the bound replaces its setup check.
 set async_pins [get_ports {rst_n pd dither_en}]
 set_input_delay {*}$outside 0.0 $async_pins

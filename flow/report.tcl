@@ -42,6 +42,7 @@ report_checks -path_delay min -group_path_count 100 -endpoint_path_count 1 -slac
 set comp_path [find_timing_paths -from [get_ports comp] -path_delay max]
 puts [format "comp_slack_%s_ns = %.3f" $corner [get_property $comp_path slack]]
 
+# Print the worst slacks
 set setup [worst_slack -max]
 set hold [worst_slack -min]
 puts [format "setup_slack_%s_ns = %.3f" $corner $setup]

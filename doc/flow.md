@@ -60,7 +60,7 @@ The clock is the 200 MHz bit clock, 5 ns. Every port budget counts from the regi
 | sample | reaches the pin 1.2 ns before the next falling edge | The switch's segments open up to 1.2 ns after its top-plate switches (extracted, at cold), all before en turns the drivers on at F_3 |
 | hold | reaches the pin 0.3 ns before the next falling edge | The back-end's switch opens up to 0.3 ns after hold rises at R_19 (DR4), before amp falls at F_19 |
 | code1 to code5, code_new1 to code_new5, dither, valid | reach the pin within one cycle | They stay for the 20 cycles of a conversion |
-| rst_n, pd, dither_en | 5 ns, no hold check | Asynchronous: rst_n and pd are synchronised inside, and dither_en changes only between telemetry bursts |
+| rst_n, pd, dither_en | 5 ns, no hold check | rst_n and pd come without a clock and the logic synchronises their release, and dither_en is a mode setting with no clock of its own |
 
 The 2 ns settling budget is the slow corner's, and the SDC keeps it at fast. Each input is driven as by sg13g2_buf_4. Each analog pin carries the gate charge that `make flow-loads` measured on the schematics at ss, wcs, 1.08 V and 100 C, plus 10 fF of wire, which is the stage's estimate for its long logic nets. The other outputs carry 10 fF.
 
@@ -80,7 +80,7 @@ The 2 ns settling budget is the slow corner's, and the SDC keeps it at fast. Eac
 
 ## Results
 
-The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final3`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout.
+The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final3`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout. OpenRCX reads the platform's one set of rules, so the wiring is nominal at both corners, where the sign-off tool's own timing of a block puts it about 11% above nominal at slow and below at fast.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
