@@ -16,4 +16,4 @@ The flow repairs setup without the buffer moves, which removed the late code_new
 
 ## Source of the figures
 
-`signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final3`, and for the first run `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final` on the commit before the setup move sequence, both on the routed logic with its wiring extracted by OpenRCX.
+`signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final4`, and for the first run `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final` on the commit before the setup move sequence, both on the routed logic with its wiring extracted by OpenRCX.
