@@ -34,9 +34,16 @@ report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -dig
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
-# List every endpoint that misses
-report_checks -path_delay max -group_path_count 100 -endpoint_path_count 1 -slack_max 0 -format end -digits 3
-report_checks -path_delay min -group_path_count 100 -endpoint_path_count 1 -slack_max 0 -format end -digits 3
+# List every endpoint that misses, with the start of its worst path
+foreach delay_type {max min} {
+  foreach path [find_timing_paths -path_delay $delay_type -group_path_count 1000 -endpoint_path_count 1 \
+                  -slack_max 0 -sort_by_slack] {
+    puts [format "report: %s late at %s from %s, slack %.3f ns" \
+            [expr {$delay_type eq "max" ? "setup" : "hold"}] \
+            [get_full_name [get_property $path endpoint]] \
+            [get_full_name [get_property $path startpoint]] [get_property $path slack]]
+  }
+}
 
 # Give comp's margin to its falling-edge registers
 set comp_path [find_timing_paths -from [get_ports comp] -path_delay max]

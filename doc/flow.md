@@ -80,7 +80,7 @@ The 2 ns settling budget is the slow corner's, and the SDC keeps it at fast. Eac
 
 ## Results
 
-The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final4`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout. OpenRCX reads the platform's one set of rules, so the wiring is nominal at both corners, where the sign-off tool's own timing of a block puts it about 11% above nominal at slow and below at fast.
+The figures below come from `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final5`, on the RTL of main before the DPCSN's restructuring. They are routed figures, with the wiring extracted by OpenRCX from the routed layout. OpenRCX reads the platform's one set of rules, so the wiring is nominal at both corners, where the sign-off tool's own timing of a block puts it about 11% above nominal at slow and below at fast.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -89,7 +89,7 @@ The figures below come from `signoff sim signoff/newdip.toml flow --out /work/ru
 | Violations after detailed routing | 0 | | route_violations, at most 0: met |
 | Decision to DAC pin (ns) | 2.057 | 0.865 | decision_path, 1.0 or less at slow (stretch): missed |
 
-Every setup miss ends at a DAC pin, all ten at slow and dacp2, dacn2 and dacn3 at fast, and the worst path to each starts at the bit-5 flip-flop. comp meets its falling-edge registers with 0.612 ns to spare at slow, which the timing log of the run prints as comp_slack_slow_ns.
+Every setup miss ends at a DAC pin, all ten at slow and dacp2, dacn2 and dacn3 at fast. At slow the worst path to six of them starts at the bit-5 flip-flop, and to bits 1 and 4 at the search registers trial[3] and trial[4]. The worst hold slack belongs to the strobe itself, whose edge reaches comp_clk 0.026 ns after the registers' mean clock at fast. comp meets its falling-edge registers with 0.612 ns to spare at slow, which the timing log of the run prints as comp_slack_slow_ns.
 
 The decision path starts at the clock pin, runs through the clock gate, the tree and the inverter of the falling-edge clock to the bit-5 flip-flop, dpcsn.lsb_match, and on to the worst DAC pin, dacp2.
 

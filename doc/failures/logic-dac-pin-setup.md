@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The routed logic misses setup at every DAC pin at slow, by 0.759 ns at worst, and at three of them at fast, by 0.027 ns at worst. The flow's repair cannot close it. The worst path to each pin starts at the bit-5 flip-flop dpcsn.lsb_match, and the decision path from the clock pin through that flip-flop to dacp2 takes 2.057 ns at slow.
+The routed logic misses setup at every DAC pin at slow, by 0.759 ns at worst, and at three of them at fast, by 0.027 ns at worst. The flow's repair cannot close it. At slow the worst path to six pins starts at the bit-5 flip-flop dpcsn.lsb_match and to the other four at the search registers trial[3] and trial[4], and the decision path from the clock pin through that flip-flop to dacp2 takes 2.057 ns at slow.
 
 A first run, with the stock setup repair, also left code_new[4] and code_new[5] late at slow, by 0.50 and 0.41 ns. The repair after the clock tree had hung a chain of 16 buffers on the DPCSN's branch to those registers. Without the buffer moves the chain is gone, and the DAC pins' worst slack is 7 ps worse.
 
@@ -16,4 +16,4 @@ The flow repairs setup without the buffer moves, which removed the late code_new
 
 ## Source of the figures
 
-`signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final4`, and for the first run `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final` on the commit before the setup move sequence, both on the routed logic with its wiring extracted by OpenRCX.
+`signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final5`, and for the first run `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final` on the commit before the setup move sequence, both on the routed logic with its wiring extracted by OpenRCX.
