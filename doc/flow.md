@@ -109,7 +109,7 @@ The decision path starts at the clock pin, runs through the clock gate, the tree
 
 The clock reaches the flip-flop 0.70 ns after the pin, and the register's clock to Q and the logic after it take 1.36 ns. In the RTL of main, synthesis merges the DPCSN's mux with the carry conditions and the end-code flag, so four gates follow the flip-flop. The design failure note on the late DAC pins gives the cause and what closing it needs.
 
-The routed logic has 1273 instances, of which 899 are fillers and 50 flip-flops, and fills 65% of its core. The whole bench took 2.0 CPU-minutes and 1.5 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (1 min 54 s of user and 10 s of system time). Global routing took 13 s of wall time and detailed routing 44 s. With the 147 CPU-minutes of the present CI run the bench brings CI to about 149 of its 180 CPU-minutes.
+The routed logic has 1273 instances, of which 899 are fillers and 50 flip-flops, and fills 65% of its core. The whole bench took 2.0 CPU-minutes and 1.5 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (1 min 52 s of user and 10 s of system time). Global routing took 13 s of wall time and detailed routing 45 s. With the 147 CPU-minutes of the present CI run the bench brings CI to about 149 of its 180 CPU-minutes.
 
 ## DPCSN against the conventional adder
 
