@@ -46,7 +46,7 @@ The flow takes these settings from the kit's list of traps between a stock flow 
 
 1. `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final`, on the commit before the setup move sequence, left code_new[4] and code_new[5] late at slow by 0.50 and 0.41 ns, and the DAC pins' worst slack 7 ps better than the results below give.
 
-The die is 130.8 um square, most of it the 17.5 um margin of the kit's power ring. Synthesis gives 274 cells.
+The die is 130.8 um square, most of it the 17.5 um margin of the kit's power ring. Synthesis gives 274 cells, 50 of them flip-flops.
 
 ## Constraints
 
@@ -109,7 +109,7 @@ The decision path starts at the clock pin, runs through the clock gate, the tree
 
 The clock reaches the flip-flop 0.70 ns after the pin, and the register's clock to Q and the logic after it take 1.36 ns. In the RTL of main, synthesis merges the DPCSN's mux with the carry conditions and the end-code flag, so four gates follow the flip-flop. The design failure note on the late DAC pins gives the cause and what closing it needs.
 
-The routed logic has 1273 instances, of which 899 are fillers and 50 flip-flops, and fills 65% of its core. The whole bench took 2.0 CPU-minutes and 1.5 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (1 min 52 s of user and 10 s of system time). Global routing took 13 s of wall time and detailed routing 45 s. With the 147 CPU-minutes of the present CI run the bench brings CI to about 149 of its 180 CPU-minutes.
+The routed logic fills 65% of its core, and 899 fillers take the rest of its rows. The whole bench took 2.0 CPU-minutes and 1.5 minutes of wall time on two threads, as `flow/bench.py` printed and `time` confirmed (1 min 52 s of user and 10 s of system time). Global routing took 13 s of wall time and detailed routing 45 s. With the 147 CPU-minutes of the present CI run the bench brings CI to about 149 of its 180 CPU-minutes.
 
 ## DPCSN against the conventional adder
 
