@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematic-check levels layout test check bench stage signoff crossings clean review-dr2 review-dr4 review-dr9 review-dr12
+.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels signoff crossings clean review-dr2 review-dr4 review-dr9 review-dr12
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -71,13 +71,16 @@ logic-bench:
 	@vvp -n build/logic/sar.vvp | grep -v '\$$finish'
 
 # Stage and threshold bench input levels
-levels: tests/cases/stage_levels.inc tests/cases/threshold_levels.inc
+levels: tests/cases/stage_levels.inc tests/cases/threshold_levels.inc tests/cases/first_run_levels.inc
 
 tests/cases/stage_levels.inc: newdip/levels.py scripts/make_stage_levels.py
 	$(PYTHON) scripts/make_stage_levels.py $@
 
 tests/cases/threshold_levels.inc: newdip/levels.py scripts/make_stage_levels.py
 	$(PYTHON) scripts/make_stage_levels.py $@ --thresholds
+
+tests/cases/first_run_levels.inc: newdip/levels.py scripts/make_stage_levels.py
+	$(PYTHON) scripts/make_stage_levels.py $@ --first-run
 
 # Draw the bootstrapped switch in Magic and write its GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -108,8 +111,25 @@ bench: all
 	@test -n "$(BENCH)" || { echo "set BENCH, for example make bench BENCH=loop"; exit 1; }
 	signoff sim signoff/newdip.toml $(BENCH) --corner $(CORNER) -j 1
 
-# Run the stage bench at the typical corner
+# Convert ten levels at the typical corner, printing each conversion as it is simulated
+# signoff prints a bench's figures only when it ends, so the run log is followed meanwhile.
+FIRST_RUN := build/first_run
+FIRST_RUN_LOG := $(FIRST_RUN)/spec/first_run/typ
+
 stage: all
+	@rm -rf $(FIRST_RUN) $(FIRST_RUN).log && mkdir -p build
+	@echo "stage: converting ten levels at the typical corner, about 2 minutes"
+	@signoff sim benches/first.toml first_run --corner typ --samples 0 -j 1 --out $(FIRST_RUN) \
+	  > $(FIRST_RUN).log 2>&1 & pid=$$!; \
+	  until [ -f $(FIRST_RUN_LOG)/run.log ] || ! kill -0 $$pid 2> /dev/null; do sleep 1; done; \
+	  [ -f $(FIRST_RUN_LOG)/run.log ] && tail --pid=$$pid -n +1 -F $(FIRST_RUN_LOG)/run.log 2> /dev/null | grep --line-buffered '^first run:'; \
+	  wait $$pid; status=$$?; \
+	  cat $(FIRST_RUN_LOG)/post.log 2> /dev/null; cat $(FIRST_RUN).log; exit $$status
+	@cp $(FIRST_RUN_LOG)/first_run_transfer.png $(FIRST_RUN)/
+	@echo "stage: residue plot in $(FIRST_RUN)/first_run_transfer.png"
+
+# Run the 64-level stage bench at the typical corner, the bench of the CI rows
+stage-levels: all
 	signoff sim signoff/newdip.toml stage --corner typ -j 1
 
 # Run the crossed corners one at a time and write their table

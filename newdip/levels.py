@@ -12,6 +12,10 @@ FIRST_START_NS = 12.5
 CHANGE_NS = 50.0
 RAMP_NS = 1.0
 
+# First run: both ends of the range and both sides of the transitions into codes 8, 16
+# and 24, after the stage bench's settling conversions
+FIRST_RUN_LEVELS = (0, 1, 15, 16, 31, 32, 47, 48, 62, 63)
+
 # Threshold bench: two settling conversions, then 0.05 mV either side of the thresholds of
 # codes 1, 16 and 31, and 0.05 mV inside both ends of the input range. The input changes
 # sign from each conversion to the next.
@@ -40,6 +44,11 @@ def sequence():
     """Level index of every conversion: the settling ones, then each level once."""
     measured = [(ORDER_STRIDE * j) % LEVELS for j in range(LEVELS)]
     return list(SETTLING) + measured
+
+
+def first_run_sequence():
+    """Level index of every first-run conversion: the settling ones, then the short list."""
+    return list(SETTLING) + list(FIRST_RUN_LEVELS)
 
 
 def threshold_sequence():

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from newdip.levels import FIRST_START_NS, level_volts, pwl_points, sequence, threshold_sequence  # noqa: E402
+from newdip.levels import (FIRST_START_NS, first_run_sequence, level_volts, pwl_points,  # noqa: E402
+                           sequence, threshold_sequence)
 
 
 def source(name, node, points):
@@ -20,6 +21,7 @@ def source(name, node, points):
 def main():
     target = Path(sys.argv[1])
     thresholds = "--thresholds" in sys.argv[2:]
+    first_run = "--first-run" in sys.argv[2:]
 
     # Pick the conversion inputs
     if thresholds:
@@ -27,9 +29,10 @@ def main():
         title = "Threshold bench input levels"
         order = "* Differential inputs (mV): " + " ".join(f"{volts * 1e3:.2f}" for volts in inputs)
     else:
-        inputs = [level_volts(index) for index in sequence()]
-        title = "Stage bench input levels"
-        order = "* Level order: " + " ".join(str(index) for index in sequence())
+        levels = first_run_sequence() if first_run else sequence()
+        inputs = [level_volts(index) for index in levels]
+        title = "First-run input levels" if first_run else "Stage bench input levels"
+        order = "* Level order: " + " ".join(str(index) for index in levels)
 
     text = [
         f"* {title}",

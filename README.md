@@ -185,7 +185,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 
 | Command | What it does |
 |---|---|
-| `make stage` | Runs the stage bench at the typical corner and prints its figures |
+| `make stage` | Converts ten levels at the typical corner in about 2 minutes, printing each conversion as it is simulated, then the codes and held residues, and plots the residues in `build/first_run/` |
+| `make stage-levels` | Runs the 64-level stage bench of the CI rows at the typical corner, about 10 minutes |
 | `make layout` | Draws the bootstrapped switch in Magic and writes its GDS to `build/layout/` |
 | `make check` | Builds the netlists, the d_cosim model and the stage levels, and runs the pytest cases, the logic benches and the schematic check |
 | `make schematic-check` | Compares each cell's netlist with its reference in `tests/cases/netlists/`: port order, device names, models and sizes, and topology through netgen |
