@@ -99,6 +99,10 @@ $(LAYOUT): layout/newdip_bootstrap.tcl
 doc/plots/newdip_bootstrap_layout.png: $(LAYOUT) scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
 
+# Timing diagram of one conversion, from the RTL in Icarus
+doc/plots/conversion_timing.png: tb/timing_tb.sv $(RTL) scripts/plot_timing.py
+	$(PYTHON) scripts/plot_timing.py $@
+
 # Measurement and model tests
 test:
 	$(PYTHON) -m pytest -q tests
