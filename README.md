@@ -13,41 +13,11 @@ Newdip is the first stage of a 10-bit, 10 MS/s pipelined SAR ADC on IHP SG13G2, 
  [newdip_bias: constant gm, start-up, pd] --> vbn, vbp
 ```
 
-## Pins
+## First run
 
-| Pin | Direction | Function |
-|---|---|---|
-| vinp, vinn | input | Differential input, 1.0 Vppd about vcm |
-| vrefp, vrefn, vcm | input | References (0.9 V and 0.4 V) and common mode (0.65 V) from the system |
-| clk | input | Bit clock, 200 MHz, 20 cycles a conversion |
-| rst_n | input | Asynchronous reset, active low; also resets the dither generator |
-| pd | input | Power-down, active high; stops the logic clock and opens every analog branch |
-| dither_en | input | Dither on when high; with it low the dithered code equals the code |
-| resp, resn | output | Residue, 8 (Vin - (code_new - 15.5) LSB), LSB = 31.25 mV |
-| code1 to code5 | output | Code of the conversion, MSB first |
-| code_new1 to code_new5 | output | Dithered code that the DAC applied |
-| dither | output | High when the applied dither was +1 |
-| valid | output | High from the third conversion after pd or rst_n is released |
-| hold | output | Rises at R_19 of every conversion and falls at R_9; the back-end holds the residue on its rising edge |
-| vdd, vddd, vss | supply | Analog supply, logic supply, ground |
+`make stage` converts ten levels at the typical corner in about 2 minutes: both ends of the input range and both sides of the transitions into codes 8, 16 and 24. It prints each conversion as ngspice simulates it, then the codes and held residues of every level, and plots the residues against the ideal transfer in `build/first_run/first_run_transfer.png`. You need the tools of the Use section below.
 
-The codes, dither and valid change at R_19, with the hold edge of the conversion that they describe. The benches clock their back-end switch from hold alone.
-
-## Phases
-
-A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that starts cycle k and F_k the falling edge in its middle.
-
-| Edge | Event |
-|---|---|
-| R_0 | sample rises: top plates to vcm, bottom plates track the input |
-| R_3 | sample falls: the top-plate switches open and set the sampling instant, and the segments open later, 0.7 ns at typ and 1.2 ns at cold on the extracted switch |
-| F_3 | en rises and the DAC drivers apply code 16 |
-| R_4 to R_8 | comp_clk strobes the comparator for the first half of each cycle |
-| F_4 to F_7 | bits 1 to 4 are latched and the next trial bit is set |
-| F_8 | bit 5 is latched, the dithered code and the half-LSB step reach the DAC, amp_rst falls |
-| R_9 | amp rises and the summing-node switches close, hold falls |
-| R_19 | hold rises and the back-end holds the residue; code, code_new, dither and valid change |
-| F_19 | amp falls, amp_rst rises and en falls, so the drivers release the bottom plates before the next sample |
+The datasheet, `doc/datasheet.md`, gives the pins, the phases of a conversion, power-down and wake-up, and the electrical characteristics.
 
 ## Results
 
