@@ -6,10 +6,13 @@ from collections import defaultdict
 from pathlib import Path
 
 
-def run_seconds(folder):
-    """Wall time of one single-thread ngspice run, from its deck and log timestamps."""
-    deck, log = folder / "run.sp", folder / "run.log"
-    return max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
+# Files that open and close a run: a deck and its log, or a command bench's command line and log
+RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
+def run_seconds(folder, first, last):
+    """Wall time of one run, from the timestamps of the file that starts it and its log."""
+    return max(0.0, (folder / last).stat().st_mtime - (folder / first).stat().st_mtime)
 
 
 def main():
@@ -23,16 +26,17 @@ def main():
         if not root.is_dir():
             print(f"ci cost: {root} is missing", file=sys.stderr)
             return 1
-        for deck in root.rglob("run.sp"):
-            folder = deck.parent
-            if not (folder / "run.log").is_file():
-                print(f"ci cost: {folder} has no run.log", file=sys.stderr)
-                return 1
-            key = (folder.relative_to(root).parts[0], folder.parent.name)
-            seconds = run_seconds(folder)
-            totals[key] += seconds
-            counts[key] += 1
-            longest[key] = max(longest[key], seconds)
+        for first, last in RUN_FILES:
+            for start in root.rglob(first):
+                folder = start.parent
+                if not (folder / last).is_file():
+                    print(f"ci cost: {folder} has no {last}", file=sys.stderr)
+                    return 1
+                key = (folder.relative_to(root).parts[0], folder.parent.name)
+                seconds = run_seconds(folder, first, last)
+                totals[key] += seconds
+                counts[key] += 1
+                longest[key] = max(longest[key], seconds)
 
     if not totals:
         print("ci cost: no run folders found", file=sys.stderr)
