@@ -14,7 +14,7 @@ module dpcsn_tb;
     logic       sign;
     logic       dither_en;
     logic       code_lsb;
-    logic [1:5] dac_code;
+    logic [1:5] dac_code, dac_complement;
     int         failures = 0;
     int         cases = 0;
 
@@ -26,6 +26,14 @@ module dpcsn_tb;
         #1 {start, trial_lsb, last} = 3'b000;
         #1 clk = 1'b1;
         #1;
+    endtask
+
+    // Check that the p side carries the complement
+    task automatic check_complement(string step, int code);
+        if (dac_complement !== ~dac_code) begin
+            failures++;
+            $display("FAIL %s %0d: dac_complement %b, dac_code %b", step, code, dac_complement, dac_code);
+        end
     endtask
 
     // Give the expected code after the dither
@@ -54,6 +62,7 @@ module dpcsn_tb;
                         $display("FAIL search %0d sign %0d dither_en %0d: dac_code %0d, expected %0d",
                                  code, positive, enabled, dac_code, {code_upper, 1'b0});
                     end
+                    check_complement("search", code);
 
                     // Set the trial bit 5
                     trial_lsb = 1'b1;
@@ -64,6 +73,7 @@ module dpcsn_tb;
                         $display("FAIL trial bit 5 %0d sign %0d dither_en %0d: dac_code %0d, expected %0d",
                                  code, positive, enabled, dac_code, {code_upper, 1'b1});
                     end
+                    check_complement("trial bit 5", code);
 
                     // Latch bit 5 with the last decision
                     last = 1'b1;
@@ -74,6 +84,7 @@ module dpcsn_tb;
                         $display("FAIL code %0d sign %0d dither_en %0d: dac_code %0d, expected %0d, lsb %0d",
                                  code, positive, enabled, dac_code, expected(code, positive[0], enabled[0]), code_lsb);
                     end
+                    check_complement("code", code);
                 end
         $display("dpcsn: %0d cases, %0d failures", cases, failures);
         $display("dpcsn_failures = %0d", failures);
