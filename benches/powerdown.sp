@@ -15,20 +15,25 @@ vin_n_source vin_n_source 0 {vcm-0.24}
 rinp vin_p_source vinp 50
 rinn vin_n_source vinn 50
 
+* Start the references' bench decoupling charged
+* Charging 2 nF through 10 ohm from zero takes the reference currents some 300 ns to fall
+* below the stage's own leakage. The system's references are up before a power-down.
+.ic v(vrefp)={vrefp} v(vrefn)={vrefn} v(vcm)={vcm}
+
 .save i(vvdd) i(vvddd) i(vrefp_source) i(vrefn_source) i(vcm_source)
 * Start from power-on with every node at zero and the logic in reset
 * The whole stage's operating point does not converge reliably, so no run depends on it.
-.tran 20p 300n 0 100p uic
+.tran 20p 250n 0 100p uic
 
 .control
 run
 
 * Average every supply over the last 100 ns
-meas tran idd avg i(vvdd) from=200n to=300n
-meas tran iddd avg i(vvddd) from=200n to=300n
-meas tran irefp avg i(vrefp_source) from=200n to=300n
-meas tran irefn avg i(vrefn_source) from=200n to=300n
-meas tran icm avg i(vcm_source) from=200n to=300n
+meas tran idd avg i(vvdd) from=150n to=250n
+meas tran iddd avg i(vvddd) from=150n to=250n
+meas tran irefp avg i(vrefp_source) from=150n to=250n
+meas tran irefn avg i(vrefn_source) from=150n to=250n
+meas tran icm avg i(vcm_source) from=150n to=250n
 
 * Add the magnitudes, since a reference can sink as well as source
 let analog_ua = 1e6 * abs(idd)
@@ -43,7 +48,7 @@ let slice = 0
 let slice_min_ua = 1e9
 let slice_max_ua = 0
 while slice < 5
-  let start = 200e-9 + 20e-9 * slice
+  let start = 150e-9 + 20e-9 * slice
   let stop = start + 20e-9
   meas tran slice_dd avg i(vvdd) from=$&start to=$&stop
   meas tran slice_ddd avg i(vvddd) from=$&start to=$&stop

@@ -49,6 +49,19 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 | R_19 | hold rises and the back-end holds the residue; code, code_new, dither and valid change |
 | F_19 | amp falls, amp_rst rises and en falls, so the drivers release the bottom plates before the next sample |
 
+## Logic
+
+The logic is `newdip_sar` in `rtl/`, with the DPCSN, the dither generator, the DAC select and the clock gate. `make synth` synthesises it with Yosys into the kit's sg13g2_stdcell cells against the typical Liberty file (`scripts/synth.tcl`), writes `build/synth/newdip_sar.v` and prints its cell count, checks the DAC path, and writes the gate-level subcircuit `newdip_logic` to `build/synth/newdip_logic_gates.spice` (`scripts/make_gate_spice.py`). That file copies the cells it uses from the kit's SPICE netlist and supplies every cell from vddd and vss. The logic comes to 239 cells, 50 of them sg13g2_dfrbpq_1 flip-flops.
+
+Every DAC pin is driven from the bit-5 flip-flop `dpcsn.lsb_match` through one cell and then the CDAC's driver. The cell is a mux for bits 1 to 4, and an XOR on the n side or an XNOR on the p side for bit 5. The p side's muxes select complements that are formed before the last decision. Under `SYNTHESIS`, `rtl/newdip_dac_select.sv` instantiates these ten kit cells, as the clock gate instantiates its own, because synthesis would otherwise build a pin pair from one mux and an inverter. `scripts/check_dac_path.py` prints the cells from the falling-edge clock's inverter through the flip-flop to each pin, and `make synth` fails if any pin has another cell on that path. The bit-5 flip-flop drives 12 inputs.
+
+The devices of `newdip_stage` are written once, in `spice/newdip_stage_core.inc`, which instantiates `newdip_logic`. Two top-level files wrap them and differ in the logic they include.
+
+| Top level | newdip_logic | Benches |
+|---|---|---|
+| `spice/newdip_stage.spice` | The d_cosim model with its bridges (`spice/newdip_logic_cosim.spice`), which draws no current | stage, thresholds, wakeup and the review benches |
+| `spice/newdip_stage_gates.spice` | The synthesised kit cells on vddd | power and powerdown |
+
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run`, on the commit that ran the crossed corners again with the 1 pF top boost capacitor and the benches' present steps, with an empty HOME. Its `signoff run signoff/newdip.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and `signoff run signoff/bootstrap.toml` ended SIGNOFF OPEN on the held-output SFDR alone, since the CDAC that loads the switch is not drawn. Each bench simulates the drawn bootstrapped switch with its extracted capacitance and every other block as schematic. The logic bench runs in Icarus. The worst corner is named where the row runs at several.
@@ -181,18 +194,20 @@ The project needs `signoff`, the installed sign-off command, which judges every 
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Magic, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Yosys 0.69 with its built-in read_slang, Magic, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module.
 
 | Command | What it does |
 |---|---|
 | `make stage` | Runs the stage bench at the typical corner and prints its figures |
 | `make layout` | Draws the bootstrapped switch in Magic and writes its GDS to `build/layout/` |
-| `make check` | Builds the netlists, the d_cosim model and the stage levels, and runs the pytest cases, the logic benches and the schematic check |
+| `make check` | Builds the netlists, the d_cosim model, the gate-level logic and the stage levels, and runs the pytest cases, the logic benches and the schematic check |
+| `make synth` | Synthesises the logic into kit cells, checks its DAC path and writes its SPICE subcircuit |
 | `make schematic-check` | Compares each cell's netlist with its reference in `tests/cases/netlists/`: port order, device names, models and sizes, and topology through netgen |
 | `make bench BENCH=loop CORNER=slow` | Runs one bench at one corner |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Runs the seven crossed corners of `benches/crossings.toml` one at a time, outside CI, and writes `doc/crossings.md` |
 | `make review-dr2` | Runs the forced-code fixture with and without the comparator at the four corners and compares the residues |
+| `make review-dr3` | Runs the powerdown bench at fast and 100 C with the clock gate's enable tied high |
 | `make review-dr4` | Moves the back-end's edge by 0.3 ns either way at slow and fast and compares the held residues |
 | `make review-dr9` | Converts levels 2 mV either side of each of the 31 comparator thresholds at slow and prints every decision with its residue |
 | `make review-dr12` | Runs the wakeup bench with pd released on a rising clock edge at the four corners |
@@ -205,8 +220,9 @@ CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and
 |---|---|
 | `cells/` | The six leaf cells as wired xschem schematics, with the reason for each size beside the device, and a symbol for each whose pin order is the `.subckt` port order |
 | `layout/` | The Magic Tcl script that draws the bootstrapped switch, described in `doc/layout.md` |
-| `spice/` | The hand-written top level `newdip_stage` |
+| `spice/` | The hand-written top level `newdip_stage`, its body and the d_cosim wrapper of the logic |
 | `rtl/` | The logic in SystemVerilog and the d_cosim wrapper |
+| `scripts/` | Build and report scripts, among them the synthesis script, the DAC path check and the gate-level SPICE writer |
 | `tb/` | Self-checking Icarus benches of the logic |
 | `benches/` | ngspice benches and their post scripts |
 | `newdip/` | Measurement code in Python |

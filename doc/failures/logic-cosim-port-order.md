@@ -10,7 +10,7 @@ d_cosim maps the nodes of an instance's vector to the wrapper's bits from the to
 
 ## Fix
 
-spice/newdip_stage.spice lists both vectors of the wrapper from the top bit down, in the order of the concatenation in rtl/newdip_cosim.sv. A run that brought every output to an analog node confirmed the order: sample rises at R_0, en at F_3, comp_clk at R_4 and amp at R_9.
+The d_cosim instance, now in spice/newdip_logic_cosim.spice, lists both vectors of the wrapper from the top bit down, in the order of the concatenation in rtl/newdip_cosim.sv. A run that brought every output to an analog node confirmed the order: sample rises at R_0, en at F_3, comp_clk at R_4 and amp at R_9.
 
 ## Source of the figures
 
