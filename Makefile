@@ -93,6 +93,23 @@ logic-bench:
 	@vvp -n build/logic/dpcsn.vvp | grep -v '\$$finish'
 	@vvp -n build/logic/sar.vvp | grep -v '\$$finish'
 
+# Compare the synthesised logic with the RTL in Icarus
+# Icarus cannot read the timing checks of the kit's Verilog models, so a copy drops them,
+# and with them the delayed inputs that they drive, and the cells run without delay.
+GATE_MODELS := $(STDCELL)/verilog
+
+.PHONY: gate-bench
+gate-bench: $(SYNTH)
+	@mkdir -p build/logic
+	@echo "logic: compiling the gate-level bench"
+	@sed 's/^module newdip_sar(/module newdip_sar_gates(/' $(SYNTH) > build/logic/newdip_sar_gates.v
+	@sed -e '/^\s*specify/,/^\s*endspecify/d' -e 's/\bdelayed_//g' $(GATE_MODELS)/sg13g2_stdcell.v \
+	  > build/logic/sg13g2_stdcell_untimed.v
+	@iverilog -g2012 -o build/logic/gates.vvp tb/gates_tb.sv $(RTL) build/logic/newdip_sar_gates.v \
+	  build/logic/sg13g2_stdcell_untimed.v $(GATE_MODELS)/sg13g2_udp.v
+	@vvp -n build/logic/gates.vvp | grep -v '\$$finish' | tee build/logic/gates.log
+	@grep -q '^gate_mismatches = 0$$' build/logic/gates.log
+
 # Stage and threshold bench input levels
 levels: tests/cases/stage_levels.inc tests/cases/threshold_levels.inc
 
@@ -124,7 +141,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Build everything and run the project's own tests
-check: all layout test logic-bench schematic-check
+check: all layout test logic-bench gate-bench schematic-check
 
 # Run one bench at one corner, as in make bench BENCH=loop CORNER=slow
 bench: all

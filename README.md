@@ -55,6 +55,8 @@ The logic is `newdip_sar` in `rtl/`, with the DPCSN, the dither generator, the D
 
 Every DAC pin is driven from the bit-5 flip-flop `dpcsn.lsb_match` through one cell and then the CDAC's driver. The cell is a mux for bits 1 to 4, and an XOR on the n side or an XNOR on the p side for bit 5. The p side's muxes select complements that are formed before the last decision. Under `SYNTHESIS`, `rtl/newdip_dac_select.sv` instantiates these ten kit cells, as the clock gate instantiates its own, because synthesis would otherwise build a pin pair from one mux and an inverter. `scripts/check_dac_path.py` prints the cells from the falling-edge clock's inverter through the flip-flop to each pin, and `make synth` fails if any pin has another cell on that path. The bit-5 flip-flop drives 12 inputs.
 
+`make gate-bench` runs the synthesised netlist beside the RTL in Icarus for 4,000 clock cycles, with a random decision and random changes of pd, dither_en and rst_n, and compares every output in the middle of each half cycle. The kit's Verilog models run without their timing checks, which Icarus cannot read, and without delay. The last run made 8,000 comparisons and found no difference, and a copy of the netlist with one NAND turned into a NOR gave 3,809.
+
 The devices of `newdip_stage` are written once, in `spice/newdip_stage_core.inc`, which instantiates `newdip_logic`. Two top-level files wrap them and differ in the logic they include.
 
 | Top level | newdip_logic | Benches |
@@ -77,8 +79,8 @@ Every figure below comes from one clean-clone `.ci/run`, on the commit that ran 
 | Comparator offset sigma at the preamp input, 30 mismatch samples (1) | 4 mV or less | 1.84 mV | typ only |
 | Preamp gain | 5 or more | 5.14 | slow |
 | Preamp output time constant | 0.15 ns or less | 0.144 ns | cold |
-| Power at 10 MS/s (2) | 4 mW or less | 1.02 mW, logic not included | typ only |
-| Power-down current (2) | 10 uA or less | 0.48 uA, logic not included | fast, 100 C |
+| Power at 10 MS/s (2, 3) | 4 mW or less | 1.43 mW | typ only |
+| Power-down current (2, 3) | 10 uA or less | 6.09 uA | fast, 100 C |
 | Wake time to a settled, valid residue | 1000 ns or less | 308 ns | every corner |
 | Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.020 LSB | fast |
 | Residue gain error before calibration (stretch) | 3% or less | 0.39% | slow |
@@ -88,6 +90,7 @@ Every figure below comes from one clean-clone `.ci/run`, on the commit that ran 
 
 1. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, which the threshold bench prints as `attenuation`, the first decision's top-plate step over its ideal 0.25 V. It is 0.577 at typ, so the offset sigma at the stage input is 3.19 mV.
 2. The power and power-down benches also count the benches' back-end sampler, which is not a part of the stage.
+3. These two rows include the logic as kit cells. They come from the runs in Power with the logic, made after the CI run, which ran the logic as its d_cosim model and gave 1.02 mW and 0.48 uA.
 
 The same run gave these figures at each corner.
 
@@ -115,13 +118,33 @@ The same run gave these figures at each corner.
 
 The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings` on the schematic. On the circuits of the CI run above every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.5% short after 50 ns. The seven crossings of that table ran side by side as seven `signoff sim benches/crossings.toml` commands, one a crossing, each with the make target's benches, and `scripts/crossings_table.py` wrote the table from their logs.
 
-The power and power-down figures leave out the logic, which runs as its d_cosim model and draws no current until the synthesised kit-cell netlist replaces it. The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
+The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
 
 ![Reconstruction error against the input](doc/plots/stage_error_typ.png)
 
 The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. `benches/stage_post.py` drew it in the typical-corner stage run of the CI run above, with the extracted switch.
 
 Rows that are not met, and the parts that are not built yet, are listed in `signoff/pending` with their reasons.
+
+## Power with the logic
+
+The power and powerdown benches run the logic as its 239 kit cells on vddd, so both figures include it. Each bench simulates the drawn switch with its extracted capacitance, and every other block and the kit cells as schematic.
+
+The power bench starts from zero and averages every supply over conversions 3 and 4, once the bias and the amplifier's common mode have settled. It prints each supply's current in both conversions and the change, and gives `power_mw` only if the two conversions' power differs by less than 1%. The references' currents change by about 0.6 uA from one conversion to the next with the dither sign, which moves the power by 0.3 uW.
+
+| Supply | Conversion 3 (uA) | Conversion 4 (uA) | Change (uA) |
+|---|---|---|---|
+| vdd | 846.58 | 848.43 | 1.85 |
+| vddd | 339.13 | 336.39 | -2.74 |
+| vrefp | 5.50 | 6.09 | 0.59 |
+| vrefn | -4.54 | -5.13 | -0.59 |
+| vcm | 5.11 | 4.75 | -0.36 |
+
+That is 1.4293 mW in conversion 3 and 1.4283 mW in conversion 4, 0.07% apart, and 1.43 mW on average, of which the analog supply takes 1.02 mW and the logic 0.41 mW. The run was `signoff sim signoff/newdip.toml power --corner typ --samples 0 -j 1` and took 16.3 CPU-minutes.
+
+The powerdown bench holds pd high with the clock running and starts the references' bench decoupling charged. It averages every supply from 150 to 250 ns, and gives `idd_ua` only if the averages of the five 20-ns slices of that window lie within 5% of each other. At fast and 100 C the current is 6.09 uA, of which the logic draws 5.58 uA, the analog supply 0.40 uA and the references 0.11 uA, and the slices lie within 0.68%. The run was `signoff sim signoff/newdip.toml powerdown --corner fast --samples 0 -j 1` and took 4.7 CPU-minutes.
+
+`make review-dr3` runs the same bench with the clock gate's enable tied to vddd, so that the clock reaches all 50 flip-flops while they are held in reset. The logic then draws 547.1 uA and the stage 547.6 uA at fast and 100 C, so the clock gate saves 541.5 uA. It took 5.5 CPU-minutes.
 
 ## Mismatch
 
@@ -146,6 +169,8 @@ The clean-clone `.ci/run` of the Results ended with exit 0 after 22 minutes of w
 | newdip | power | 1 | 61 | 61 |
 | newdip | startup | 4 | 40 | 10 |
 | newdip | powerdown | 1 | 32 | 32 |
+
+Since that run the power and powerdown benches simulate the logic's 2,782 kit-cell transistors, and their runs in Power with the logic took 16.3 and 4.7 CPU-minutes in place of 61 and 32 s. Added to the clean-clone run's 147.2 CPU-minutes, that makes about 167. The logic's transistors set the cost. Loading their models takes most of the time of every Newton iteration, and the power bench runs five conversions, to 512.5 ns, before its supplies have settled.
 
 ### Simulator settings
 
@@ -200,8 +225,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 |---|---|
 | `make stage` | Runs the stage bench at the typical corner and prints its figures |
 | `make layout` | Draws the bootstrapped switch in Magic and writes its GDS to `build/layout/` |
-| `make check` | Builds the netlists, the d_cosim model, the gate-level logic and the stage levels, and runs the pytest cases, the logic benches and the schematic check |
+| `make check` | Builds the netlists, the d_cosim model, the gate-level logic and the stage levels, and runs the pytest cases, the logic benches, the gate-level bench and the schematic check |
 | `make synth` | Synthesises the logic into kit cells, checks its DAC path and writes its SPICE subcircuit |
+| `make gate-bench` | Runs the synthesised logic beside the RTL in Icarus and compares every output |
 | `make schematic-check` | Compares each cell's netlist with its reference in `tests/cases/netlists/`: port order, device names, models and sizes, and topology through netgen |
 | `make bench BENCH=loop CORNER=slow` | Runs one bench at one corner |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
