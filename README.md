@@ -170,7 +170,7 @@ The clean-clone `.ci/run` of the Results ended with exit 0 after 22 minutes of w
 | newdip | startup | 4 | 40 | 10 |
 | newdip | powerdown | 1 | 32 | 32 |
 
-Since that run the power and powerdown benches simulate the logic's 2,782 kit-cell transistors, and their runs in Power with the logic took 16.3 and 4.7 CPU-minutes in place of 61 and 32 s. Added to the clean-clone run's 147.2 CPU-minutes, that makes about 167. The logic's transistors set the cost. Loading their models takes most of the time of every Newton iteration, and the power bench runs five conversions, to 512.5 ns, before its supplies have settled.
+Since that run the power and powerdown benches simulate the logic's 2,782 kit-cell transistors, and their runs in Power with the logic took 16.3 and 4.7 CPU-minutes in place of 61 and 32 s. Added to the clean-clone run's 147.2 CPU-minutes, that makes about 167. The logic's transistors set the cost. Loading their models takes most of the time of every Newton iteration, and the power bench runs five conversions, to 512.5 ns, before its supplies have settled. That settling is the stage's own. Copies of the d_cosim power deck from the signoff run folder, with the extracted switch, were run with `ngspice -b` to 712.5 ns, once as they were, once with the references' decoupling starting charged and once with the bias also starting at its settled vbn and vbp. The analog supply's current changed by 0.24%, 0.12% and 0.16% from conversion 3 to 4, so neither start shortens the run by a conversion.
 
 ### Simulator settings
 
