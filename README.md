@@ -61,8 +61,8 @@ The devices of `newdip_stage` are written once, in `spice/newdip_stage_core.inc`
 
 | Top level | newdip_logic | Benches |
 |---|---|---|
-| `spice/newdip_stage.spice` | The d_cosim model with its bridges (`spice/newdip_logic_cosim.spice`), which draws no current | stage, thresholds, wakeup and the review benches |
-| `spice/newdip_stage_gates.spice` | The synthesised kit cells on vddd | power and powerdown |
+| `spice/newdip_stage.spice` | The d_cosim model with its bridges (`spice/newdip_logic_cosim.spice`), which draws no current | stage, thresholds, wakeup, and the review benches backend_edge and threshold_sweep |
+| `spice/newdip_stage_gates.spice` | The synthesised kit cells on vddd | power, powerdown, and the review bench of `make review-dr3` |
 
 ## Results
 
