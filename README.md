@@ -19,6 +19,21 @@ Newdip is the first stage of a 10-bit, 10 MS/s pipelined SAR ADC on IHP SG13G2, 
 
 The datasheet, `doc/datasheet.md`, gives the pins, the phases of a conversion, power-down and wake-up, and the electrical characteristics.
 
+## Logic
+
+The logic is `newdip_sar` in `rtl/`, with the DPCSN, the dither generator, the DAC select and the clock gate. `make synth` synthesises it with Yosys into the kit's sg13g2_stdcell cells against the typical Liberty file (`scripts/synth.tcl`), writes `build/synth/newdip_sar.v` and prints its cell count, checks the DAC path, and writes the gate-level subcircuit `newdip_logic` to `build/synth/newdip_logic_gates.spice` (`scripts/make_gate_spice.py`). That file copies the cells it uses from the kit's SPICE netlist and supplies every cell from vddd and vss. The logic comes to 239 cells, 50 of them sg13g2_dfrbpq_1 flip-flops.
+
+Every DAC pin is driven from the bit-5 flip-flop `dpcsn.lsb_match` through one cell and then the CDAC's driver. The cell is a mux for bits 1 to 4, and an XOR on the n side or an XNOR on the p side for bit 5. The p side's muxes select complements that are formed before the last decision. Under `SYNTHESIS`, `rtl/newdip_dac_select.sv` instantiates these ten kit cells, as the clock gate instantiates its own, because synthesis would otherwise build a pin pair from one mux and an inverter. `scripts/check_dac_path.py` prints the cells from the falling-edge clock's inverter through the flip-flop to each pin, and `make synth` fails if any pin has another cell on that path. The bit-5 flip-flop drives 12 inputs.
+
+`make gate-bench` runs the synthesised netlist beside the RTL in Icarus for 4,000 clock cycles, with a random decision and random changes of pd, dither_en and rst_n, and compares every output in the middle of each half cycle. The kit's Verilog models run without their timing checks, which Icarus cannot read, and without delay. The last run made 8,000 comparisons and found no difference, and a copy of the netlist with one NAND turned into a NOR gave 3,809.
+
+The devices of `newdip_stage` are written once, in `spice/newdip_stage_core.inc`, which instantiates `newdip_logic`. Two top-level files wrap them and differ in the logic they include.
+
+| Top level | newdip_logic | Benches |
+|---|---|---|
+| `spice/newdip_stage.spice` | The d_cosim model with its bridges (`spice/newdip_logic_cosim.spice`), which draws no current | stage, thresholds, wakeup, and the review benches backend_edge and threshold_sweep |
+| `spice/newdip_stage_gates.spice` | The synthesised kit cells on vddd | power, powerdown, and the review bench of `make review-dr3` |
+
 ## Results
 
 Every figure below comes from one clean-clone `.ci/run`, on the commit that ran the crossed corners again with the 1 pF top boost capacitor and the benches' present steps, with an empty HOME. Its `signoff run signoff/newdip.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and `signoff run signoff/bootstrap.toml` ended SIGNOFF OPEN on the held-output SFDR alone, since the CDAC that loads the switch is not drawn. Each bench simulates the drawn bootstrapped switch with its extracted capacitance and every other block as schematic. The logic bench runs in Icarus. The worst corner is named where the row runs at several.
@@ -34,8 +49,8 @@ Every figure below comes from one clean-clone `.ci/run`, on the commit that ran 
 | Comparator offset sigma at the preamp input, 30 mismatch samples (1) | 4 mV or less | 1.84 mV | typ only |
 | Preamp gain | 5 or more | 5.14 | slow |
 | Preamp output time constant | 0.15 ns or less | 0.144 ns | cold |
-| Power at 10 MS/s (2) | 4 mW or less | 1.02 mW, logic not included | typ only |
-| Power-down current (2) | 10 uA or less | 0.48 uA, logic not included | fast, 100 C |
+| Power at 10 MS/s (2, 3) | 4 mW or less | 1.43 mW | typ only |
+| Power-down current (2, 3) | 10 uA or less | 6.09 uA | fast, 100 C |
 | Wake time to a settled, valid residue | 1000 ns or less | 308 ns | every corner |
 | Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.020 LSB | fast |
 | Residue gain error before calibration (stretch) | 3% or less | 0.39% | slow |
@@ -45,6 +60,7 @@ Every figure below comes from one clean-clone `.ci/run`, on the commit that ran 
 
 1. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, which the threshold bench prints as `attenuation`, the first decision's top-plate step over its ideal 0.25 V. It is 0.577 at typ, so the offset sigma at the stage input is 3.19 mV.
 2. The power and power-down benches also count the benches' back-end sampler, which is not a part of the stage.
+3. These two rows include the logic as kit cells. They come from the runs in Power with the logic, made after the CI run, which ran the logic as its d_cosim model and gave 1.02 mW and 0.48 uA.
 
 The same run gave these figures at each corner.
 
@@ -72,13 +88,33 @@ The same run gave these figures at each corner.
 
 The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings` on the schematic. On the circuits of the CI run above every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.5% short after 50 ns. The seven crossings of that table ran side by side as seven `signoff sim benches/crossings.toml` commands, one a crossing, each with the make target's benches, and `scripts/crossings_table.py` wrote the table from their logs.
 
-The power and power-down figures leave out the logic, which runs as its d_cosim model and draws no current until the synthesised kit-cell netlist replaces it. The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
+The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
 
 ![Reconstruction error against the input](doc/plots/stage_error_typ.png)
 
 The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. `benches/stage_post.py` drew it in the typical-corner stage run of the CI run above, with the extracted switch.
 
 Rows that are not met, and the parts that are not built yet, are listed in `signoff/pending` with their reasons.
+
+## Power with the logic
+
+The power and powerdown benches run the logic as its 239 kit cells on vddd, so both figures include it. Each bench simulates the drawn switch with its extracted capacitance, and every other block and the kit cells as schematic.
+
+The power bench starts from zero and averages every supply over conversions 3 and 4, once the bias and the amplifier's common mode have settled. It prints each supply's current in both conversions and the change, and gives `power_mw` only if the two conversions' power differs by less than 1%. The references' currents change by about 0.6 uA from one conversion to the next with the dither sign, which moves the power by 0.3 uW.
+
+| Supply | Conversion 3 (uA) | Conversion 4 (uA) | Change (uA) |
+|---|---|---|---|
+| vdd | 846.58 | 848.43 | 1.85 |
+| vddd | 339.13 | 336.39 | -2.74 |
+| vrefp | 5.50 | 6.09 | 0.59 |
+| vrefn | -4.54 | -5.13 | -0.59 |
+| vcm | 5.11 | 4.75 | -0.36 |
+
+That is 1.4293 mW in conversion 3 and 1.4283 mW in conversion 4, 0.07% apart, and 1.43 mW on average, of which the analog supply takes 1.02 mW and the logic 0.41 mW. The run was `signoff sim signoff/newdip.toml power --corner typ --samples 0 -j 1` and took 16.3 CPU-minutes.
+
+The powerdown bench holds pd high with the clock running and starts the references' bench decoupling charged. It averages every supply from 150 to 250 ns, and gives `idd_ua` only if the averages of the five 20-ns slices of that window lie within 5% of each other. At fast and 100 C the current is 6.09 uA, of which the logic draws 5.58 uA, the analog supply 0.40 uA and the references 0.11 uA, and the slices lie within 0.68%. The run was `signoff sim signoff/newdip.toml powerdown --corner fast --samples 0 -j 1` and took 4.7 CPU-minutes.
+
+`make review-dr3` runs the same bench with the clock gate's enable tied to vddd, so that the clock reaches all 50 flip-flops while they are held in reset. The logic then draws 547.1 uA and the stage 547.6 uA at fast and 100 C, so the clock gate saves 541.5 uA. It took 5.5 CPU-minutes.
 
 ## Mismatch
 
@@ -103,6 +139,8 @@ The clean-clone `.ci/run` of the Results ended with exit 0 after 22 minutes of w
 | newdip | power | 1 | 61 | 61 |
 | newdip | startup | 4 | 40 | 10 |
 | newdip | powerdown | 1 | 32 | 32 |
+
+Since that run the power and powerdown benches simulate the logic's 2,782 kit-cell transistors, and their runs in Power with the logic took 16.3 and 4.7 CPU-minutes in place of 61 and 32 s. Added to the clean-clone run's 147.2 CPU-minutes, that makes about 167. The logic's transistors set the cost. Loading their models takes most of the time of every Newton iteration, and the power bench runs five conversions, to 512.5 ns, before its supplies have settled. That settling is the stage's own. Copies of the d_cosim power deck from the signoff run folder, with the extracted switch, were run with `ngspice -b` to 712.5 ns, once as they were, once with the references' decoupling starting charged and once with the bias also starting at its settled vbn and vbp. The analog supply's current changed by 0.24%, 0.12% and 0.16% from conversion 3 to 4, so neither start shortens the run by a conversion.
 
 ### Simulator settings
 
@@ -151,19 +189,22 @@ The project needs `signoff`, the installed sign-off command, which judges every 
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Magic, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module. The logic flow also needs the OpenROAD flow scripts under `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Yosys 0.69 with its built-in read_slang, Magic, and Python 3 with numpy, scipy, matplotlib, pytest and the klayout module. The logic flow also needs the OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD and OpenSTA.
 
 | Command | What it does |
 |---|---|
 | `make stage` | Converts ten levels at the typical corner in about 2 minutes, printing each conversion as it is simulated, then the codes and held residues, and plots the residues in `build/first_run/` |
 | `make stage-levels` | Runs the 64-level stage bench of the CI rows at the typical corner, about 10 minutes |
 | `make layout` | Draws the bootstrapped switch in Magic and writes its GDS to `build/layout/` |
-| `make check` | Builds the netlists, the d_cosim model and the stage levels, and runs the pytest cases, the logic benches and the schematic check |
+| `make check` | Builds the netlists, the d_cosim model, the gate-level logic and the stage levels, and runs the pytest cases, the logic benches, the gate-level bench and the schematic check |
+| `make synth` | Synthesises the logic into kit cells, checks its DAC path and writes its SPICE subcircuit |
+| `make gate-bench` | Runs the synthesised logic beside the RTL in Icarus and compares every output |
 | `make schematic-check` | Compares each cell's netlist with its reference in `tests/cases/netlists/`: port order, device names, models and sizes, and topology through netgen |
 | `make bench BENCH=loop CORNER=slow` | Runs one bench at one corner |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Runs the seven crossed corners of `benches/crossings.toml` one at a time, outside CI, and writes `doc/crossings.md` |
 | `make review-dr2` | Runs the forced-code fixture with and without the comparator at the four corners and compares the residues |
+| `make review-dr3` | Runs the powerdown bench at fast and 100 C with the clock gate's enable tied high |
 | `make review-dr4` | Moves the back-end's edge by 0.3 ns either way at slow and fast and compares the held residues |
 | `make review-dr9` | Converts levels 2 mV either side of each of the 31 comparator thresholds at slow and prints every decision with its residue |
 | `make review-dr12` | Runs the wakeup bench with pd released on a rising clock edge at the four corners |
@@ -179,9 +220,10 @@ CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and
 |---|---|
 | `cells/` | The six leaf cells as wired xschem schematics, with the reason for each size beside the device, and a symbol for each whose pin order is the `.subckt` port order |
 | `layout/` | The Magic Tcl script that draws the bootstrapped switch, described in `doc/layout.md` |
-| `spice/` | The hand-written top level `newdip_stage` |
+| `spice/` | The hand-written top level `newdip_stage`, its body and the d_cosim wrapper of the logic |
 | `rtl/` | The logic in SystemVerilog and the d_cosim wrapper |
 | `flow/` | The OpenROAD flow of the logic, its constraints and its command bench, described in `doc/flow.md` |
+| `scripts/` | Build and report scripts, among them the synthesis script, the DAC path check and the gate-level SPICE writer |
 | `tb/` | Self-checking Icarus benches of the logic |
 | `benches/` | ngspice benches and their post scripts |
 | `newdip/` | Measurement code in Python |
