@@ -14,6 +14,7 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/newdip_sar.sv \
                        $(PROJECT_DIR)/rtl/newdip_dpcsn.sv \
                        $(PROJECT_DIR)/rtl/newdip_lfsr.sv \
+                       $(PROJECT_DIR)/rtl/newdip_dac_select.sv \
                        $(PROJECT_DIR)/rtl/newdip_clock_gate.sv
 export SDC_FILE = $(FLOW_DIR)/newdip_sar.sdc
 

@@ -37,14 +37,29 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 1.0 [get_ports comp]
 set_input_delay {*}$outside -min 0.0 [get_ports comp]
 
-# Settle the DAC pins 2 ns before the next strobe
-# A trial bit or the final code leaves a falling-edge register 2.5 ns before the next
-# rising edge, and the DAC and the preamp need 2 ns of that half cycle to settle an
-# 8-LSB step to 0.1 LSB at slow (time constants of 0.25 and 0.15 ns), which leaves the
-# logic 0.5 ns from its clock to the pin. en and term switch the same drivers.
+# Settle the DAC pins 1.7 ns before the strobe reaches the latch
+# A trial bit or the final code leaves a falling-edge register half a cycle before the
+# next strobe. With the DAC bits 0.8 ns later than the other logic outputs, the threshold
+# bench at slow leaves 0.083 LSB of the step at the strobe (the design budget is 0.1 LSB),
+# so the DAC and the preamp settle in 1.7 ns there (doc/flow.md). The budget counts from
+# the strobe at comp_clk, which lags the registers' clock by its gate and buffer, and it
+# holds once the tree is built. en and term switch the same drivers.
 set dac_pins [get_ports {dacp* dacn* term en}]
-set_output_delay {*}$outside -max 2.0 $dac_pins
-set_output_delay {*}$outside -min 0.0 $dac_pins
+set dac_reference $outside
+if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+  create_generated_clock -name strobe -source [get_ports clk] -combinational [get_ports comp_clk]
+  set dac_reference [list -clock strobe]
+}
+set_output_delay {*}$dac_reference -max 1.7 $dac_pins
+set_output_delay {*}$dac_reference -min 0.0 $dac_pins
+
+# Give the dithered data a whole cycle
+# A select mux's A1 input carries its block's dithered value, which reaches the DAC only
+# when the bit-5 flip-flop selects it at F_8, a cycle after the last search bit settles
+# at F_7. Through the search the mux passes its A0 input, the trial bits.
+set dithered_inputs [get_pins -hierarchical *_side/A1]
+set_multicycle_path -setup 2 -through $dithered_inputs
+set_multicycle_path -hold 1 -through $dithered_inputs
 
 # Reach the phase pins before the next edge of either polarity
 # The phase plan puts each analog event half a cycle from the next one that depends on it.

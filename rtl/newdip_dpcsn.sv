@@ -11,7 +11,8 @@ module newdip_dpcsn (
     input  logic       sign,
     input  logic       dither_en,
     output logic       code_lsb,
-    output logic [1:5] dac_code
+    output logic [1:5] dac_code,
+    output logic [1:5] dac_complement
 );
 
     logic       lsb_match;
@@ -58,9 +59,15 @@ module newdip_dpcsn (
                          ? block1_step : code_upper[1:2];
 
     // Select after the last decision
-    assign dac_code[1:2] = lsb_match ? block1_data : code_upper[1:2];
-    assign dac_code[3:4] = lsb_match ? block2_data : code_upper[3:4];
-    assign dac_code[5]   = lsb_match ^ lsb_base;
+    // Each DAC pin, p side and n side alike, is one mux or XOR after lsb_match.
+    newdip_dac_select select (
+        .lsb_match     (lsb_match),
+        .lsb_base      (lsb_base),
+        .search_code   (code_upper),
+        .dithered_code ({block1_data, block2_data}),
+        .dac_code      (dac_code),
+        .dac_complement(dac_complement)
+    );
 
     assign code_lsb = ~(lsb_match ^ sign);
 

@@ -38,7 +38,7 @@ module newdip_sar (
     logic       last, final_code;
     logic       amp_armed, amp_window;
     logic       code_lsb;
-    logic [1:5] dac_code;
+    logic [1:5] dac_code, dac_complement;
 
     // Stop the clock at the root in power-down
     newdip_clock_gate root_gate (
@@ -136,22 +136,23 @@ module newdip_sar (
     assign last = cycle == 5'd8;
 
     newdip_dpcsn dpcsn (
-        .clk       (gated_clk),
-        .rst_n     (run_n),
-        .start     (cycle == 5'd3),
-        .trial_lsb (cycle == 5'd7),
-        .last      (last),
-        .decision  (comp),
-        .code_upper(trial),
-        .sign      (sign),
-        .dither_en (dither_en),
-        .code_lsb  (code_lsb),
-        .dac_code  (dac_code)
+        .clk           (gated_clk),
+        .rst_n         (run_n),
+        .start         (cycle == 5'd3),
+        .trial_lsb     (cycle == 5'd7),
+        .last          (last),
+        .decision      (comp),
+        .code_upper    (trial),
+        .sign          (sign),
+        .dither_en     (dither_en),
+        .code_lsb      (code_lsb),
+        .dac_code      (dac_code),
+        .dac_complement(dac_complement)
     );
 
     // Drive the DAC
     assign dacn = dac_code;
-    assign dacp = ~dac_code;
+    assign dacp = dac_complement;
 
     // Report the held conversion at R_19
     always_ff @(posedge gated_clk or negedge run_n)
