@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 flow flow-loads flow-reference
+.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 review-dac-late flow flow-loads flow-reference
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -250,6 +250,18 @@ review-dr3: all
 # Release power-down on a rising clock edge (DR12)
 review-dr12: all
 	signoff sim $(REVIEW) wakeup --corner $(REVIEW_CORNERS) --at release_ns=202.5 -j 4
+
+# Convert the threshold levels with the DAC bits held back at slow and cold (DR9)
+# The routed logic reaches the DAC pins later after its clock than it reaches comp_clk,
+# by about 0.8 ns at slow (doc/flow.md), while the d_cosim model delays every output alike.
+DAC_LATE_NS ?= 0.8
+
+review-dac-late: all
+	@mkdir -p build/review
+	sed -e '/^\.include "$$ROOT\/benches\/supplies.inc"/a .param dac_late_ns = $(DAC_LATE_NS)' \
+	  benches/thresholds.sp > build/review/thresholds_late_dac.sp
+	@grep -q '^.param dac_late_ns' build/review/thresholds_late_dac.sp || { echo "review-dac-late: no include to follow"; exit 1; }
+	signoff sim $(REVIEW) thresholds_late_dac --corner slow,cold -j 2
 
 # Run the logic through the kit's OpenROAD flow and time it
 FLOW_OUT ?= build/flow
