@@ -10,5 +10,6 @@ export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/newdip_dpcsn.sv \
+                       $(PROJECT_DIR)/rtl/newdip_dac_select.sv \
                        $(PROJECT_DIR)/tests/cases/flow/newdip_dpcsn_adder.sv
 export SDC_FILE = $(FLOW_DIR)/reference.sdc

@@ -16,11 +16,11 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 
 # Load each bit with its DAC pin
-set_load 0.031 [get_ports {dac_code[1]}]
-set_load 0.025 [get_ports {dac_code[2]}]
-set_load 0.019 [get_ports {dac_code[3]}]
-set_load 0.015 [get_ports {dac_code[4]}]
-set_load 0.013 [get_ports {dac_code[5]}]
+set_load 0.031 [get_ports {dac_code[1] dac_complement[1]}]
+set_load 0.025 [get_ports {dac_code[2] dac_complement[2]}]
+set_load 0.019 [get_ports {dac_code[3] dac_complement[3]}]
+set_load 0.015 [get_ports {dac_code[4] dac_complement[4]}]
+set_load 0.013 [get_ports {dac_code[5] dac_complement[5]}]
 set_load 0.010 [get_ports code_lsb]
 
 # End every output on the next rising edge, so that its paths are timed
@@ -35,7 +35,7 @@ if { [llength $bit5] == 0 } {
 }
 set worst_path ""
 set worst 0.0
-foreach path [find_timing_paths -from $bit5 -to [get_ports dac_code*] -path_delay max \
+foreach path [find_timing_paths -from $bit5 -to [get_ports {dac_code* dac_complement*}] -path_delay max \
                 -group_path_count 10 -endpoint_path_count 1 -unique_paths_to_endpoint] {
   set arrival [get_property [lindex [get_property $path points] end] arrival]
   if { $arrival > $worst } {

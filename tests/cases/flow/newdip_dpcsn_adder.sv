@@ -11,7 +11,8 @@ module newdip_dpcsn_adder (
     input  logic       sign,
     input  logic       dither_en,
     output logic       code_lsb,
-    output logic [1:5] dac_code
+    output logic [1:5] dac_code,
+    output logic [1:5] dac_complement
 );
 
     logic       lsb_decision;
@@ -55,6 +56,7 @@ module newdip_dpcsn_adder (
 
     // Pass the search until the last decision
     assign dac_code = final_code ? dithered : {code_upper, lsb_trial};
+    assign dac_complement = ~dac_code;
     assign code_lsb = lsb_decision;
 
 endmodule

@@ -12,8 +12,14 @@ The phase plan leaves the logic 0.5 ns from its clock to the DAC pin, since the 
 
 ## Fix
 
-The flow repairs setup without the buffer moves, which removed the late code_new registers. The DAC pins are not fixed yet. The RTL that leaves only the one mux after the bit-5 flip-flop takes the merged gates out of the path. With this run's delays, clock to Q, a mux of about 0.2 ns and the output buffer still come to about 0.7 ns at slow, against the 0.5 ns budget. Closing the row also needs the budget raised, with the DAC and the preamp shown to settle in less than 2 ns at slow, or the strobe moved later within the 0.612 ns of setup slack that comp has at slow before its falling-edge registers.
+The flow repairs setup without the buffer moves, which removed the late code_new registers. Three further changes closed the DAC pins.
+
+1. The DAC select instantiates one kit mux for each pin, or an XOR or XNOR for bit 5, so synthesis can no longer merge the mux with the carry logic or invert its output for the p side. On that RTL alone the DAC pins still missed by 0.874 ns at slow, now on paths from the search registers through the muxes' A1 inputs.
+2. Those paths carry the dithered data, which reaches a pin only when the bit-5 flip-flop selects it at F_8, a cycle after the last search bit settles. The SDC gives the paths through the A1 inputs a second cycle for setup. The flip-flop's own paths then missed by 0.469 ns.
+3. The 2 ns settling budget was the plan's estimate and counted from the registers' clock. With the DAC bits 0.8 ns late against the strobe, the threshold bench at slow leaves 0.083 LSB of the step at the strobe, within the plan's 0.1 LSB, so the SDC now gives the DAC and the preamp 1.7 ns and counts it from the strobe at comp_clk, which lags the registers' clock by its gate and buffer. The worst setup slack is then 0.103 ns at slow and 0.501 ns at fast.
+
+At cold the same late DAC bits leave 0.338 LSB at the strobe, and the kit has no Liberty file to time the logic there. doc/flow.md gives both corners.
 
 ## Source of the figures
 
-`signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final5`, and for the first run `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final` on the commit before the setup move sequence, both on the routed logic with its wiring extracted by OpenRCX.
+`signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final5` before the fix, `--out /work/runs/lead/flow1` on the RTL with the DAC select and the first SDC, `--out /work/runs/lead/flow3` with the present SDC, the threshold figures from `make review-dac-late`, and for the first run `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final` on the commit before the setup move sequence, both on the routed logic with its wiring extracted by OpenRCX.
