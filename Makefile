@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 review-dac-late flow flow-loads flow-reference
+.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels model residue-record signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 review-dac-late flow flow-loads flow-reference
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -175,6 +175,19 @@ stage: all
 # Run the 64-level stage bench at the typical corner, the bench of the CI rows
 stage-levels: all
 	signoff sim signoff/newdip.toml stage --corner typ -j 1
+
+# Run the model bench at one corner, as in make model CORNER=slow
+model: all layout
+	signoff sim signoff/newdip.toml model --corner $(CORNER) -j 1
+
+# Record the typical stage run's residues for the model tests
+RECORD_RUN := build/record
+RECORD_COMMAND := signoff sim signoff/newdip.toml stage --corner typ -j 1 --out $(RECORD_RUN)
+
+residue-record: all layout
+	$(RECORD_COMMAND)
+	$(PYTHON) scripts/make_residue_record.py $(RECORD_RUN)/spec/stage/typ tests/cases/stage_residues_typ.txt \
+	  --command "make residue-record, which runs $(RECORD_COMMAND)"
 
 # Run the crossed corners one at a time and write their table
 # Each signoff sim empties its run folder, so the figures of each crossing are kept apart.
