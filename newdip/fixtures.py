@@ -24,7 +24,7 @@ def edge(start, cycle, falling=False):
     return start + cycle * CYCLE_NS + (CYCLE_NS / 2 if falling else 0.0)
 
 
-def pulse_windows(windows, high_first=False):
+def pulse_windows(windows):
     """PWL corners, as shares of vdd, of a signal high in each (start, stop) window."""
     points = [(0.0, 0)]
     for start, stop in windows:

@@ -202,13 +202,3 @@ def measure_sndr(parameters, amplitude=FULL_SCALE_V, seed=1):
         true_gain=float(true_gain),
     )
 
-
-def residue_rms_difference(vin, signs, residues, parameters):
-    """Model residues for given inputs and dither signs, against measured residues.
-
-    Returns the rms difference in volts, the model's conversions and the number of
-    codes that differ is left to the caller, who knows the measured codes.
-    """
-    model = convert(vin, parameters.without_noise(), signs=np.asarray(signs))
-    difference = model.residue - np.asarray(residues, dtype=float)
-    return float(np.sqrt(np.mean(difference ** 2))), model

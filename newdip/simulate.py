@@ -6,10 +6,12 @@ import subprocess
 import time
 from pathlib import Path
 
+import numpy as np
+
 from .records import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
-FAILURE_MARKS = ("aborted", "timestep too small", "singular matrix")
+FAILURE_MARKS = ("aborted", "timestep too small", "singular matrix", "failed!")
 
 
 class SimulationError(RuntimeError):
@@ -52,8 +54,8 @@ def child_cpu_seconds():
 def run_ngspice(folder, name, text, outputs=()):
     """Run one deck in batch mode and return its CPU seconds.
 
-    The run fails when ngspice exits non-zero, when its log reports an error or an
-    aborted analysis, or when one of the expected output files is missing.
+    The run fails when ngspice exits non-zero, when its log reports an error, an
+    aborted analysis or a failed measure, or when an expected output file is missing.
     """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
@@ -84,8 +86,6 @@ def run_ngspice(folder, name, text, outputs=()):
 
 def read_columns(path, columns):
     """Read a wrdata file whose columns come in (time, value) pairs."""
-    import numpy as np
-
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")

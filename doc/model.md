@@ -1,0 +1,97 @@
+# Stage model
+
+`newdip/model.py` converts a record sample by sample the way the stage does, with parameters that the model bench takes from fixture simulations at the same corner. It gives the SNDR after dither calibration, which no transistor bench can reach in a CI run, and the stage bench holds it against the transistors over the 64 levels.
+
+## What the model holds
+
+A conversion passes through these steps, each a function of `newdip/model.py`.
+
+| Step | Model |
+|---|---|
+| Sample | The input plus the switch's held harmonics 2 to 7, each a Chebyshev term that gives the measured amplitude at full scale, plus Gaussian kT/C noise |
+| Search | Five decisions against thresholds at (c - 16) LSB, shifted by the comparator's offset referred to the stage input |
+| Dither | The sign of a 15-bit LFSR, x^15 + x^14 + 1 from the RTL's seed 0x4A5B, added to the code and turned inward at codes 0 and 31 |
+| Amplify | G (v - (c_new - 15.5) LSB) plus the output offset, with G the static gain times 1 - exp(-50 ns / tau), and the amplifier's noise added at its input |
+| Back-end | An ideal 7-bit quantizer over +-0.5 V that clips at both ends and returns the centre of its step |
+| Calibrate | G_est from the correlation of the back-end's output with the applied step, over codes 1 to 30 of a separate run of 2^17 conversions |
+| Correct | (c_new - 15.5) LSB + D_be / G_est |
+
+The first conversion after reset takes the sign of the seed itself. The stage bench's 68 conversions show that order, and the stage bench checks it on every run.
+
+The SNDR comes from 4096 samples of a full-scale sine at 2007/4096 of fs, taken after the calibration run, with a coherent spectrum and no window. Every noise draw has a fixed seed. The model also reports the SNDR with the true gain in place of G_est and the error of G_est, which DR13 asks for. A whole figure takes under a second.
+
+## Where each parameter comes from
+
+`benches/model_bench.py` is the command of the `model` bench. It simulates five fixtures through the corner's header and cells, prints every parameter it takes, and then runs the model. The switch is the drawn one with its extracted capacitance, and every other block is its schematic.
+
+| Parameter | Fixture | How |
+|---|---|---|
+| Gain at 50 ns, output offset | Amplifier | Forced codes on the real switch, CDAC, preamp, latch in reset, amplifier, bias and back-end. Eight conversions, three to settle from power-on and then remainders of -1.5, -0.75, 0, 0.75 and 1.5 LSB, each on its own code. The five held residues are fitted with a line. |
+| Settling time constant | Amplifier | The last conversion amplifies for 150 ns. A log-linear fit of its approach to the final value, between 30% and 1% of the step and before the back-end's hold, gives tau. The static gain is the gain at 50 ns over 1 - exp(-50 ns / tau). |
+| Top-plate attenuation | Amplifier | The top plates' difference just before R_9 against the remainder. It only refers the comparator's offset to the stage input. |
+| Held harmonics 2 to 7 | Sampler | The sampler bench's switch, CDAC and top-plate load with reltol 1e-4 and a 250 ps step, two settling conversions and 25 held samples of a 4.8 MHz full-scale sine. |
+| kT/C noise | Sampler noise | `.noise` of the switch in track, with each boost capacitor held at the voltage the sampler fixture printed late in its last track phase. The top switches' currents are integrated on 1 pF, which gives the charge that the top plates keep when the switches open. Its output noise over its gain at 1 kHz is the input-referred kT/C. |
+| Amplifier noise | Amplifier noise | `.noise` of the amplifier in amplification with the CDAC, preamp, latch and back-end capacitors. Noiseless 1 Gohm ties close both loops at DC. The output noise from 1 kHz to 10 GHz, over the gain at 50 ns, is input-referred. |
+| Comparator offset | Comparator | Preamp and latch on the comparator bench's top-plate source, ramps of 0.1 mV a strobe up and down over +-2 mV, without mismatch. |
+
+The sampler record is short for its cost. 12 cycles in 25 samples put every harmonic from 2 to 7 in a bin of its own, clear of the tone and of DC, and 4.8 MHz lies within 2% of the model's tone at 4.90 MHz. ngspice has no periodic noise analysis, so both noise figures are estimates from `.noise` at an operating point of the phase, not the noise of the clocked circuit. Both fixtures leave KLU for the Sparse solver, since KLU breaks `.noise`. The kit's poly resistors make their kT/C noise in `.noise` on this machine.
+
+The back-end is ideal. The benches' back-end sampler and its kT/C are not in the model.
+
+## Figures at each corner
+
+Each column comes from `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/final_model_CORNER`, with the extracted switch and every other block as schematic.
+
+| Figure | typ | slow | cold | fast |
+|---|---|---|---|---|
+| SNDR after calibration (dB), `sndr_db` | 59.31 | 59.04 | 59.66 | 59.15 |
+| SNDR with the true gain (dB) | 59.31 | 59.04 | 59.66 | 59.15 |
+| Gain estimate error (%) | 0.0125 | 0.0112 | 0.0088 | 0.0074 |
+| Gain at 50 ns | 7.9910 | 7.9669 | 7.9862 | 7.9903 |
+| Gain after 150 ns | 7.9891 | 7.9636 | 7.9882 | 7.9877 |
+| Settling time constant (ns) | 3.59 | 5.57 | 6.43 | 2.16 |
+| Output offset (mV) | -0.004 | -0.033 | -0.033 | 0.010 |
+| Largest held harmonic (dBc) | -101.9 | -95.2 | -97.2 | -101.2 |
+| kT/C noise (uV rms) | 138.1 | 147.8 | 126.0 | 138.1 |
+| Amplifier noise (uV rms) | 229.3 | 243.8 | 211.4 | 239.5 |
+| Comparator offset (mV, preamp input) | 0.0000 | 0.0000 | 0.0000 | 0.0002 |
+
+Every corner meets the 56 dB row and the 59 dB stretch row, slow by 0.04 dB. The gain after 150 ns lies a little below the gain at 50 ns at three corners, which a first-order model cannot hold, so the model takes the measured gain at 50 ns and the fitted tau. With the comparator offset at nominal the ramps change their decision at the same 0.1 mV step both ways, so that offset is below the ramp's resolution.
+
+The amplifier's input-referred noise is 211 to 244 uV against the plan's budget of 150 uV. It is the largest noise term, and with the kT/C and the 10-bit quantization it sets the SNDR near 59 dB. The 56 dB row keeps 3 dB of margin, and the stretch row is met only just at slow.
+
+## Agreement with the transistors
+
+`benches/stage_bench.py` is the command of the `stage` bench. It runs the 64-level deck of `benches/stage.sp` with the d_cosim logic, prints every figure that `benches/stage_post.py` prints and draws `stage_error.png`, then runs the amplifier fixture at the same corner. The model then converts the same input levels with the same dither signs, noise off since the transient has none, and makes its own codes. `model_rms_mv` is the rms difference of the two residues over the 64 levels, and the bench also prints the worst difference, the number of codes that differ and the number of dither signs that differ from the transistor run's applied step where no end flip can hide it. The bench fails if any sign differs.
+
+Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/final_stage_CORNER`, with the extracted switch and every other block as schematic.
+
+STAGE_TABLE
+
+## Cost
+
+Each fixture is a single-thread ngspice run. The times are those that the model bench printed in the runs above, in CPU seconds. The whole bench is the user and system time of its `signoff sim`, measured with `/usr/bin/time`.
+
+COST_TABLE
+
+The model bench costs about 2.2 CPU-minutes a corner, 8.6 for the four corners, and as much again when the planted fault reruns it. The stage bench adds the amplifier fixture, about 45 s a corner. Against the 147 CPU-minutes of the last clean-clone CI run this adds about 20 CPU-minutes, to about 167 of the 180-minute budget.
+
+## Tests
+
+`tests/test_model.py` runs the model alone.
+
+| Test | What it checks |
+|---|---|
+| Ideal gain estimate (DR5) | G = 8, no noise, the 2007/4096 sine at 0 and -0.5 dBFS: G_est within 0.2% of 8 and the SNDR within 0.4 dB of the ideal 61.96 dB less the backoff |
+| End codes | Letting codes 0 and 31 into the correlation biases G_est by more than 1% at full scale |
+| Estimated and true gain (DR13) | With noise and harmonics near the measured ones, G_est within 0.2% and the two SNDR figures within 0.2 dB |
+| Uncalibrated gain | A gain 1% off the nominal 8 costs more than 1 dB of SNDR without calibration |
+| Dither | The inward flip at codes 0 and 31, and the LFSR's seed and period |
+| Record | The model with the recorded fixture parameters gives the recorded codes and stays within 3 mV of the recorded residues |
+| Wrong parameter | With its gain doubled or halved the model misses the record by more than 3 mV |
+
+The record, `tests/cases/stage_residues_typ.txt`, holds the 64 measured conversions of the typical stage run above and its amplifier fixture's parameters. `scripts/make_residue_record.py` wrote it, and `make residue-record` runs the stage bench and writes it again.
+
+## Planted fault
+
+`tests/faults/resamp_feedback_two_units.patch` builds each feedback capacitor Cf of `newdip_resamp` from two units of Cu in place of four. The residue gain becomes 16, and the dithered residue, up to 1.5 LSB, reaches 0.75 V against the back-end's +-0.5 V. On a copy of the project with the patch applied and `make -s netlist` run, `signoff sim signoff/newdip.toml model --corner typ --out /work/runs/model/fault_typ` gave a gain at 50 ns of 15.900 and `sndr_db` of 36.88 dB, against the 56 dB row.
