@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - Dropping only the flipped conversions from the gain estimate biases it by 2.5% and costs 4 dB of SNDR.
      - The estimate uses codes 1 to 30 only, over a separate calibration run of 2^17 conversions.
-     - A model pytest with an ideal stage. It comes with the model, which is not built yet.
+     - ``tests/test_model.py`` with an ideal stage (G = 8, no noise) and the 2007/4096 sine. G_est is 8.0014 at 0 dBFS and 7.9858 at -0.5 dBFS, and the SNDR 61.91 and 61.26 dB. With codes 0 and 31 let into the correlation G_est becomes 8.30 at 0 dBFS, which a second case checks.
    * - DR6
      - serious
      - Without a DC path at the summing nodes and the CMFB node, the loop bench's operating point is set by leakage and its phase margin is that of a triode stage.
@@ -79,7 +79,7 @@ Findings of the first review
      - minor
      - A switch at 64 dB SFDR and a 4096-sample gain estimate leave SNDR below the 59 dB stretch row.
      - The switch aims at 70 dB and the estimate runs over 2^17 conversions.
-     - Model ``sndr_db`` with estimated and true gain, not built yet.
+     - The model bench prints ``sndr_db`` and ``sndr_true_gain_db`` at every corner, equal to 0.01 dB, with the estimate within 0.013% of the true gain (``doc/model.md``). ``tests/test_model.py`` holds the two within 0.2 dB.
 
 Cases from the second reading
 -----------------------------
