@@ -66,15 +66,37 @@ The amplifier's input-referred noise is 211 to 244 uV against the plan's budget 
 
 Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/final_stage_CORNER`, with the extracted switch and every other block as schematic.
 
-STAGE_TABLE
+| Figure | typ | slow | cold | fast |
+|---|---|---|---|---|
+| Model against transistors, rms (mV), `model_rms_mv` | 0.048 | 0.080 | 0.046 | 0.143 |
+| Largest difference (mV) | 0.107 | 0.164 | 0.102 | 0.277 |
+| Codes that differ | 0 | 0 | 0 | 0 |
+| Dither signs that differ | 0 | 0 | 0 | 0 |
+| Residue range (V) | 0.3122 | 0.3113 | 0.3121 | 0.3124 |
+| Reconstruction error (LSB) | 0.0087 | 0.0148 | 0.0116 | 0.0199 |
+| Residue gain error (%) | 0.099 | 0.390 | 0.167 | 0.078 |
+| Hold step (mV) | 0.007 | 0.013 | 0.023 | 0.005 |
+| First code 31 (mV) | 476.56 | 476.56 | 476.56 | 476.56 |
+
+The model meets the 3 mV row at every corner with more than 20 times margin, and it makes the transistors' codes at all 64 levels. The largest difference, 0.28 mV at fast, is 0.035 mV referred to the input, of the same order as the transistors' own reconstruction error in the table.
 
 ## Cost
 
-Each fixture is a single-thread ngspice run. The times are those that the model bench printed in the runs above, in CPU seconds. The whole bench is the user and system time of its `signoff sim`, measured with `/usr/bin/time`.
+Each fixture is a single-thread ngspice run. The fixture times, in CPU seconds, are those that the benches printed in the runs above. A whole bench's time is the user and system time of its `signoff sim`, measured with `/usr/bin/time`.
 
-COST_TABLE
+| Run | typ | slow | cold | fast |
+|---|---|---|---|---|
+| Amplifier fixture | 46.4 | 43.7 | 42.5 | 48.5 |
+| Sampler fixture | 71.8 | 69.3 | 71.3 | 69.4 |
+| Sampler noise fixture | 1.9 | 1.9 | 2.0 | 1.3 |
+| Amplifier noise fixture | 0.9 | 0.8 | 0.6 | 0.8 |
+| Comparator fixture | 9.2 | 8.5 | 8.8 | 9.6 |
+| Whole model bench | 133.0 | 126.7 | 127.8 | 131.8 |
+| Stage deck | 531.3 | 505.2 | 528.8 | 481.5 |
+| Amplifier fixture in the stage bench | 40.2 | 39.1 | 38.7 | 43.0 |
+| Whole stage bench | 575.5 | 548.3 | 571.1 | 527.9 |
 
-The model bench costs about 2.2 CPU-minutes a corner, 8.6 for the four corners, and as much again when the planted fault reruns it. The stage bench adds the amplifier fixture, about 45 s a corner. Against the 147 CPU-minutes of the last clean-clone CI run this adds about 20 CPU-minutes, to about 167 of the 180-minute budget.
+The model bench costs 2.1 to 2.2 CPU-minutes a corner, 8.7 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is half of it. The stage bench adds the amplifier fixture, 39 to 43 s a corner. Against the 147 CPU-minutes of the last clean-clone CI run this adds about 20 CPU-minutes, to about 167 of the 180-minute budget.
 
 ## Tests
 
