@@ -36,7 +36,7 @@ The SNDR comes from 4096 samples of a full-scale sine at 2007/4096 of fs, taken 
 
 The sampler record is short for its cost. 12 cycles in 25 samples put every harmonic from 2 to 7 in a bin of its own, clear of the tone and of DC, and 4.8 MHz lies within 2% of the model's tone at 4.90 MHz. ngspice has no periodic noise analysis, so both noise figures are estimates from `.noise` at an operating point of the phase, not the noise of the clocked circuit. Both fixtures leave KLU for the Sparse solver, since KLU breaks `.noise`. The kit's poly resistors make their kT/C noise in `.noise` on this machine.
 
-The back-end is ideal. The benches' back-end sampler and its kT/C are not in the model.
+The model leaves out mismatch, since the sndr row is judged without it. Its CDAC units are exact and its comparator offset is the systematic one alone. It also leaves out the comparator's noise, the amplifier's nonlinearity and slewing, and the back-end's own noise, since the back-end is ideal.
 
 ## Figures at each corner
 
@@ -58,7 +58,7 @@ Each column comes from `signoff sim signoff/newdip.toml model --corner CORNER --
 
 Every corner meets the 56 dB row and the 59 dB stretch row, slow by 0.04 dB. The gain after 150 ns lies a little below the gain at 50 ns at three corners, which a first-order model cannot hold, so the model takes the measured gain at 50 ns and the fitted tau. With the comparator offset at nominal the ramps change their decision at the same 0.1 mV step both ways, so that offset is below the ramp's resolution.
 
-The amplifier's input-referred noise is 211 to 244 uV against the plan's budget of 150 uV. It is the largest noise term, and with the kT/C and the 10-bit quantization it sets the SNDR near 59 dB. The 56 dB row keeps 3 dB of margin, and the stretch row is met only just at slow.
+The amplifier's input-referred noise is 211 to 244 uV against the plan's budget of 150 uV, and larger than the kT/C. With the kT/C and the 282 uV of 10-bit quantization it sets the SNDR near 59 dB. The 56 dB row keeps 3 dB of margin, and the stretch row is met only just at slow.
 
 ## Agreement with the transistors
 
