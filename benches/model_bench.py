@@ -10,8 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from newdip import fixtures  # noqa: E402
-from newdip.model import AMPLIFY_S, StageParameters, measure_sndr  # noqa: E402
+from newdip.model import AMPLIFY_S, FULL_SCALE_V, StageParameters, measure_sndr  # noqa: E402
 from newdip.records import RecordError  # noqa: E402
+from newdip.spectrum import power_spectrum  # noqa: E402
 from newdip.simulate import (SimulationError, deck_head, signoff_inputs,  # noqa: E402
                              write_spiceinit)
 
@@ -78,6 +79,29 @@ def fixture_parameters(folder, header, netlist, vdd, costs):
     )
 
 
+SAMPLE_RATE_MHZ = 10.0
+
+
+def plot_spectrum(path, output, sndr):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    power = power_spectrum(output)
+    full_scale = FULL_SCALE_V ** 2 / 2
+    frequency_mhz = np.arange(power.size) * SAMPLE_RATE_MHZ / output.size
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(frequency_mhz[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), linewidth=0.6)
+    axes.set_ylim(-140, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_title(f"model output after calibration, SNDR {sndr:.2f} dB", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def main():
     try:
         header, netlist, folder = signoff_inputs()
@@ -98,6 +122,7 @@ def main():
     print(f"gain_estimate_error_pct = {result.gain_error_pct:.4f}")
     print(f"sndr_true_gain_db = {result.sndr_true_gain_db:.2f}")
     print(f"sndr_db = {result.sndr_db:.2f}")
+    plot_spectrum(folder / "model_spectrum.png", result.output, result.sndr_db)
 
     # Report what each fixture cost
     for name, seconds in costs.items():

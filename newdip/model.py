@@ -178,6 +178,7 @@ class SndrResult:
     sndr_true_gain_db: float
     gain_estimate: float
     true_gain: float
+    output: np.ndarray
 
     @property
     def gain_error_pct(self):
@@ -195,10 +196,12 @@ def measure_sndr(parameters, amplitude=FULL_SCALE_V, seed=1):
     record = convert(sine(RECORD, amplitude, phase=0.1), parameters, seed=seed + 1,
                      sign_skip=CALIBRATION)
     true_gain = parameters.settled_gain()
+    output = reconstruct(record, gain)
     return SndrResult(
-        sndr_db=sndr_db(reconstruct(record, gain), cycles=TONE_CYCLES),
+        sndr_db=sndr_db(output, cycles=TONE_CYCLES),
         sndr_true_gain_db=sndr_db(reconstruct(record, true_gain), cycles=TONE_CYCLES),
         gain_estimate=float(gain),
         true_gain=float(true_gain),
+        output=output,
     )
 
