@@ -79,21 +79,22 @@ tests/cases/stage_levels.inc: newdip/levels.py scripts/make_stage_levels.py
 tests/cases/threshold_levels.inc: newdip/levels.py scripts/make_stage_levels.py
 	$(PYTHON) scripts/make_stage_levels.py $@ --thresholds
 
-# Draw the bootstrapped switch in Magic and write its GDS
+# Draw the bootstrapped switch and the CDAC in Magic and write their GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/newdip_bootstrap.gds
+CDAC_LAYOUT := build/layout/newdip_cdac.gds
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(CDAC_LAYOUT)
 
-$(LAYOUT): layout/newdip_bootstrap.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	@echo "layout: drawing newdip_bootstrap in Magic"
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	@echo "layout: drawing $* in Magic"
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "Magic wrote no GDS"; exit 1; }
 
-# Picture of the drawn switch
-doc/plots/newdip_bootstrap_layout.png: $(LAYOUT) scripts/plot_layout.py
+# Pictures of the drawn cells
+doc/plots/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
 
 # Measurement and model tests

@@ -15,20 +15,16 @@ because vrefn leaves 0.68 V
 of drive at cold} -6000 160 0 0 0.2 0.2 {}
 T {Cp1_1 to Cp1_16: element 1, 16 units of Cu = 15 fF,
 own mismatch draw each} -5570 -460 0 0 0.2 0.2 {}
-T {CW3, CW4: bottom-plate route of element 1} -5480 480 0 0 0.2 0.2 {}
 T {Cp2_1 to Cp2_8: element 2, 8 units of Cu = 15 fF,
 own mismatch draw each} -4210 -460 0 0 0.2 0.2 {}
-T {CW5, CW6: bottom-plate route of element 2} -4120 480 0 0 0.2 0.2 {}
 T {Cp3_1 to Cp3_4: element 3, 4 units of Cu = 15 fF,
 own mismatch draw each} -3370 -460 0 0 0.2 0.2 {}
-T {CW7, CW8: bottom-plate route of element 3} -3280 480 0 0 0.2 0.2 {}
 T {Cp4_1 to Cp4_2: element 4, 2 units of Cu = 15 fF,
 own mismatch draw each} -2530 -460 0 0 0.2 0.2 {}
 T {Cp5_1: element 5, 1 unit of Cu = 15 fF,
 own mismatch draw each} -1690 -460 0 0 0.2 0.2 {}
 T {Cp6_1: termination unit, Cu = 15 fF
 from 3.11 um square cmim} -850 -460 0 0 0.2 0.2 {}
-T {CW1, CW2: top-plate route across 32 units} -380 -330 0 0 0.2 0.2 {}
 T {Cn1_1 to Cn1_16: element 1, 16 units of Cu = 15 fF,
 own mismatch draw each} 5570 -460 0 1 0.2 0.2 {}
 T {Cn2_1 to Cn2_8: element 2, 8 units of Cu = 15 fF,
@@ -186,14 +182,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 1 {name=MNDn6 l=0.13u w=1.4u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 1 {name=MNEn6 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -6100 -100 0 0 {name=MPINV l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -6100 100 0 0 {name=MNINV l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -200 -410 0 0 {name=CW1 model=cparasitic C=12f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 200 -410 0 1 {name=CW2 model=cparasitic C=12f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -5640 470 0 0 {name=CW3 model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 5640 470 0 1 {name=CW4 model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -4280 470 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 4280 470 0 1 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -3440 470 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3440 470 0 1 {name=CW8 model=cparasitic C=2f spiceprefix=X}
 N -6300 -560 6300 -560 {}
 N -6300 740 6300 740 {}
 N -5780 640 6300 640 {}
@@ -270,7 +258,7 @@ N -5580 -330 -5580 380 {}
 N -5060 -330 -5060 380 {}
 N -5580 380 -5060 380 {}
 N -5580 380 -5580 440 {}
-N -5640 440 -5540 440 {}
+N -5580 440 -5540 440 {}
 N -4340 -260 -4330 -260 {}
 N -4330 -260 -4330 -290 {}
 N -4330 -290 -4340 -290 {}
@@ -317,7 +305,7 @@ N -3850 300 -4220 300 {}
 N -3740 230 -3740 -500 {}
 N -4220 -330 -4220 380 {}
 N -4220 380 -4220 440 {}
-N -4280 440 -4180 440 {}
+N -4220 440 -4180 440 {}
 N -3500 -260 -3490 -260 {}
 N -3490 -260 -3490 -290 {}
 N -3490 -290 -3500 -290 {}
@@ -352,7 +340,7 @@ N -3010 -60 -3380 -60 {}
 N -2900 -130 -2900 -500 {}
 N -3380 -330 -3380 380 {}
 N -3380 380 -3380 440 {}
-N -3440 440 -3340 440 {}
+N -3380 440 -3340 440 {}
 N -2660 -260 -2650 -260 {}
 N -2650 -260 -2650 -290 {}
 N -2650 -290 -2660 -290 {}
@@ -436,7 +424,6 @@ N -860 380 -860 440 {}
 N -920 440 -820 440 {}
 N -5100 -500 -300 -500 {}
 N -300 -500 -200 -500 {}
-N -200 -500 -200 -440 {}
 N -200 -500 -200 -530 {}
 N -200 -530 -80 -530 {}
 N 5700 -260 5690 -260 {}
@@ -512,7 +499,7 @@ N 5580 -330 5580 380 {}
 N 5060 -330 5060 380 {}
 N 5580 380 5060 380 {}
 N 5580 380 5580 440 {}
-N 5640 440 5540 440 {}
+N 5580 440 5540 440 {}
 N 4340 -260 4330 -260 {}
 N 4330 -260 4330 -290 {}
 N 4330 -290 4340 -290 {}
@@ -559,7 +546,7 @@ N 3850 300 4220 300 {}
 N 3740 230 3740 -500 {}
 N 4220 -330 4220 380 {}
 N 4220 380 4220 440 {}
-N 4280 440 4180 440 {}
+N 4220 440 4180 440 {}
 N 3500 -260 3490 -260 {}
 N 3490 -260 3490 -290 {}
 N 3490 -290 3500 -290 {}
@@ -594,7 +581,7 @@ N 3010 -60 3380 -60 {}
 N 2900 -130 2900 -500 {}
 N 3380 -330 3380 380 {}
 N 3380 380 3380 440 {}
-N 3440 440 3340 440 {}
+N 3380 440 3340 440 {}
 N 2660 -260 2650 -260 {}
 N 2650 -260 2650 -290 {}
 N 2650 -290 2660 -290 {}
@@ -678,7 +665,6 @@ N 860 380 860 440 {}
 N 920 440 820 440 {}
 N 5100 -500 300 -500 {}
 N 300 -500 200 -500 {}
-N 200 -500 200 -440 {}
 N 200 -500 200 -530 {}
 N 200 -530 80 -530 {}
 N -6080 -100 -6070 -100 {}
@@ -701,7 +687,6 @@ C {lab_wire.sym} -5700 200 0 0 {name=l5 lab=nmidp1}
 C {lab_pin.sym} -5770 -260 0 0 {name=l6 lab=enable_bar}
 C {lab_pin.sym} -5770 300 0 0 {name=l7 lab=en}
 C {lab_pin.sym} -5770 0 0 0 {name=l8 lab=dacp1}
-C {lab_pin.sym} -5640 500 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -4330 -150 0 1 {name=l10 lab=vrefp}
 C {lab_pin.sym} -4330 150 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -4330 250 0 1 {name=l12 lab=vss}
@@ -710,7 +695,6 @@ C {lab_wire.sym} -4340 200 0 0 {name=l14 lab=nmidp2}
 C {lab_pin.sym} -4410 -260 0 0 {name=l15 lab=enable_bar}
 C {lab_pin.sym} -4410 300 0 0 {name=l16 lab=en}
 C {lab_pin.sym} -4410 0 0 0 {name=l17 lab=dacp2}
-C {lab_pin.sym} -4280 500 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -3490 -150 0 1 {name=l19 lab=vrefp}
 C {lab_pin.sym} -3490 150 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} -3490 250 0 1 {name=l21 lab=vss}
@@ -719,7 +703,6 @@ C {lab_wire.sym} -3500 200 0 0 {name=l23 lab=nmidp3}
 C {lab_pin.sym} -3570 -260 0 0 {name=l24 lab=enable_bar}
 C {lab_pin.sym} -3570 300 0 0 {name=l25 lab=en}
 C {lab_pin.sym} -3570 0 0 0 {name=l26 lab=dacp3}
-C {lab_pin.sym} -3440 500 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -2650 -150 0 1 {name=l28 lab=vrefp}
 C {lab_pin.sym} -2650 150 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} -2650 250 0 1 {name=l30 lab=vss}
@@ -744,7 +727,6 @@ C {lab_wire.sym} -980 200 0 0 {name=l48 lab=nmidp6}
 C {lab_pin.sym} -1050 -260 0 0 {name=l49 lab=enable_bar}
 C {lab_pin.sym} -1050 300 0 0 {name=l50 lab=en}
 C {lab_pin.sym} -1050 0 0 0 {name=l51 lab=en}
-C {lab_pin.sym} -200 -380 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 5690 -150 0 0 {name=l53 lab=vrefp}
 C {lab_pin.sym} 5690 150 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 5690 250 0 0 {name=l55 lab=vss}
@@ -753,7 +735,6 @@ C {lab_wire.sym} 5700 200 0 0 {name=l57 lab=nmidn1}
 C {lab_pin.sym} 5770 -260 0 1 {name=l58 lab=enable_bar}
 C {lab_pin.sym} 5770 300 0 1 {name=l59 lab=en}
 C {lab_pin.sym} 5770 0 0 1 {name=l60 lab=dacn1}
-C {lab_pin.sym} 5640 500 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 4330 -150 0 0 {name=l62 lab=vrefp}
 C {lab_pin.sym} 4330 150 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 4330 250 0 0 {name=l64 lab=vss}
@@ -762,7 +743,6 @@ C {lab_wire.sym} 4340 200 0 0 {name=l66 lab=nmidn2}
 C {lab_pin.sym} 4410 -260 0 1 {name=l67 lab=enable_bar}
 C {lab_pin.sym} 4410 300 0 1 {name=l68 lab=en}
 C {lab_pin.sym} 4410 0 0 1 {name=l69 lab=dacn2}
-C {lab_pin.sym} 4280 500 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 3490 -150 0 0 {name=l71 lab=vrefp}
 C {lab_pin.sym} 3490 150 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 3490 250 0 0 {name=l73 lab=vss}
@@ -771,7 +751,6 @@ C {lab_wire.sym} 3500 200 0 0 {name=l75 lab=nmidn3}
 C {lab_pin.sym} 3570 -260 0 1 {name=l76 lab=enable_bar}
 C {lab_pin.sym} 3570 300 0 1 {name=l77 lab=en}
 C {lab_pin.sym} 3570 0 0 1 {name=l78 lab=dacn3}
-C {lab_pin.sym} 3440 500 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2650 -150 0 0 {name=l80 lab=vrefp}
 C {lab_pin.sym} 2650 150 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 2650 250 0 0 {name=l82 lab=vss}
@@ -796,5 +775,4 @@ C {lab_wire.sym} 980 200 0 0 {name=l100 lab=nmidn6}
 C {lab_pin.sym} 1050 -260 0 1 {name=l101 lab=enable_bar}
 C {lab_pin.sym} 1050 300 0 1 {name=l102 lab=en}
 C {lab_pin.sym} 1050 0 0 1 {name=l103 lab=term}
-C {lab_pin.sym} 200 -380 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} -6000 0 0 1 {name=l105 lab=enable_bar}

@@ -1,7 +1,7 @@
 * Reference netlist of newdip_cdac
-* Written by xschem 3.4.7 (make netlist) from cells/newdip_cdac.sch as it stood at commit 9db87f6,
-* where the cell was a grid of devices joined by net labels. The schematic check compares
-* the netlist of the redrawn cell with this one; change it only with the cell itself.
+* Written by xschem 3.4.7 (make netlist) from cells/newdip_cdac.sch as it stood when the cell was drawn
+* and its estimated wire loads were taken out. The schematic check compares the
+* netlist of the cell with this one; change it only with the cell itself.
 .subckt newdip_cdac botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn dacp1 dacp2 dacp3 dacp4
 + dacp5 dacn1 dacn2 dacn3 dacn4 dacn5 term en vrefp vrefn vss
 *.PININFO botp1:B botp2:B botp3:B botp4:B botp5:B botp6:B botn1:B botn2:B botn3:B botn4:B botn5:B botn6:B topp:B topn:B dacp1:I
@@ -120,12 +120,4 @@ XMNDn6 botn6 term nmidn6 vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
 XMNEn6 nmidn6 en vrefn vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
 XMPINV enable_bar en vrefp vrefp sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 XMNINV enable_bar en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XCW1 topp vss cparasitic C=12f
-XCW2 topn vss cparasitic C=12f
-XCW3 botp1 vss cparasitic C=6f
-XCW4 botn1 vss cparasitic C=6f
-XCW5 botp2 vss cparasitic C=4f
-XCW6 botn2 vss cparasitic C=4f
-XCW7 botp3 vss cparasitic C=2f
-XCW8 botn3 vss cparasitic C=2f
 .ends
