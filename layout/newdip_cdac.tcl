@@ -225,13 +225,15 @@ proc odd {name} {
 # takes its sources and drains away from the gate channel, so no gate wire runs
 # beside a source or drain wire.
 set track_pitch 0.42
-set row_n 6.0                          ;# pull-down row
-set row_p [expr {$row_n + 4.4}]        ;# pull-up row
-proc nc {i} {global row_n track_pitch; expr {$row_n - 1.9 - $i * $track_pitch}}
-proc pc {i} {global row_p track_pitch; expr {$row_p + 2.0 + $i * $track_pitch}}
-set gate_enable_bar [expr {$row_p - 1.7}]
-set gate_dac [expr {$row_p - 2.3}]
-set gate_en [expr {$row_p - 2.9}]
+set n_half 1.4                         ;# half the widest pull-down finger
+set p_half 1.125                       ;# half the widest pull-up finger
+set row_n [expr {$n_half + 5.1}]       ;# pull-down row
+set row_p [expr {$row_n + $n_half + $p_half + 3.0}]
+proc nc {i} {global row_n n_half track_pitch; expr {$row_n - $n_half - 1.2 - $i * $track_pitch}}
+proc pc {i} {global row_p p_half track_pitch; expr {$row_p + $p_half + 1.25 + $i * $track_pitch}}
+set gate_enable_bar [expr {$row_p - $p_half - 0.95}]
+set gate_dac [expr {$gate_enable_bar - 0.6}]
+set gate_en [expr {$gate_enable_bar - 1.2}]
 
 # Channel tracks
 # Below the pull-down row: nmid, then one bot track for each group, vrefn and vss.
@@ -246,12 +248,25 @@ set p_mid [pc 1]
 proc bus {k} {pc [expr {$k + 1}]}
 
 # Array of unit capacitors
-# Ten columns by six rows a half at a pitch of 5.2 um; the outer ring is dummies.
-# The pitch keeps 1.64 um of TopMetal1 between the top-plate sheet and the dummies' ring.
+# Eight columns by four rows a half at a pitch of 5.2 um, in a ring of dummies 6.7 um
+# out. The wider step to the ring lets the top-plate sheet reach as far past the outer
+# units as past the inner ones and still keep 1.64 um of TopMetal1 from the dummies.
 set pitch 5.2
-set array_y0 [expr {$row_p + 4.5}]
-proc column {j} {global pitch; expr {-($pitch / 2.0 + (9 - $j) * $pitch)}}
-proc row {i} {global array_y0 pitch; expr {$array_y0 + $i * $pitch}}
+set ring_step 6.7
+set array_y0 [expr {[pc 0] + 2.5}]
+proc column {j} {
+    global pitch ring_step
+    set inner [expr {-($pitch / 2.0 + $ring_step)}]
+    if {$j == 9} {return [expr {-$pitch / 2.0}]}
+    if {$j == 0} {return [expr {$inner - 7 * $pitch - $ring_step}]}
+    return [expr {$inner - (8 - $j) * $pitch}]
+}
+proc row {i} {
+    global array_y0 pitch ring_step
+    if {$i == 0} {return $array_y0}
+    if {$i == 5} {return [expr {$array_y0 + 2 * $ring_step + 3 * $pitch}]}
+    return [expr {$array_y0 + $ring_step + ($i - 1) * $pitch}]
+}
 
 # Common-centroid placement of the groups, top row first
 # Group 1 has 16 units, 2 has 8, 3 has 4, 4 has 2, 5 and the termination 6 have one each.
@@ -305,33 +320,60 @@ for {set j 1} {$j <= 8} {incr j} {
 }
 
 # Top plates: one TopMetal1 sheet over the 32 units of the half
-# Every unit sees the sheet over its whole bottom plate, so the sheet's fringe is the same on each.
-set sheet_x1 [expr {[column 1] - 2.155}]
-set sheet_x2 [expr {[column 8] + 2.155}]
-set sheet_y1 [expr {[row 1] - 2.155}]
-set sheet_y2 [expr {[row 4] + 2.155}]
-wire m6 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
-pin topp m6 [expr {($sheet_x1 + $sheet_x2) / 2.0}] [expr {($sheet_y1 + $sheet_y2) / 2.0}]
+# The sheet reaches 1.49 um past every unit's bottom plate, over the gap and the next
+# plate's margin, so each unit sees the same fringe to its own bottom plate.
+set array_x1 [expr {[column 1] - 2.155}]
+set array_x2 [expr {[column 8] + 2.155}]
+set array_y1 [expr {[row 1] - 2.155}]
+set array_y2 [expr {[row 4] + 2.155}]
+wire m6 [expr {$array_x1 - 1.49}] [expr {$array_y1 - 1.49}] [expr {$array_x2 + 1.49}] [expr {$array_y2 + 1.49}]
+pin topp m6 [expr {($array_x1 + $array_x2) / 2.0}] [expr {($array_y1 + $array_y2) / 2.0}]
+
+# Shield on vss in Metal5 between the units and around them
+# The sheet over a gap couples to the shield instead of to the next unit's bottom plate or
+# to the Metal4 lines below, which would tie each group's share to its place in the array.
+set ring_x1 [expr {[column 0] + 2.155}]
+set ring_x2 [expr {[column 9] - 2.155}]
+set ring_y1 [expr {[row 0] + 2.155}]
+set ring_y2 [expr {[row 5] - 2.155}]
+set shield_x1 [expr {$array_x1 - 0.89}]
+set shield_x2 [expr {$array_x2 + 0.89}]
+set shield_y1 [expr {$array_y1 - 0.25}]
+set shield_y2 [expr {$array_y2 + 0.25}]
+wire m5 $ring_x1 $ring_y1 $ring_x2 $shield_y1
+wire m5 $ring_x1 $shield_y2 $ring_x2 $ring_y2
+wire m5 $ring_x1 $ring_y1 $shield_x1 $ring_y2
+wire m5 $shield_x2 $ring_y1 $ring_x2 $ring_y2
+for {set i 1} {$i < 4} {incr i} {
+    wire m5 $shield_x1 [expr {[row $i] + 2.405}] $shield_x2 [expr {[row [expr {$i + 1}]] - 2.405}]
+}
 
 # Dummies: both plates on vss
 # The dummies' bottom plates join in Metal5 across the gaps of the ring, and their top
 # plates join in a TopMetal1 ring that a TopVia1 in each gap takes down to Metal5.
 set ring {}
 for {set j 0} {$j < 9} {incr j} {
-    lappend ring [list [expr {[column $j] + $pitch / 2.0}] [row 0] h]
-    lappend ring [list [expr {[column $j] + $pitch / 2.0}] [row 5] h]
+    set x1 [expr {[column $j] + 2.055}]
+    set x2 [expr {[column [expr {$j + 1}]] - 2.055}]
+    foreach i {0 5} {lappend ring [list $x1 $x2 [row $i] h]}
 }
 for {set i 0} {$i < 5} {incr i} {
-    lappend ring [list [column 0] [expr {[row $i] + $pitch / 2.0}] v]
-    lappend ring [list [column 9] [expr {[row $i] + $pitch / 2.0}] v]
+    set y1 [expr {[row $i] + 2.055}]
+    set y2 [expr {[row [expr {$i + 1}]] - 2.055}]
+    foreach j {0 9} {lappend ring [list $y1 $y2 [column $j] v]}
 }
-set dummy_tie_x [expr {[column 0] + $pitch / 2.0}]
+set dummy_tie_x [expr {([column 0] + [column 1]) / 2.0}]
 foreach gap $ring {
-    lassign $gap x y direction
+    lassign $gap a b c direction
+    set middle [expr {($a + $b) / 2.0}]
     if {$direction eq "h"} {
-        wire m5 [expr {$x - 0.545}] [expr {$y - 2.155}] [expr {$x + 0.545}] [expr {$y + 2.155}]
+        wire m5 $a [expr {$c - 2.155}] $b [expr {$c + 2.155}]
+        set x $middle
+        set y $c
     } else {
-        wire m5 [expr {$x - 2.155}] [expr {$y - 0.545}] [expr {$x + 2.155}] [expr {$y + 0.545}]
+        wire m5 [expr {$c - 2.155}] $a [expr {$c + 2.155}] $b
+        set x $c
+        set y $middle
     }
     if {$x == $dummy_tie_x && $y == [row 0]} continue
     wire via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
@@ -353,14 +395,15 @@ set right_p $x
 set right [expr {min($right_p, $right_n) - 1.2}]
 
 # Finger width and count of each group's pull-ups and pull-downs
-# Widths follow the schematic's; pull-down fingers are at most 1.4 um and pull-up fingers 1.5 um.
+# Widths follow the schematic's, in fingers of up to 2.8 um. The pull-downs keep only 0.68 V
+# of drive at cold, and narrower fingers lost enough current to slow the MSB plate's fall.
 set sizes {
     6 {1.0 1 1.4 1}
     5 {1.0 1 1.4 1}
-    4 {0.95 2 1.4 2}
-    3 {1.2 3 1.3 4}
-    2 {1.26 5 1.3 7}
-    1 {1.5 6 1.3 10}
+    4 {1.9 1 2.8 1}
+    3 {1.8 2 2.6 2}
+    2 {2.1 3 2.275 4}
+    1 {2.25 4 2.6 5}
 }
 foreach {k size} $sizes {
     lassign $size wp nfp wn nfn
@@ -376,8 +419,9 @@ set drivers_left [expr {$right + 1.6}]
 
 # Free places for Metal4 trunks between the array's columns, clear of the bottom-plate lines
 set free {}
-for {set b 1} {$b <= 8} {incr b} {
-    lappend free [expr {-$b * $pitch - 0.35}] [expr {-$b * $pitch + 0.35}]
+for {set j 1} {$j < 9} {incr j} {
+    set x [expr {[column $j] + ($j < 8 ? $pitch / 2.0 : 3.2)}]
+    lappend free [expr {$x - 0.35}] [expr {$x + 0.35}]
 }
 proc take_free {near} {
     global free
@@ -438,13 +482,17 @@ trunk 0 $n_mid $gate_enable_bar $p_mid
 # The pull-ups' n-well runs across the centre line with its tap strip on vrefp above the row;
 # a substrate strip on vss runs under the pull-down row.
 set well_x [expr {$drivers_left - 1.6}]
-wire nwell $well_x [expr {$row_p - 1.25}] 0 [expr {$row_p + 1.85}]
-tap n [expr {$well_x + 0.4}] [expr {$row_p + 1.15}] [expr {-$well_x - 0.4}] [expr {$row_p + 1.51}]
-tap p [expr {$well_x + 0.4}] [expr {$row_n - 1.51}] [expr {-$well_x - 0.4}] [expr {$row_n - 1.15}]
+set tap_p1 [expr {$row_p + $p_half + 0.4}]
+set tap_p2 [expr {$tap_p1 + 0.36}]
+set tap_n2 [expr {$row_n - $n_half - 0.4}]
+set tap_n1 [expr {$tap_n2 - 0.36}]
+wire nwell $well_x [expr {$row_p - $p_half - 0.5}] 0 [expr {$tap_p2 + 0.3}]
+tap n [expr {$well_x + 0.4}] $tap_p1 [expr {-$well_x - 0.4}] $tap_p2
+tap p [expr {$well_x + 0.4}] $tap_n1 [expr {-$well_x - 0.4}] $tap_n2
 foreach k {1 2 3 4 5 6} {
     set x [expr {$group_left($k) - 0.8}]
-    strap $x [expr {$row_p + 1.15}] [expr {$row_p + 1.51}] $p_vrefp
-    strap $x [expr {$row_n - 1.51}] [expr {$row_n - 1.15}] $n_vss
+    strap $x $tap_p1 $tap_p2 $p_vrefp
+    strap $x $tap_n1 $tap_n2 $n_vss
 }
 track $p_vrefp [expr {$group_left(1) - 0.8}] 0
 track $n_vss [expr {$group_left(1) - 0.8}] 0
