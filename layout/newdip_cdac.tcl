@@ -225,7 +225,7 @@ proc odd {name} {
 # takes its sources and drains away from the gate channel, so no gate wire runs
 # beside a source or drain wire.
 set track_pitch 0.42
-set n_half 1.4                         ;# half the widest pull-down finger
+set n_half 6.5                         ;# half the widest pull-down finger
 set p_half 1.125                       ;# half the widest pull-up finger
 set row_n [expr {$n_half + 5.1}]       ;# pull-down row
 set row_p [expr {$row_n + $n_half + $p_half + 3.0}]
@@ -395,15 +395,15 @@ set right_p $x
 set right [expr {min($right_p, $right_n) - 1.2}]
 
 # Finger width and count of each group's pull-ups and pull-downs
-# Widths follow the schematic's, in fingers of up to 2.8 um. The pull-downs keep only 0.68 V
-# of drive at cold, and narrower fingers lost enough current to slow the MSB plate's fall.
+# Widths follow the schematic's. The pull-downs keep only 0.68 V of drive at cold, where a
+# finger's current falls with its width, so each is drawn as the schematic's single finger.
 set sizes {
     6 {1.0 1 1.4 1}
     5 {1.0 1 1.4 1}
     4 {1.9 1 2.8 1}
-    3 {1.8 2 2.6 2}
-    2 {2.1 3 2.275 4}
-    1 {2.25 4 2.6 5}
+    3 {1.8 2 5.2 1}
+    2 {2.1 3 9.1 1}
+    1 {2.25 4 13 1}
 }
 foreach {k size} $sizes {
     lassign $size wp nfp wn nfn
