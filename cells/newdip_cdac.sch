@@ -12,7 +12,9 @@ T {MPDp1 to MPDn6: pull-ups,
 MSB plate to 63% in 0.41 ns at cold} -6000 -80 0 0 0.2 0.2 {}
 T {MNDp1 to MNDn6: pull-downs, wide
 because vrefn leaves 0.68 V
-of drive at cold} -6000 160 0 0 0.2 0.2 {}
+of drive at cold, drawn as one
+finger, since narrow fingers
+lose current there} -6000 160 0 0 0.2 0.2 {}
 T {Cp1_1 to Cp1_16: element 1, 16 units of Cu = 15 fF,
 own mismatch draw each} -5570 -460 0 0 0.2 0.2 {}
 T {Cp2_1 to Cp2_8: element 2, 8 units of Cu = 15 fF,

@@ -329,9 +329,10 @@ set array_y2 [expr {[row 4] + 2.155}]
 wire m6 [expr {$array_x1 - 1.49}] [expr {$array_y1 - 1.49}] [expr {$array_x2 + 1.49}] [expr {$array_y2 + 1.49}]
 pin topp m6 [expr {($array_x1 + $array_x2) / 2.0}] [expr {($array_y1 + $array_y2) / 2.0}]
 
-# Shield on vss in Metal5 between the units and around them
-# The sheet over a gap couples to the shield instead of to the next unit's bottom plate or
-# to the Metal4 lines below, which would tie each group's share to its place in the array.
+# Shield on vss in Metal5 between the rows and around the array
+# The sheet over a row gap couples to the shield instead of to the Metal4 lines below,
+# which would tie each group's share of the fringe to its place in the array. The outer
+# shield keeps the columns' 0.89 um gap at the sides and the rows' 0.25 um at top and bottom.
 set ring_x1 [expr {[column 0] + 2.155}]
 set ring_x2 [expr {[column 9] - 2.155}]
 set ring_y1 [expr {[row 0] + 2.155}]

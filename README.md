@@ -112,7 +112,7 @@ Rows that are not met, and the parts that are not built yet, are listed in `sign
 
 ## Mismatch
 
-In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resistor draws its own mismatch. Copies made with `m` share one draw. The kit scales a MOS device's draw as one device of m times the area, but a cap_cmim's draw by the unit's own area, so m copies of a capacitor keep a single unit's sigma. The matched pairs of the preamp, the latch, the amplifier and the bias, each of the CDAC's 64 unit capacitors and each of the eight unit capacitors that make up the amplifier's two feedback capacitors Cf are therefore separate instances. One copy made with `m` remains, the preamp's tail source (m = 39), which needs no matching. The kit's cparasitic wire loads and the extracted wiring of the drawn switch carry no mismatch.
+In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resistor draws its own mismatch. Copies made with `m` share one draw. The kit scales a MOS device's draw as one device of m times the area, but a cap_cmim's draw by the unit's own area, so m copies of a capacitor keep a single unit's sigma. The matched pairs of the preamp, the latch, the amplifier and the bias, each of the CDAC's 64 unit capacitors and each of the eight unit capacitors that make up the amplifier's two feedback capacitors Cf are therefore separate instances. One copy made with `m` remains, the preamp's tail source (m = 39), which needs no matching. The kit's cparasitic wire loads and the extracted wiring of the drawn switch and CDAC carry no mismatch. The extracted CDAC keeps each unit capacitor as its own instance.
 
 ## CI cost
 
@@ -186,7 +186,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 | Command | What it does |
 |---|---|
 | `make stage` | Runs the stage bench at the typical corner and prints its figures |
-| `make layout` | Draws the bootstrapped switch in Magic and writes its GDS to `build/layout/` |
+| `make layout` | Draws the bootstrapped switch and the CDAC in Magic and writes their GDS to `build/layout/` |
 | `make check` | Builds the netlists, the d_cosim model and the stage levels, and runs the pytest cases, the logic benches and the schematic check |
 | `make schematic-check` | Compares each cell's netlist with its reference in `tests/cases/netlists/`: port order, device names, models and sizes, and topology through netgen |
 | `make bench BENCH=loop CORNER=slow` | Runs one bench at one corner |
@@ -207,7 +207,7 @@ CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and
 | Folder | Contents |
 |---|---|
 | `cells/` | The six leaf cells as wired xschem schematics, with the reason for each size beside the device, and a symbol for each whose pin order is the `.subckt` port order |
-| `layout/` | The Magic Tcl script that draws the bootstrapped switch, described in `doc/layout.md` |
+| `layout/` | The Magic Tcl scripts that draw the bootstrapped switch and the CDAC, described in `doc/layout.md` and `doc/cdac_layout.md` |
 | `spice/` | The hand-written top level `newdip_stage` |
 | `rtl/` | The logic in SystemVerilog and the d_cosim wrapper |
 | `flow/` | The OpenROAD flow of the logic, its constraints and its command bench, described in `doc/flow.md` |

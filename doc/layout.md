@@ -102,6 +102,6 @@ The control chain is sized for these loads on the edges that set the segment del
 | fast | 0.1002 V | 0.0841 V | 101.23 | 509 |
 | Limit or goal | 0.1 V or less | 0.1 V or less | 64 dB or more | below 2500, the goal |
 
-The worst extracted device is a half of MBT at every corner, gate to source, at the fall of sample. sample_bar overshoots vdd by about 40 mV as it rises, while boost_top, still falling, pulls base_top through CBT 30 to 40 mV below vss. The segments open before en rises 2.5 ns after the fall of sample at every corner. The schematic, which has none of the wiring, opens them 537 ps after the top switches at cold and 251 ps at fast, still after the top switches, with 97.22 and 103.32 dB of held-output SFDR, from `signoff sim signoff/newdip.toml sampler --corner cold --schematic --samples 0 -j 1` and the same at fast. The held-output SFDR row still counts as met on the schematic and stands in `signoff/pending`, because the sampler bench also loads the switch with `newdip_cdac`, which has no layout yet.
+The worst extracted device is a half of MBT at every corner, gate to source, at the fall of sample. sample_bar overshoots vdd by about 40 mV as it rises, while boost_top, still falling, pulls base_top through CBT 30 to 40 mV below vss. The segments open before en rises 2.5 ns after the fall of sample at every corner. The schematic, which has none of the wiring, opens them 537 ps after the top switches at cold and 251 ps at fast, still after the top switches, with 97.22 and 103.32 dB of held-output SFDR, from `signoff sim signoff/newdip.toml sampler --corner cold --schematic --samples 0 -j 1` and the same at fast. The sampler bench also loads the switch with `newdip_cdac`, which is now drawn too, as `doc/cdac_layout.md` describes, so the held-output SFDR row is judged on both drawn blocks.
 
 The schematic exceeds the overstress limit at every corner, by 0.2 mV at fast and by 24 mV at cold. Without the wiring its control edges are faster and its gate drive is higher, so at the fall of sample MBT pulls base_top down faster than gate_top follows, which puts up to 1.307 V on MIT from gate to drain at typ, and at cold MOT pulls pulldown_top down before gate_top, which puts 1.204 V on MRT from drain to source. The row is judged on the extracted switch, which meets it at every corner, and this stands open.
