@@ -72,6 +72,8 @@ The figures below are extracted for the switch and the CDAC, with every other bl
 |---|---|---|---|---|---|
 | sampler, cold | sfdr_db | 95.32 | 96.32 | `signoff sim signoff/bootstrap.toml sampler --corner cold --samples 0 -j 1` | 309 s |
 | sampler, slow | sfdr_db | 95.30 | 96.52 | `signoff sim signoff/bootstrap.toml sampler --corner slow --samples 0 -j 1` | 296 s |
+| sampler, typ | sfdr_db | 100.86 | 101.23 | `signoff sim signoff/bootstrap.toml sampler --corner typ --samples 0 -j 1` | 296 s |
+| sampler, fast | sfdr_db | 100.99 | 106.12 | `signoff sim signoff/bootstrap.toml sampler --corner fast --samples 0 -j 1` | 295 s |
 | thresholds, slow | residue_max_v | 0.374 | 0.3875 | `signoff sim signoff/newdip.toml thresholds --corner slow --samples 0 -j 1` | 87 s |
 | thresholds, slow | attenuation | 0.608 | 0.606 | the same run | |
 | thresholds, slow | msb_fall_ns, msb_rise_ns | 0.48, 0.44 | 0.63, 0.55 | the same run | |
