@@ -22,7 +22,7 @@ The drawn cell is 109.1 um wide and 57.9 um high. The p half lies left of the ve
 
 The drivers sit under the array, from the centre line out the inverter and then groups 6 to 1, each group's pull-up pair above its pull-down pair. The pull-down row's gates come up and the pull-up row's gates come down into the gate channel between them, and each row takes its sources and drains away from that channel, so no gate wire runs beside a source or drain wire. A pull-down's drain reaches its group's bus on a metal 4 trunk in a gap between the array's columns.
 
-The pull-downs keep only about 0.68 V of gate drive above vrefn at the slow and cold corners, where a finger's current falls with its width. A 13 um stack of the group 1 pull-down carries 132 uA at cold as one finger, 104 uA as two, 77 uA as five and 62 uA as ten, from `signoff sim benches/review/review.toml cdac_pulldown --corner cold --samples 0 -j 1`. Each pull-down is therefore drawn as the schematic's single finger, 13 um tall for group 1, which sets the height of the pull-down row. The design failure note on the drawn MSB plate's fall gives the steps that led there.
+The pull-downs keep only about 0.68 V of gate drive above vrefn at the slow and cold corners, where a finger's current falls with its width. With its drain at 0.65 V, a 13 um stack of the group 1 pull-down carries 132 uA at cold as one finger, 104 uA as two, 77 uA as five and 62 uA as ten, from `signoff sim benches/review/review.toml cdac_pulldown --corner cold --samples 0 -j 1`. Each pull-down is therefore drawn as the schematic's single finger, 13 um tall for group 1, which sets the height of the pull-down row. The design failure note on the drawn MSB plate's fall gives the steps that led there.
 
 ## Array
 
@@ -39,7 +39,7 @@ Each group is point-symmetric about the centre of the array, so a linear gradien
 
 A unit's bottom plate leaves through a Via4 in its lower margin to a metal 4 line that runs down to the group's bus. In each column every group has one line, at an offset from the column's centre that belongs to the group, so no two groups' lines meet. The top plates are joined by one TopMetal1 sheet over the 32 units of a half.
 
-The dummies have both plates on vss, which the LVS check drops as shorted devices. Their bottom plates are joined in Metal5 across the gaps of the ring and their top plates by a TopMetal1 ring, with a TopVia1 in each gap. The ring stands 6.7 um from the array instead of one pitch, so that the top-plate sheet can reach 1.49 um past the outer units, as far as it reaches past the inner ones, and still keep the 1.64 um TopMetal1 space. A Metal5 shield on vss fills each row gap, 0.25 um from the plates, and the space between the array and the ring, so no metal 4 line is open to the sheet. Without these the top-plate fringe weighted the groups by their place in the array, as the design failure note on the top-plate fringe describes.
+The dummies have both plates on vss, which the LVS check drops as shorted devices. Their bottom plates are joined in Metal5 across the gaps of the ring and their top plates by a TopMetal1 ring, with a TopVia1 in each gap. The dummies next to the array stand 6.7 um from the outer units, centre to centre, instead of one pitch, so that the top-plate sheet can reach 1.49 um past the outer units, as far as it reaches past the inner ones, and still keep the 1.64 um TopMetal1 space. A Metal5 shield on vss fills each row gap, 0.25 um from the plates, and the space between the array and the ring, so the metal 4 lines see the sheet only through the 0.25 um slots beside the shield. The column gaps, which no line crosses, stay open. Without these the top-plate fringe weighted the groups by their place in the array, as the design failure note on the top-plate fringe describes.
 
 ## Results
 
