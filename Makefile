@@ -8,12 +8,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematic-check levels layout test check bench stage signoff crossings clean review-dr2 review-dr4 review-dr9 review-dr12 flow flow-loads flow-reference
+.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 review-dac-late flow flow-loads flow-reference
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlist cosim levels bench-netlist
+all: netlist cosim levels bench-netlist synth
 
 netlist: $(NETLISTS)
 
@@ -44,10 +44,10 @@ schematic-check: netlist
 	$(PYTHON) scripts/check_netlists.py $(CELLS)
 
 # Logic sources
-RTL := rtl/newdip_sar.sv rtl/newdip_dpcsn.sv rtl/newdip_lfsr.sv rtl/newdip_clock_gate.sv
+RTL := rtl/newdip_sar.sv rtl/newdip_dpcsn.sv rtl/newdip_dac_select.sv rtl/newdip_lfsr.sv rtl/newdip_clock_gate.sv
 COSIM := build/cosim/newdip_cosim.so
 
-.PHONY: cosim logic-bench
+.PHONY: cosim logic-bench synth
 cosim: $(COSIM)
 
 # Build the Verilator model for d_cosim
@@ -60,24 +60,67 @@ $(COSIM): rtl/newdip_cosim.sv $(RTL) rtl/newdip.vlt
 	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv build/cosim/.so $@
 
+# Synthesise the logic into the kit's standard cells
+# The DAC path check runs on every make synth, so a netlist that fails it is never taken as done.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SYNTH := build/synth/newdip_sar.v
+GATES := build/synth/newdip_logic_gates.spice
+
+synth: $(GATES)
+	$(PYTHON) scripts/check_dac_path.py $(SYNTH) $(LIBERTY)
+
+$(SYNTH): scripts/synth.tcl $(RTL)
+	@mkdir -p build/synth
+	@rm -f $@
+	@echo "synth: synthesising newdip_sar into sg13g2_stdcell"
+	LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c scripts/synth.tcl \
+	  || { tail -20 build/synth/yosys.log; echo "synth: Yosys failed"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "synth: Yosys wrote no netlist"; exit 1; }
+	@echo "synth: $$(grep -c '^ *sg13g2_' $@) kit cells in $@"
+
+# Write the gate-level SPICE subcircuit newdip_logic
+$(GATES): $(SYNTH) scripts/make_gate_spice.py newdip/gates.py
+	$(PYTHON) scripts/make_gate_spice.py $(SYNTH) $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
 # Run the Icarus benches of the logic
 logic-bench:
 	@mkdir -p build/logic
 	@echo "logic: compiling the DPCSN bench"
-	@iverilog -g2012 -o build/logic/dpcsn.vvp tb/dpcsn_tb.sv rtl/newdip_dpcsn.sv
+	@iverilog -g2012 -o build/logic/dpcsn.vvp tb/dpcsn_tb.sv rtl/newdip_dpcsn.sv rtl/newdip_dac_select.sv
 	@echo "logic: compiling the sequencer bench"
 	@iverilog -g2012 -o build/logic/sar.vvp tb/sar_tb.sv $(RTL)
 	@vvp -n build/logic/dpcsn.vvp | grep -v '\$$finish'
 	@vvp -n build/logic/sar.vvp | grep -v '\$$finish'
 
+# Compare the synthesised logic with the RTL in Icarus
+# Icarus cannot read the timing checks of the kit's Verilog models, so a copy drops them,
+# and with them the delayed inputs that they drive, and the cells run without delay.
+GATE_MODELS := $(STDCELL)/verilog
+
+.PHONY: gate-bench
+gate-bench: $(SYNTH)
+	@mkdir -p build/logic
+	@echo "logic: compiling the gate-level bench"
+	@sed 's/^module newdip_sar(/module newdip_sar_gates(/' $(SYNTH) > build/logic/newdip_sar_gates.v
+	@sed -e '/^\s*specify/,/^\s*endspecify/d' -e 's/\bdelayed_//g' $(GATE_MODELS)/sg13g2_stdcell.v \
+	  > build/logic/sg13g2_stdcell_untimed.v
+	@iverilog -g2012 -o build/logic/gates.vvp tb/gates_tb.sv $(RTL) build/logic/newdip_sar_gates.v \
+	  build/logic/sg13g2_stdcell_untimed.v $(GATE_MODELS)/sg13g2_udp.v
+	@vvp -n build/logic/gates.vvp | grep -v '\$$finish' | tee build/logic/gates.log
+	@grep -q '^gate_mismatches = 0$$' build/logic/gates.log
+
 # Stage and threshold bench input levels
-levels: tests/cases/stage_levels.inc tests/cases/threshold_levels.inc
+levels: tests/cases/stage_levels.inc tests/cases/threshold_levels.inc tests/cases/first_run_levels.inc
 
 tests/cases/stage_levels.inc: newdip/levels.py scripts/make_stage_levels.py
 	$(PYTHON) scripts/make_stage_levels.py $@
 
 tests/cases/threshold_levels.inc: newdip/levels.py scripts/make_stage_levels.py
 	$(PYTHON) scripts/make_stage_levels.py $@ --thresholds
+
+tests/cases/first_run_levels.inc: newdip/levels.py scripts/make_stage_levels.py
+	$(PYTHON) scripts/make_stage_levels.py $@ --first-run
 
 # Draw the bootstrapped switch and the CDAC in Magic and write their GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -97,20 +140,41 @@ build/layout/%.gds: layout/%.tcl
 doc/plots/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
 
+# Timing diagram of one conversion, from the RTL in Icarus
+doc/plots/conversion_timing.png: tb/timing_tb.sv $(RTL) scripts/plot_timing.py
+	$(PYTHON) scripts/plot_timing.py $@
+
 # Measurement and model tests
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Build everything and run the project's own tests
-check: all layout test logic-bench schematic-check
+check: all layout test logic-bench gate-bench schematic-check
 
 # Run one bench at one corner, as in make bench BENCH=loop CORNER=slow
 bench: all
 	@test -n "$(BENCH)" || { echo "set BENCH, for example make bench BENCH=loop"; exit 1; }
 	signoff sim signoff/newdip.toml $(BENCH) --corner $(CORNER) -j 1
 
-# Run the stage bench at the typical corner
+# Convert ten levels at the typical corner, printing each conversion as it is simulated
+# signoff prints a bench's figures only when it ends, so the run log is followed meanwhile.
+FIRST_RUN := build/first_run
+FIRST_RUN_LOG := $(FIRST_RUN)/spec/first_run/typ
+
 stage: all
+	@rm -rf $(FIRST_RUN) $(FIRST_RUN).log && mkdir -p build
+	@echo "stage: converting ten levels at the typical corner, about 2 minutes"
+	@signoff sim benches/first.toml first_run --corner typ --samples 0 -j 1 --out $(FIRST_RUN) \
+	  > $(FIRST_RUN).log 2>&1 & pid=$$!; \
+	  until [ -f $(FIRST_RUN_LOG)/run.log ] || ! kill -0 $$pid 2> /dev/null; do sleep 1; done; \
+	  [ -f $(FIRST_RUN_LOG)/run.log ] && tail --pid=$$pid -n +1 -F $(FIRST_RUN_LOG)/run.log 2> /dev/null | grep --line-buffered '^first run:'; \
+	  wait $$pid; status=$$?; \
+	  cat $(FIRST_RUN_LOG)/post.log 2> /dev/null; cat $(FIRST_RUN).log; exit $$status
+	@cp $(FIRST_RUN_LOG)/first_run_transfer.png $(FIRST_RUN)/
+	@echo "stage: residue plot in $(FIRST_RUN)/first_run_transfer.png"
+
+# Run the 64-level stage bench at the typical corner, the bench of the CI rows
+stage-levels: all
 	signoff sim signoff/newdip.toml stage --corner typ -j 1
 
 # Run the crossed corners one at a time and write their table
@@ -164,9 +228,41 @@ review-dr9: all
 	signoff sim $(REVIEW) threshold_sweep --corner slow --at slice=$(DR9_SLICES) --samples 0 -j 2 --out $(DR9_OUT)
 	$(PYTHON) benches/review/threshold_sweep_compare.py --runs $(DR9_OUT) slow
 
+# Hold the clock gate open in power-down (DR3)
+# A copy of the gate-level logic with the gate's enable tied to vddd runs the powerdown bench,
+# so the clock reaches every flip-flop while they are held in reset. Its current less the
+# powerdown row's is what the gate saves.
+DR3 := build/review/dr3
+DR3_OUT ?= build/signoff/review.sim.powerdown_gate_open
+
+review-dr3: all
+	@mkdir -p $(DR3)
+	@echo "review-dr3: tying the clock gate's enable to vddd"
+	{ echo "* Generated by make review-dr3 from $(GATES), clock gate held open"; \
+	  sed -e '/ sg13g2_lgcp_1$$/ s/^\(\S* \S* \S*\) \S*/\1 vddd/' $(GATES); } > $(DR3)/newdip_logic_gate_open.spice
+	@grep -q ' vddd vddd vss sg13g2_lgcp_1$$' $(DR3)/newdip_logic_gate_open.spice \
+	  || { echo "review-dr3: no clock gate found to hold open"; exit 1; }
+	sed 's#build/synth/newdip_logic_gates.spice#$(DR3)/newdip_logic_gate_open.spice#' spice/newdip_stage_gates.spice \
+	  > $(DR3)/newdip_stage_gate_open.spice
+	sed -e '1s/$$/, clock gate held open (generated by make review-dr3)/' \
+	  -e 's#spice/newdip_stage_gates.spice#$(DR3)/newdip_stage_gate_open.spice#' benches/powerdown.sp > $(DR3)/powerdown_gate_open.sp
+	signoff sim $(REVIEW) powerdown_gate_open --corner fast --at temp=100 --samples 0 -j 1 --out $(DR3_OUT)
+
 # Release power-down on a rising clock edge (DR12)
 review-dr12: all
 	signoff sim $(REVIEW) wakeup --corner $(REVIEW_CORNERS) --at release_ns=202.5 -j 4
+
+# Convert the threshold levels with the DAC bits held back at slow and cold (DR9)
+# The routed logic reaches the DAC pins later after its clock than it reaches comp_clk,
+# by about 0.8 ns at slow (doc/flow.md), while the d_cosim model delays every output alike.
+DAC_LATE_NS ?= 0.8
+
+review-dac-late: all
+	@mkdir -p build/review
+	sed -e '/^\.include "$$ROOT\/benches\/supplies.inc"/a .param dac_late_ns = $(DAC_LATE_NS)' \
+	  benches/thresholds.sp > build/review/thresholds_late_dac.sp
+	@grep -q '^.param dac_late_ns' build/review/thresholds_late_dac.sp || { echo "review-dac-late: no include to follow"; exit 1; }
+	signoff sim $(REVIEW) thresholds_late_dac --corner slow,cold -j 2
 
 # Run the logic through the kit's OpenROAD flow and time it
 FLOW_OUT ?= build/flow
