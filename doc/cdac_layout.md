@@ -70,22 +70,24 @@ The figures below are extracted for the switch and the CDAC, with every other bl
 
 | Bench and corner | Figure | Schematic CDAC | Drawn CDAC | Run | CPU time |
 |---|---|---|---|---|---|
-| sampler, cold | sfdr_db | 95.32 | 96.32 | `signoff sim signoff/bootstrap.toml sampler --corner cold --samples 0 -j 1` | 309 s |
+| sampler, cold | sfdr_db | 95.32 | 96.32 | `signoff sim signoff/bootstrap.toml sampler --corner cold --samples 0 -j 1` | 279 s |
 | sampler, slow | sfdr_db | 95.30 | 96.52 | `signoff sim signoff/bootstrap.toml sampler --corner slow --samples 0 -j 1` | 296 s |
 | sampler, typ | sfdr_db | 100.86 | 101.23 | `signoff sim signoff/bootstrap.toml sampler --corner typ --samples 0 -j 1` | 296 s |
 | sampler, fast | sfdr_db | 100.99 | 106.12 | `signoff sim signoff/bootstrap.toml sampler --corner fast --samples 0 -j 1` | 295 s |
-| thresholds, slow | residue_max_v | 0.374 | 0.3875 | `signoff sim signoff/newdip.toml thresholds --corner slow --samples 0 -j 1` | 87 s |
+| thresholds, slow | residue_max_v | 0.374 | 0.3875 | `signoff sim signoff/newdip.toml thresholds --corner slow --samples 0 -j 1` | 79 s |
 | thresholds, slow | attenuation | 0.608 | 0.606 | the same run | |
 | thresholds, slow | msb_fall_ns, msb_rise_ns | 0.48, 0.44 | 0.63, 0.55 | the same run | |
 | thresholds, slow | strobe_settling_lsb | 0.015 | 0.038 | the same run | |
-| thresholds, cold | residue_max_v | 0.375 | 0.3886 | `signoff sim signoff/newdip.toml thresholds --corner cold --samples 0 -j 1` | 86 s |
+| thresholds, cold | residue_max_v | 0.375 | 0.3886 | `signoff sim signoff/newdip.toml thresholds --corner cold --samples 0 -j 1` | 80 s |
 | thresholds, cold | msb_fall_ns, msb_rise_ns | 0.71, 0.41 | 0.93, 0.53 | the same run | |
 | thresholds, cold | strobe_settling_lsb | 0.031 | 0.107 | the same run | |
-| stage, cold | residue_max_v | 0.312 | 0.3244 | `signoff sim signoff/newdip.toml stage --corner cold --samples 0 -j 1` | 589 s |
+| stage, cold | residue_max_v | 0.312 | 0.3244 | `signoff sim signoff/newdip.toml stage --corner cold --samples 0 -j 1` | 535 s |
 | stage, cold | error_lsb | 0.012 | 0.157 | the same run | |
 | stage, cold | gain_error_pct | 0.167 | 3.425 | the same run | |
+| loop, fast | pm_deg, cm_pm_deg | 74.4, 62.3 | 74.4, 62.3 | `signoff sim signoff/newdip.toml loop --corner fast --samples 0 -j 1` | 52 s |
+| overstress, fast | overstress_v | 0.084 | 0.0841 | `signoff sim signoff/newdip.toml overstress --corner fast --samples 0 -j 1` | 109 s |
 
-The schematic CDAC's MSB times and settling come from the design failure note on the MSB driver at cold. The held-output SFDR row of `signoff/bootstrap.toml` is now judged on the drawn switch and the drawn CDAC.
+The schematic CDAC's MSB times and settling come from the design failure note on the MSB driver at cold. The CPU times are those of single runs on a shared machine. With the schematic CDAC the same runs took 241 s for the sampler at cold, 75 s for the thresholds at cold and 461 s for the stage at cold, as the README's simulator settings give, so the extracted CDAC adds about 7 to 16% to each. The held-output SFDR row of `signoff/bootstrap.toml` is now judged on the drawn switch and the drawn CDAC.
 
 The drawn units carry about 0.6 fF each from bottom to top plate outside the MIM, through the top-plate sheet over the bottom plate's margin and the gaps, 19.1 fF on the 480 fF of a half, or 4% more than the schematic's units. The amplifier's feedback capacitors are still the schematic's units, so the residue gain rises, and the stretch row on the residue gain error, 3% or less, is missed at cold with 3.425%. The other groups' couplings differ from group 1's by up to 0.05 fF per unit, which gives the weight errors above, up to 0.10 LSB. The reconstruction error at cold rose to 0.157 LSB, of the size of those weight errors and within its limit of 1 LSB. Both stand open until the feedback capacitors are drawn from the same unit under the same sheet.
 
