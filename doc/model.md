@@ -40,7 +40,7 @@ The model leaves out mismatch, since the sndr row is judged without it. Its CDAC
 
 ## Figures at each corner
 
-Each column comes from `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/rebased_model_CORNER`, with the extracted switch and every other block as schematic.
+Each column comes from `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/rebased2_model_CORNER`, with the extracted switch and every other block as schematic.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
@@ -64,16 +64,16 @@ The amplifier's input-referred noise is 211 to 244 uV against the plan's budget 
 
 `benches/stage_bench.py` is the command of the `stage` bench. It runs the 64-level deck of `benches/stage.sp` with the d_cosim logic, prints every figure that `benches/stage_post.py` prints and draws `stage_error.png`, then runs the amplifier fixture at the same corner. The model then converts the same input levels with the same dither signs, noise off since the transient has none, and makes its own codes. `model_rms_mv` is the rms difference of the two residues over the 64 levels, and the bench also prints the worst difference, the number of codes that differ and the number of dither signs that differ from the transistor run's applied step where no end flip can hide it. The bench fails if any sign differs.
 
-Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/rebased_stage_CORNER`, with the extracted switch and every other block as schematic.
+Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/rebased2_stage_CORNER`, with the extracted switch and every other block as schematic.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
 | Model against transistors, rms (mV), `model_rms_mv` | 0.047 | 0.080 | 0.049 | 0.146 |
-| Largest difference (mV) | 0.107 | 0.151 | 0.102 | 0.279 |
+| Largest difference (mV) | 0.101 | 0.153 | 0.105 | 0.277 |
 | Codes that differ | 0 | 0 | 0 | 0 |
 | Dither signs that differ | 0 | 0 | 0 | 0 |
 | Residue range (V) | 0.3122 | 0.3114 | 0.3121 | 0.3124 |
-| Reconstruction error (LSB) | 0.0089 | 0.0170 | 0.0120 | 0.0192 |
+| Reconstruction error (LSB) | 0.0083 | 0.0162 | 0.0122 | 0.0197 |
 | Residue gain error (%) | 0.099 | 0.390 | 0.167 | 0.076 |
 | Hold step (mV) | 0.007 | 0.013 | 0.023 | 0.005 |
 | First code 31 (mV) | 476.56 | 476.56 | 476.56 | 476.56 |
@@ -86,17 +86,17 @@ Each fixture is a single-thread ngspice run. The fixture times, in CPU seconds, 
 
 | Run | typ | slow | cold | fast |
 |---|---|---|---|---|
-| Amplifier fixture | 38.2 | 36.6 | 44.0 | 41.2 |
-| Sampler fixture | 65.5 | 65.4 | 69.8 | 70.2 |
-| Sampler noise fixture | 1.3 | 1.7 | 2.2 | 1.3 |
-| Amplifier noise fixture | 0.6 | 0.8 | 0.6 | 0.7 |
-| Comparator fixture | 8.4 | 8.6 | 8.8 | 9.1 |
-| Whole model bench | 116.3 | 115.3 | 127.7 | 125.0 |
-| Stage deck | 495.8 | 502.9 | 528.7 | 510.9 |
-| Amplifier fixture in the stage bench | 40.8 | 38.9 | 39.3 | 39.4 |
-| Whole stage bench | 540.2 | 545.5 | 571.3 | 554.0 |
+| Amplifier fixture | 35.8 | 35.1 | 39.1 | 35.6 |
+| Sampler fixture | 64.2 | 64.4 | 62.9 | 62.9 |
+| Sampler noise fixture | 1.2 | 1.6 | 1.9 | 1.3 |
+| Amplifier noise fixture | 0.6 | 0.7 | 0.6 | 0.7 |
+| Comparator fixture | 8.3 | 8.0 | 8.3 | 9.2 |
+| Whole model bench | 112.8 | 112.3 | 115.0 | 112.2 |
+| Stage deck | 466.1 | 440.7 | 456.6 | 447.7 |
+| Amplifier fixture in the stage bench | 36.8 | 31.7 | 36.9 | 33.8 |
+| Whole stage bench | 506.7 | 475.5 | 496.4 | 484.3 |
 
-The model bench costs 1.9 to 2.1 CPU-minutes a corner, 8.1 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is more than half of it. The stage bench adds the amplifier fixture, 39 to 41 s a corner. Against the 147 CPU-minutes of the last clean-clone CI run this adds about 19 CPU-minutes, to about 166 of the 180-minute budget, before the logic's flow bench is counted.
+The model bench costs about 1.9 CPU-minutes a corner, 7.5 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is more than half of it. The stage bench adds the amplifier fixture, 32 to 37 s a corner. Earlier runs of the same benches on this machine took up to 133 s for the model bench and 48 s for the amplifier fixture, so the times move by some 15% with the machine's load. Against the 147 CPU-minutes of the last clean-clone CI run the model adds about 17 CPU-minutes, or 20 at the higher times, before the logic's flow bench is counted.
 
 ## Tests
 
@@ -116,7 +116,7 @@ The record, `tests/cases/stage_residues_typ.txt`, holds the 64 measured conversi
 
 ## Planted fault
 
-`tests/faults/resamp_feedback_two_units.patch` builds each feedback capacitor Cf of `newdip_resamp` from two units of Cu in place of four. The residue gain becomes 16, and the dithered residue, up to 1.5 LSB, reaches 0.75 V against the back-end's +-0.5 V. On a copy of the project with the patch applied and `make -s netlist` run, `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/fault_CORNER` gave these figures, against the 56 dB row.
+`tests/faults/resamp_feedback_two_units.patch` builds each feedback capacitor Cf of `newdip_resamp` from two units of Cu in place of four. The residue gain becomes 16, and the dithered residue, up to 1.5 LSB, reaches 0.75 V against the back-end's +-0.5 V. On a copy of the project with the patch applied and `make -s netlist` run, `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/fault2_CORNER` gave these figures, against the 56 dB row.
 
 | Figure | typ | slow |
 |---|---|---|
