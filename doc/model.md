@@ -22,7 +22,7 @@ The SNDR comes from 4096 samples of a full-scale sine at 2007/4096 of fs, taken 
 
 ## Where each parameter comes from
 
-`benches/model_bench.py` is the command of the `model` bench. It simulates five fixtures through the corner's header and cells, prints every parameter it takes, and then runs the model. The switch is the drawn one with its extracted capacitance, and every other block is its schematic.
+`benches/model_bench.py` is the command of the `model` bench. It simulates five fixtures through the corner's header and cells, prints every parameter it takes, and then runs the model. The switch and the CDAC are drawn, each with its extracted capacitance, and every other block is its schematic.
 
 | Parameter | Fixture | How |
 |---|---|---|
@@ -40,31 +40,31 @@ The model leaves out mismatch, since the sndr row is judged without it. Its CDAC
 
 ## Figures at each corner
 
-Each column comes from `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/rebased2_model_CORNER`, with the extracted switch and every other block as schematic.
+Each column comes from `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/drawn_model_CORNER`, with the drawn switch and CDAC, each with its extracted capacitance, and every other block as schematic. With the CDAC as schematic the same bench gave 59.31, 59.04, 59.66 and 59.15 dB, with gains at 50 ns of 7.991, 7.967, 7.986 and 7.990 (`--out /work/runs/model/rebased2_model_CORNER`).
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
-| SNDR after calibration (dB), `sndr_db` | 59.31 | 59.04 | 59.66 | 59.15 |
-| SNDR with the true gain (dB) | 59.31 | 59.04 | 59.66 | 59.15 |
-| Gain estimate error (%) | 0.0125 | 0.0112 | 0.0088 | 0.0074 |
-| Gain at 50 ns | 7.9910 | 7.9669 | 7.9862 | 7.9903 |
-| Gain after 150 ns | 7.9891 | 7.9636 | 7.9882 | 7.9877 |
-| Settling time constant (ns) | 3.59 | 5.57 | 6.43 | 2.16 |
-| Output offset (mV) | -0.004 | -0.033 | -0.033 | 0.010 |
-| Largest held harmonic (dBc) | -101.9 | -95.2 | -97.2 | -101.2 |
-| kT/C noise (uV rms) | 138.1 | 147.8 | 126.0 | 138.1 |
-| Amplifier noise (uV rms) | 229.3 | 243.8 | 211.4 | 239.5 |
+| SNDR after calibration (dB), `sndr_db` | 59.52 | 59.10 | 59.83 | 59.46 |
+| SNDR with the true gain (dB) | 59.52 | 59.10 | 59.83 | 59.45 |
+| Gain estimate error (%) | 0.0088 | 0.0126 | 0.0117 | 0.0074 |
+| Gain at 50 ns | 8.3012 | 8.2467 | 8.2671 | 8.3340 |
+| Gain after 150 ns | 8.2986 | 8.2434 | 8.2702 | 8.3313 |
+| Settling time constant (ns) | 3.77 | 5.83 | 6.66 | 2.26 |
+| Output offset (mV) | 0.051 | 0.023 | 0.026 | 0.074 |
+| Largest held harmonic (dBc) | -100.2 | -96.1 | -97.2 | -104.3 |
+| kT/C noise (uV rms) | 137.3 | 146.9 | 125.2 | 137.4 |
+| Amplifier noise (uV rms) | 224.1 | 238.8 | 207.4 | 233.0 |
 | Comparator offset (mV, preamp input) | 0.0000 | 0.0000 | 0.0000 | 0.0002 |
 
-Every corner meets the 56 dB row and the 59 dB stretch row, slow by 0.04 dB. The gain after 150 ns lies a little below the gain at 50 ns at three corners, which a first-order model cannot hold, so the model takes the measured gain at 50 ns and the fitted tau. With the comparator offset at nominal the ramps change their decision at the same 0.1 mV step both ways, so that offset is below the ramp's resolution.
+Every corner meets the 56 dB row and the 59 dB stretch row, slow by 0.10 dB. The gain after 150 ns lies a little below the gain at 50 ns at typ, slow and fast, which a first-order model cannot hold, so the model takes the measured gain at 50 ns and the fitted tau. With the comparator offset at nominal the ramps change their decision at the same 0.1 mV step both ways, so that offset is below the ramp's resolution.
 
-The amplifier's input-referred noise is 211 to 244 uV against the plan's budget of 150 uV, and larger than the kT/C. With the kT/C and the 282 uV of 10-bit quantization it sets the SNDR near 59 dB. The 56 dB row keeps 3 dB of margin, and the stretch row is met only just at slow.
+The amplifier's input-referred noise is 207 to 239 uV against the plan's budget of 150 uV, and larger than the kT/C. With the kT/C and the 282 uV of 10-bit quantization it sets the SNDR near 59 dB. The 56 dB row keeps 3 dB of margin, and the stretch row is met only just at slow.
 
 ## Agreement with the transistors
 
 `benches/stage_bench.py` is the command of the `stage` bench. It runs the 64-level deck of `benches/stage.sp` with the d_cosim logic, prints every figure that `benches/stage_post.py` prints and draws `stage_error.png`, then runs the amplifier fixture at the same corner. The model then converts the same input levels with the same dither signs, noise off since the transient has none, and makes its own codes. `model_rms_mv` is the rms difference of the two residues over the 64 levels, and the bench also prints the worst difference, the number of codes that differ and the number of dither signs that differ from the transistor run's applied step where no end flip can hide it. The bench fails if any sign differs.
 
-Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/rebased2_stage_CORNER`, with the extracted switch and every other block as schematic.
+Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/rebased2_stage_CORNER`, made before the drawn CDAC, with the extracted switch and every other block as schematic.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
@@ -79,6 +79,8 @@ Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --
 | First code 31 (mV) | 476.56 | 476.56 | 476.56 | 476.56 |
 
 The model meets the 3 mV row at every corner with more than 20 times margin, and it makes the transistors' codes at all 64 levels. The largest difference, 0.28 mV at fast, is 0.035 mV referred to the input, of the same order as the transistors' own reconstruction error in the table.
+
+With the drawn CDAC, `signoff sim signoff/newdip.toml stage --corner typ --out /work/runs/model/drawn_stage_typ` gave a `model_rms_mv` of 0.757 mV, a largest difference of 1.661 mV and no code that differs. The same run gave a residue gain error of 3.867%, which misses the 3% stretch row, and a reconstruction error of 0.160 LSB. That error remains after a fitted gain and offset, and the model, which has no CDAC weight errors, cannot follow it.
 
 ## Cost
 
@@ -96,7 +98,7 @@ Each fixture is a single-thread ngspice run. The fixture times, in CPU seconds, 
 | Amplifier fixture in the stage bench | 36.8 | 31.7 | 36.9 | 33.8 |
 | Whole stage bench | 506.7 | 475.5 | 496.4 | 484.3 |
 
-The model bench costs about 1.9 CPU-minutes a corner, 7.5 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is more than half of it. The stage bench adds the amplifier fixture, 32 to 37 s a corner. Earlier runs of the same benches on this machine took up to 133 s for the model bench and 48 s for the amplifier fixture, so the times move by some 15% with the machine's load. Against the 147 CPU-minutes of the last clean-clone CI run the model adds about 17 CPU-minutes, or 20 at the higher times, before the logic's flow bench is counted.
+The model bench costs about 1.9 CPU-minutes a corner, 7.5 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is more than half of it. The stage bench adds the amplifier fixture, 32 to 37 s a corner. Earlier runs of the same benches on this machine took up to 133 s for the model bench and 48 s for the amplifier fixture, so the times move by some 15% with the machine's load. The model bench with the drawn CDAC took 115 to 118 s a corner. The README puts CI at about 167 CPU-minutes once the power benches run the logic as kit cells, before the model. The model bench, its planted fault and the stage bench's fixture add about 17 CPU-minutes to that, to about 184, which is over the 180-minute budget.
 
 ## Tests
 
