@@ -80,7 +80,16 @@ Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --
 
 The model meets the 3 mV row at every corner with more than 20 times margin, and it makes the transistors' codes at all 64 levels. The largest difference, 0.28 mV at fast, is 0.035 mV referred to the input, of the same order as the transistors' own reconstruction error in the table.
 
-With the drawn CDAC, `signoff sim signoff/newdip.toml stage --corner typ --out /work/runs/model/drawn_stage_typ` gave a `model_rms_mv` of 0.757 mV, a largest difference of 1.661 mV and no code that differs. The same run gave a residue gain error of 3.867%, which misses the 3% stretch row, and a reconstruction error of 0.160 LSB. That error remains after a fitted gain and offset, and the model, which has no CDAC weight errors, cannot follow it.
+With the drawn CDAC, `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/drawn_stage_CORNER` gave these figures at typ and slow. The residue gain error misses the 3% stretch row at both, as `doc/cdac_layout.md` describes.
+
+| Figure | typ | slow |
+|---|---|---|
+| `model_rms_mv` (mV) | 0.757 | 0.701 |
+| Largest difference (mV) | 1.661 | 1.543 |
+| Codes that differ | 0 | 0 |
+| Residue gain error (%) | 3.867 | 3.193 |
+| Reconstruction error (LSB) | 0.160 | 0.157 |
+ That error remains after a fitted gain and offset, and the model, which has no CDAC weight errors, cannot follow it.
 
 ## Cost
 
