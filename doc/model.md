@@ -89,7 +89,8 @@ With the drawn CDAC, `signoff sim signoff/newdip.toml stage --corner CORNER --ou
 | Codes that differ | 0 | 0 |
 | Residue gain error (%) | 3.867 | 3.193 |
 | Reconstruction error (LSB) | 0.160 | 0.157 |
- That error remains after a fitted gain and offset, and the model, which has no CDAC weight errors, cannot follow it.
+
+The reconstruction error remains after a fitted gain and offset, and the model, which has no CDAC weight errors, cannot follow it.
 
 ## Cost
 
