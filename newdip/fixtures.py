@@ -229,10 +229,10 @@ def amplifier_figures(path, conversions, starts):
 
 
 # Sampler fixture: a short coherent record of held samples
-# 12 cycles in 25 samples put the tone at 4.8 MHz, within 2% of the model's 2007/4096 of
+# 8 cycles in 17 samples put the tone at 4.71 MHz, within 4% of the model's 2007/4096 of
 # fs, and put harmonics 2 to 7 each in a bin of its own, clear of the tone and of DC.
-HELD_SAMPLES = 25
-HELD_CYCLES = 12
+HELD_SAMPLES = 17
+HELD_CYCLES = 8
 HELD_SETTLING = 2
 HELD_ORDERS = range(2, 8)
 
@@ -250,10 +250,10 @@ vcmsource cmsource 0 {vcm}
 rcm cmsource vcm 10
 ccm vcm 0 1n
 
-* Full-scale input at 4.8 MHz, 50 ohm a side
-vsignalp signalp 0 sin({vcm} 0.25 4.8meg 0 0 0)
+* Full-scale input, 50 ohm a side
+vsignalp signalp 0 sin({vcm} 0.25 {tone}meg 0 0 0)
 rsignalp signalp vinp 50
-vsignaln signaln 0 sin({vcm} -0.25 4.8meg 0 0 0)
+vsignaln signaln 0 sin({vcm} -0.25 {tone}meg 0 0 0)
 rsignaln signaln vinn 50
 
 * Phase clocks at 10 MS/s, as in the sampler bench
@@ -302,7 +302,9 @@ def run_sampler(folder, head):
     count = HELD_SETTLING + HELD_SAMPLES
     stop = (count - 1) * 100.0 + 26.0
     late = (count - 1) * 100.0 + 14.0
-    text = head + SAMPLER_DECK.replace("{stop}", f"{stop:.1f}").replace("{late}", f"{late:.1f}")
+    tone = 10.0 * HELD_CYCLES / HELD_SAMPLES
+    text = head + (SAMPLER_DECK.replace("{stop}", f"{stop:.1f}").replace("{late}", f"{late:.1f}")
+                   .replace("{tone}", f"{tone:.9f}"))
     cpu = run_ngspice(folder, "sampler", text, outputs=("held_wave.txt",))
     time, (held,) = read_columns(folder / "held_wave.txt", 1)
     instants = (np.arange(HELD_SETTLING, count) * 100.0 + 25.0) * 1e-9

@@ -29,12 +29,12 @@ The SNDR comes from 4096 samples of a full-scale sine at 2007/4096 of fs, taken 
 | Gain at 50 ns, output offset | Amplifier | Forced codes on the real switch, CDAC, preamp, latch in reset, amplifier, bias and back-end. Eight conversions, three to settle from power-on and then remainders of -1.5, -0.75, 0, 0.75 and 1.5 LSB, each on its own code. The five held residues are fitted with a line. |
 | Settling time constant | Amplifier | The last conversion amplifies for 150 ns. A log-linear fit of its approach to the final value, between 30% and 1% of the step and before the back-end's hold, gives tau. The static gain is the gain at 50 ns over 1 - exp(-50 ns / tau). |
 | Top-plate attenuation | Amplifier | The top plates' difference just before R_9 against the remainder. It only refers the comparator's offset to the stage input. |
-| Held harmonics 2 to 7 | Sampler | The sampler bench's switch, CDAC and top-plate load with reltol 1e-4 and a 250 ps step, two settling conversions and 25 held samples of a 4.8 MHz full-scale sine. |
+| Held harmonics 2 to 7 | Sampler | The sampler bench's switch, CDAC and top-plate load with reltol 1e-4 and a 250 ps step, two settling conversions and 17 held samples of a 4.71 MHz full-scale sine. |
 | kT/C noise | Sampler noise | `.noise` of the switch in track, with each boost capacitor held at the voltage the sampler fixture printed late in its last track phase. The top switches' currents are integrated on 1 pF, which gives the charge that the top plates keep when the switches open. Its output noise over its gain at 1 kHz is the input-referred kT/C. |
 | Amplifier noise | Amplifier noise | `.noise` of the amplifier in amplification with the CDAC, preamp, latch and back-end capacitors. Noiseless 1 Gohm ties close both loops at DC. The output noise from 1 kHz to 10 GHz, over the gain at 50 ns, is input-referred. |
 | Comparator offset | Comparator | Preamp and latch on the comparator bench's top-plate source, ramps of 0.1 mV a strobe up and down over +-2 mV, without mismatch. |
 
-The sampler record is short for its cost. 12 cycles in 25 samples put every harmonic from 2 to 7 in a bin of its own, clear of the tone and of DC, and 4.8 MHz lies within 2% of the model's tone at 4.90 MHz. ngspice has no periodic noise analysis, so both noise figures are estimates from `.noise` at an operating point of the phase, not the noise of the clocked circuit. Both fixtures leave KLU for the Sparse solver, since KLU breaks `.noise`. The kit's poly resistors make their kT/C noise in `.noise` on this machine.
+The sampler record is short for its cost. 8 cycles in 17 samples put every harmonic from 2 to 7 in a bin of its own, clear of the tone and of DC, and 4.71 MHz lies within 4% of the model's tone at 4.90 MHz. At slow the 17-sample record gave harmonics within 0.4 dB of the 25-sample record at 4.8 MHz that the fixture first used (-95.75 against -96.12 dBc for the third, the largest), the same SNDR to 0.02 dB (59.08 against 59.10 dB), and took 47.5 s in place of 66.3 s, with `signoff sim signoff/newdip.toml model --corner slow --samples 0 -j 1` before and after the change. ngspice has no periodic noise analysis, so both noise figures are estimates from `.noise` at an operating point of the phase, not the noise of the clocked circuit. Both fixtures leave KLU for the Sparse solver, since KLU breaks `.noise`. The kit's poly resistors make their kT/C noise in `.noise` on this machine.
 
 The model leaves out mismatch, since the sndr row is judged without it. Its CDAC units are exact and its comparator offset is the systematic one alone. It also leaves out the comparator's noise, the amplifier's nonlinearity and slewing, and the back-end's own noise, since the back-end is ideal.
 
