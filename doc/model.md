@@ -34,7 +34,7 @@ The SNDR comes from 4096 samples of a full-scale sine at 2007/4096 of fs, taken 
 | Amplifier noise | Amplifier noise | `.noise` of the amplifier in amplification with the CDAC, preamp, latch and back-end capacitors. Noiseless 1 Gohm ties close both loops at DC. The output noise from 1 kHz to 10 GHz, over the gain at 50 ns, is input-referred. |
 | Comparator offset | Comparator | Preamp and latch on the comparator bench's top-plate source, ramps of 0.1 mV a strobe up and down over +-2 mV, without mismatch. |
 
-The sampler record is short for its cost. 8 cycles in 17 samples put every harmonic from 2 to 7 in a bin of its own, clear of the tone and of DC, and 4.71 MHz lies within 4% of the model's tone at 4.90 MHz. At slow the 17-sample record gave harmonics within 0.4 dB of the 25-sample record at 4.8 MHz that the fixture first used (-95.75 against -96.12 dBc for the third, the largest), the same SNDR to 0.02 dB (59.08 against 59.10 dB), and took 47.5 s in place of 66.3 s, with `signoff sim signoff/newdip.toml model --corner slow --samples 0 -j 1` before and after the change. ngspice has no periodic noise analysis, so both noise figures are estimates from `.noise` at an operating point of the phase, not the noise of the clocked circuit. Both fixtures leave KLU for the Sparse solver, since KLU breaks `.noise`. The kit's poly resistors make their kT/C noise in `.noise` on this machine.
+The sampler record is short for its cost. 8 cycles in 17 samples put every harmonic from 2 to 7 in a bin of its own, clear of the tone and of DC, and 4.71 MHz lies within 4% of the model's tone at 4.90 MHz. At slow the 17-sample record gave harmonics 2 to 5 within 0.4 dB and 6 and 7 within 2.6 dB of the 25-sample record at 4.8 MHz that the fixture first used (-95.75 against -96.12 dBc for the third, the largest), the same SNDR to 0.02 dB (59.08 against 59.10 dB), and took 47.5 s in place of 66.3 s, with `signoff sim signoff/newdip.toml model --corner slow --samples 0 -j 1` before and after the change. ngspice has no periodic noise analysis, so both noise figures are estimates from `.noise` at an operating point of the phase, not the noise of the clocked circuit. Both fixtures leave KLU for the Sparse solver, since KLU breaks `.noise`. The kit's poly resistors make their kT/C noise in `.noise` on this machine.
 
 The model leaves out mismatch, since the sndr row is judged without it. Its CDAC units are exact and its comparator offset is the systematic one alone. It also leaves out the comparator's noise, the amplifier's nonlinearity and slewing, and the back-end's own noise, since the back-end is ideal.
 
