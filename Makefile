@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels model residue-record signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 review-dac-late flow flow-loads flow-reference
+.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels model residue-record signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 review-dac-late flow flow-loads flow-reference datasheet model residue-record
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -143,6 +143,14 @@ doc/plots/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 # Timing diagram of one conversion, from the RTL in Icarus
 doc/plots/conversion_timing.png: tb/timing_tb.sv $(RTL) scripts/plot_timing.py
 	$(PYTHON) scripts/plot_timing.py $@
+
+# Write the datasheet's tables from a whole signoff run in build/signoff
+# RUN names the run, for example RUN="the clean-clone CI run of commit 1234567".
+datasheet:
+	@test -n "$(RUN)" || { echo "set RUN to the run that made build/signoff"; exit 1; }
+	$(PYTHON) scripts/make_datasheet_table.py build/signoff/newdip/spec/values.csv \
+	  build/signoff/bootstrap/spec/values.csv --run "$(RUN)"
+	$(PYTHON) scripts/make_corner_table.py build/signoff/newdip/spec --run "$(RUN)"
 
 # Measurement and model tests
 test:

@@ -211,6 +211,11 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Ic
 | `make flow` | Runs the logic through the kit's OpenROAD flow to detailed routing and times it at slow and fast, as the `flow` bench does |
 | `make flow-reference` | Synthesises the DPCSN and a conventional post-dither adder and prints their decision-to-DAC delays at slow |
 | `make flow-loads` | Measures the gate loads of the logic's analog pins for the flow's constraints |
+| `make model` | Runs the model bench at the typical corner and prints its fixtures' parameters and the SNDR |
+| `make residue-record` | Runs the stage bench at the typical corner and writes the residue record of the model tests to `tests/cases/` |
+| `make review-dac-late` | Converts the threshold levels at slow and cold with the DAC bits 0.8 ns late, as the routed logic drives them |
+| `make datasheet RUN="..."` | Writes the datasheet's tables from the whole signoff run in `build/signoff`, naming it as RUN |
+| `make doc/plots/conversion_timing.png` | Draws the timing diagram of one conversion from the RTL in Icarus |
 
 CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints `signoff/pending`.
 
