@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := newdip_bootstrap newdip_cdac newdip_preamp newdip_strongarm newdip_resamp newdip_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels model residue-record signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 review-dac-late flow flow-loads flow-reference datasheet model residue-record
+.PHONY: all netlist schematic-check levels layout test check bench stage stage-levels model residue-record signoff crossings clean review-dr2 review-dr3 review-dr4 review-dr9 review-dr12 review-dac-late flow flow-loads flow-reference datasheet
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
