@@ -72,6 +72,8 @@ When pd falls, the clock gate opens on the next low phase of clk, and the releas
 
 ![Wake-up](plots/wake.png)
 
+The held residue of each conversion after pd falls at the typical corner, against its settled value, drawn by the wakeup bench in the CI run of the tables above. The valid output rises with the third conversion, whose hold edge comes 307.9 ns after pd falls at every corner, and every residue from the second conversion on lies within 1% of its settled value.
+
 ## Electrical characteristics
 
 Every row holds at the four corners of the table below unless its conditions name fewer. The Source column says which netlists the figures come from.
@@ -93,22 +95,59 @@ The same run gave these figures at each corner. The stage figures come from the 
 
 ## Supply current
 
-«POWER»
+At the typical corner and 10 MS/s the stage draws 1.43 mW from its supplies and references, of which the analog supply vdd takes 1.02 mW and the logic supply vddd 0.40 mW. The power bench runs the logic as its synthesised kit cells at transistor level, starts from zero and averages over conversions 3 and 4, which differ by 0.1%.
+
+| Supply | Current at typ (uA) |
+|---|---|
+| vdd | 847.5 |
+| vddd | 337.5 |
+| vrefp | 7.8 |
+| vrefn | -6.8 |
+| vcm | 4.9 |
+
+In power-down, with the clock running at the fast corner and 100 C, the stage draws 6.11 uA: 5.58 uA into the logic, 0.40 uA into vdd and 0.12 uA into the references. Most of the logic's share is the leakage of its 50 flip-flops, since the clock gate stops the clock at its root. With the gate held open, the logic draws 547 uA (`make review-dr3`).
 
 ## Calibration and SNDR
 
 The SNDR rows come from the stage model, `newdip/model.py`, whose parameters the `model` bench takes at each corner from fixture simulations of the drawn switch and CDAC and the schematic amplifier, comparator and bias. doc/model.md describes the model and its fixtures. The model calibrates the residue gain over 2^17 conversions as the section on output coding describes, then converts 4096 samples of a full-scale sine at 2007/4096 of fs, 4.90 MHz.
 
-«MODEL»
+The model meets the 56 dB row at every corner with about 3 dB to spare. Its noise is set by the residue amplifier, whose input-referred noise, estimated from `.noise` in the amplification configuration, is 207 to 239 uV rms, above the plan's 150 uV. The kT/C noise of the sampling network is 125 to 147 uV rms. The held-output harmonics of the switch lie more than 95 dB below the tone, and the gain estimate lies within 0.013% of the true gain, so the SNDR with the estimated gain equals that with the true gain to 0.01 dB. The table above gives both at each corner.
+
+The stage bench converts the 64 levels on transistors and with the model at the same corner, with the same dither signs. The model makes the same code at every level, and its residues lie within 0.85 mV rms of the transistors'. The model's gain comes from a fixture on the drawn CDAC, whose units carry about 0.6 fF of coupling each outside the MIM, so the residue gain is 8.25 to 8.33 and the gain error before calibration misses its 3% stretch row (doc/cdac_layout.md). Calibration removes it.
 
 ## Logic timing
 
 The logic is routed in the kit's stock OpenROAD flow and timed by OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, as doc/flow.md describes. After the last decision the dithered code reaches each DAC pin from the bit-5 flip-flop through one kit mux, or for bit 5 one XOR or XNOR, and the flow's placement and port buffers. No adder lies on that path.
 
-«TIMING»
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack (ns) | 0.103 | 0.501 |
+| Worst hold slack (ns) | 0.301 | 0.127 |
+| Clock pin to the worst DAC pin through the bit-5 flip-flop (ns) | 1.574 | 0.667 |
+| Clock pin to the strobe at comp_clk (ns) | 0.849 | |
+
+The clock takes 0.53 ns to reach the bit-5 flip-flop at slow, so the 1 ns stretch row on the decision path is missed by 0.57 ns. The constraints give the DAC and the preamp 1.7 ns to settle before the strobe, which the threshold bench at slow shows to leave 0.083 LSB at the strobe with the DAC bits 0.8 ns late. At cold the same delay leaves 0.338 LSB, and the residue still stays within its range (doc/flow.md).
+
+A conventional design that adds the dither to the code after the last decision, synthesised on the same cells, reaches its DAC bits 1.541 ns after the clock pin at slow, against 1.079 ns for the DPCSN, a ratio of 0.70 (`make flow-reference`, synthesised netlists without wiring).
 
 ## Curves
 
 Each plot names the run that drew it.
 
-«CURVES»
+![Reconstruction error against the input](plots/stage_error_typ.png)
+
+The reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted, drawn by the stage bench in the CI run of the tables above.
+
+![Residue transfer](plots/first_run_transfer.png)
+
+The held residues of the ten levels of `make stage` at the typical corner, on the ideal transfer of their dithered codes.
+
+![Model spectrum near Nyquist](plots/model_spectrum_typ.png)
+
+The model's output after calibration at the typical corner, 4096 samples of a full-scale tone at 4.90 MHz, drawn by the model bench in the CI run of the tables above.
+
+![Layout of the bootstrapped switch](plots/newdip_bootstrap_layout.png)
+
+![Layout of the CDAC](plots/newdip_cdac_layout.png)
+
+The layouts are drawn by `scripts/plot_layout.py` from the GDS that the committed Magic scripts write.
