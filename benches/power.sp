@@ -22,6 +22,11 @@ rinn vin_n_source vinn 50
 .tran 20p 512.5n 0 100p uic
 
 .control
+
+* Loosen the tolerance for this bench's CPU time
+* The logic's 2,782 transistors make this the longest single run of CI. At reltol 3e-3 the
+* power came out 0.15% above the run at 1e-3, in 12% less time (README, simulator settings).
+option reltol=3e-3
 run
 
 * Average each supply over conversions 3 and 4
