@@ -36,85 +36,75 @@ The devices of `newdip_stage` are written once, in `spice/newdip_stage_core.inc`
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run`, on the commit that ran the crossed corners again with the 1 pF top boost capacitor and the benches' present steps, with an empty HOME. Its `signoff run signoff/newdip.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and `signoff run signoff/bootstrap.toml` ended SIGNOFF OPEN on the held-output SFDR alone, since the CDAC that loads the switch is not drawn. Each bench simulates the drawn bootstrapped switch with its extracted capacitance and every other block as schematic. The logic bench runs in Icarus. The worst corner is named where the row runs at several.
+Every figure below comes from one clean-clone `.ci/run` of «COMMIT», with ../shared beside it and an empty HOME. Both `signoff run signoff/bootstrap.toml` and `signoff run signoff/newdip.toml` ended SIGNOFF PASS, and the run exited with 0. The benches simulate the drawn bootstrapped switch and the drawn CDAC with their extracted capacitance and every other block as schematic. The power and power-down benches run the logic as its synthesised kit cells, and every other bench runs it as its d_cosim model. The SNDR rows come from the stage model, the logic rows from Icarus and the timing rows from the routed logic in OpenSTA. The worst corner is named where the row runs at several.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 95.3 dB | slow |
-| Held-output SFDR, 5 mismatch samples | 64 dB or more | 99.4 dB | typ only |
-| Bootstrap device voltage above vdd | 0.1 V or less | 0.084 V | fast |
-| Residue range over 64 levels, both dither signs | 0.5 V or less | 0.312 V | fast |
-| Residue range next to the thresholds and at both ends | 0.5 V or less | 0.375 V | fast |
-| Residue range next to the thresholds, 10 mismatch samples | 0.5 V or less | 0.452 V | typ only |
+| Held-output SFDR, 4.9 MHz full scale | 64 dB or more | 96.32 dB | cold |
+| Residue range over 64 levels, both dither signs | 0.5 V or less | 0.327 V | fast |
+| Held-output SFDR, 5 mismatch samples | 64 dB or more | 100.42 dB | typ only |
+| Residue range next to the thresholds and at both ends | 0.5 V or less | 0.391 V | fast |
+| Residue range next to the thresholds, 10 mismatch samples | 0.5 V or less | 0.4994 V | typ only |
 | Comparator offset sigma at the preamp input, 30 mismatch samples (1) | 4 mV or less | 1.84 mV | typ only |
-| Preamp gain | 5 or more | 5.14 | slow |
-| Preamp output time constant | 0.15 ns or less | 0.144 ns | cold |
-| Power at 10 MS/s (2, 3) | 4 mW or less | 1.43 mW | typ only |
-| Power-down current (2, 3) | 10 uA or less | 6.09 uA | fast, 100 C |
+| Power at 10 MS/s, logic as kit cells (2) | 4 mW or less | 1.43 mW | typ only |
+| Power-down current, logic as kit cells (2) | 10 uA or less | 6.11 uA | fast, 100 C |
 | Wake time to a settled, valid residue | 1000 ns or less | 308 ns | every corner |
-| Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.020 LSB | fast |
-| Residue gain error before calibration (stretch) | 3% or less | 0.39% | slow |
-| Amplifier phase margin, differential and common mode | 60 and 45 degrees or more | 74.4 and 62.3 degrees | fast |
-| Bias start-up from zero current | 300 ns or less | 253 ns | slow |
-| DPCSN failures, unknown outputs after reset | 0 | 0 and 0 | Icarus |
+| SNDR near Nyquist after calibration, model | 56 dB or more | 59.08 dB | slow |
+| Model against transistors, rms over 64 levels | 3 mV or less | 0.85 mV | fast |
+| Reconstruction error over 64 levels | 1 LSB (10-bit) or less | 0.169 LSB | fast |
+| Setup and hold slack of the routed logic | 0 ns or more | 0.103 and 0.127 ns | slow and fast |
+| Violations after detailed routing | 0 | 0 | |
+| SNDR, stretch | 59 dB or more | 59.08 dB | slow |
+| Residue gain error before calibration, stretch | 3% or less | 4.31%, missed | fast |
+| Last decision to the DAC pin, stretch | 1 ns or less | 1.574 ns, missed | slow Liberty |
 
-1. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, which the threshold bench prints as `attenuation`, the first decision's top-plate step over its ideal 0.25 V. It is 0.577 at typ, so the offset sigma at the stage input is 3.19 mV.
+1. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, 0.574 at typ, so the offset sigma at the stage input is 3.21 mV.
 2. The power and power-down benches also count the benches' back-end sampler, which is not a part of the stage.
-3. These two rows include the logic as kit cells. They come from the runs in Power with the logic, made after the CI run, which ran the logic as its d_cosim model and gave 1.02 mW and 0.48 uA.
 
-The same run gave these figures at each corner.
+The datasheet, `doc/datasheet.md`, gives every row of the specification and the project with its minimum, typical and maximum, and the figures of each bench at each corner, written from this run by `make datasheet`.
 
-| Figure | typ | slow | cold | fast |
-|---|---|---|---|---|
-| Held-output SFDR (dB) | 100.86 | 95.30 | 95.32 | 100.99 |
-| Segments opening after the top switches (ps) | 748 | 1187 | 1219 | 502 |
-| Top switches' gate drive (V) | 1.111 | 1.005 | 1.004 | 1.214 |
-| Bootstrap device voltage above vdd (V) | 0.082 | 0.071 | 0.072 | 0.084 |
-| Residue range over 64 levels (V) | 0.312 | 0.311 | 0.312 | 0.312 |
-| Reconstruction error (LSB) | 0.009 | 0.015 | 0.012 | 0.020 |
-| Residue gain error (%) | 0.099 | 0.390 | 0.167 | 0.078 |
-| Residue range next to the thresholds (V) | 0.375 | 0.374 | 0.375 | 0.375 |
-| Top-plate attenuation | 0.577 | 0.608 | 0.647 | 0.531 |
-| Preamp gain | 5.99 | 5.14 | 5.71 | 6.65 |
-| Preamp output time constant (ns) | 0.121 | 0.126 | 0.144 | 0.110 |
-| Amplifier phase margin (deg) | 79.5 | 83.2 | 89.5 | 74.4 |
-| Common-mode loop phase margin (deg) | 70.5 | 78.4 | 78.1 | 62.3 |
-| Feedback factor | 0.054 | 0.058 | 0.058 | 0.049 |
-| Bias start-up (ns) | 222 | 253 | 225 | 211 |
-| Wake time (ns) | 307.9 | 307.9 | 307.9 | 307.9 |
-| Valid residues outside 1% | 0 | 0 | 0 | 0 |
+The residue range of the ten mismatch samples next to the thresholds is met by 0.6 mV, the least margin of any row. It was 0.452 V with the schematic CDAC, and the drawn CDAC's higher residue gain and its group weights, up to 0.10 LSB off (doc/cdac_layout.md), take up the rest.
 
-`signoff/bootstrap.toml` runs the same sampler bench with the same settings, and gave the same four SFDR figures.
+Two stretch rows are missed. The drawn CDAC's units carry about 0.6 fF each of coupling outside the MIM, 4% more than the amplifier's schematic feedback capacitors see, so the residue gain is 8.25 to 8.33 and the gain error before calibration is 3.2 to 4.3% (doc/cdac_layout.md). The calibration takes it out. The decision path counts from the clock pin, and the clock tree alone takes 0.53 ns of it at slow (doc/flow.md).
 
-The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings` on the schematic. On the circuits of the CI run above every row holds at all seven, and `doc/crossings.md` gives the figures. The weakest is ss transistors with bcs passives at 1.08 V and 100 C, where the amplifier's open-loop gain falls to 61 dB and the loop bench's large step is 1.5% short after 50 ns. The seven crossings of that table ran side by side as seven `signoff sim benches/crossings.toml` commands, one a crossing, each with the make target's benches, and `scripts/crossings_table.py` wrote the table from their logs.
-
-The SNDR rows, the agreement of the model with the transistors and the timing of the logic wait for the stage model and the OpenROAD flow.
+The crossed corners, which pair each process corner with the other ends of the supply and temperature ranges, are run outside CI by `make crossings`. `doc/crossings.md` gives their figures on the schematic switch and CDAC and the logic before its DAC select, where every row held at all seven. They have not been run again on the drawn CDAC.
 
 ![Reconstruction error against the input](doc/plots/stage_error_typ.png)
 
-The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. `benches/stage_post.py` drew it in the typical-corner stage run of the CI run above, with the extracted switch.
+The plot shows the reconstruction error of the 64 levels at the typical corner, with the residue gain and offset fitted. `benches/stage_bench.py` drew it in the typical-corner stage run of the CI run above.
 
-Rows that are not met, and the parts that are not built yet, are listed in `signoff/pending` with their reasons.
+Rows that are not met are listed in `signoff/pending` with their reasons.
+
+## Model
+
+`newdip/model.py` converts sample by sample with parameters that the `model` bench takes at each corner from five fixtures: the amplifier's step on the drawn switch and CDAC, the switch's held harmonics, `.noise` of the sampling network and of the amplifier, and the comparator's offset. It calibrates the residue gain over 2^17 conversions with codes 1 to 30 only and gives the SNDR of 4096 samples at 4.90 MHz. The `stage` bench runs the 64-level deck and the amplifier fixture and compares the model's residues with the transistors'. doc/model.md describes the model, its fixtures, its tests and its planted fault.
+
+| Figure | typ | slow | cold | fast |
+|---|---|---|---|---|
+| SNDR after calibration (dB) | 59.52 | 59.08 | 59.83 | 59.45 |
+| Model against transistors, rms (mV) | 0.757 | 0.701 | 0.700 | 0.851 |
+
+The amplifier's input-referred noise, 207 to 239 uV rms as estimated from `.noise`, is above the plan's 150 uV and sets the SNDR.
 
 ## Power with the logic
 
-The power and powerdown benches run the logic as its 239 kit cells on vddd, so both figures include it. Each bench simulates the drawn switch with its extracted capacitance, and every other block and the kit cells as schematic.
+The power and powerdown benches run the logic as its 239 kit cells on vddd, so both figures include it. Each bench simulates the drawn switch and CDAC with their extracted capacitance, and every other block and the kit cells as schematic.
 
-The power bench starts from zero and averages every supply over conversions 3 and 4, once the bias and the amplifier's common mode have settled. It prints each supply's current in both conversions and the change, and gives `power_mw` only if the two conversions' power differs by less than 1%. The references' currents change by about 0.6 uA from one conversion to the next with the dither sign, which moves the power by 0.3 uW.
+The power bench starts from zero and averages every supply over conversions 3 and 4, once the bias and the amplifier's common mode have settled. It prints each supply's current in both conversions and the change, and gives `power_mw` only if the two conversions' power differs by less than 1%. In the CI run of the Results the figures were these.
 
 | Supply | Conversion 3 (uA) | Conversion 4 (uA) | Change (uA) |
 |---|---|---|---|
-| vdd | 846.58 | 848.43 | 1.85 |
-| vddd | 339.13 | 336.39 | -2.74 |
-| vrefp | 5.50 | 6.09 | 0.59 |
-| vrefn | -4.54 | -5.13 | -0.59 |
-| vcm | 5.11 | 4.75 | -0.36 |
+| vdd | 847.23 | 849.49 | 2.27 |
+| vddd | 340.05 | 337.12 | -2.93 |
+| vrefp | 7.41 | 7.12 | -0.29 |
+| vrefn | -6.43 | -6.15 | 0.28 |
+| vcm | 5.16 | 4.98 | -0.18 |
 
-That is 1.4293 mW in conversion 3 and 1.4283 mW in conversion 4, 0.07% apart, and 1.43 mW on average, of which the analog supply takes 1.02 mW and the logic 0.41 mW. The run was `signoff sim signoff/newdip.toml power --corner typ --samples 0 -j 1` and took 16.3 CPU-minutes.
+That is 1.4322 mW in conversion 3 and 1.4311 mW in conversion 4, 0.07% apart, and 1.43 mW on average, of which the analog supply takes 1.02 mW and the logic 0.41 mW.
 
-The powerdown bench holds pd high with the clock running and starts the references' bench decoupling charged. It averages every supply from 150 to 250 ns, and gives `idd_ua` only if the averages of the five 20-ns slices of that window lie within 5% of each other. At fast and 100 C the current is 6.09 uA, of which the logic draws 5.58 uA, the analog supply 0.40 uA and the references 0.11 uA, and the slices lie within 0.68%. The run was `signoff sim signoff/newdip.toml powerdown --corner fast --samples 0 -j 1` and took 4.7 CPU-minutes.
+The powerdown bench holds pd high with the clock running and starts the references' bench decoupling charged. It averages every supply from 150 to 250 ns, and gives `idd_ua` only if the averages of the five 20-ns slices of that window lie within 5% of each other. At fast and 100 C the current is 6.11 uA, of which the logic draws 5.58 uA, the analog supply 0.40 uA and the references 0.12 uA, and the slices lie within 0.68%.
 
-`make review-dr3` runs the same bench with the clock gate's enable tied to vddd, so that the clock reaches all 50 flip-flops while they are held in reset. The logic then draws 547.1 uA and the stage 547.6 uA at fast and 100 C, so the clock gate saves 541.5 uA. It took 5.5 CPU-minutes.
+`make review-dr3` runs the same bench with the clock gate's enable tied to vddd, so that the clock reaches all 50 flip-flops while they are held in reset. The logic then draws 547.1 uA and the stage 547.6 uA at fast and 100 C, so the clock gate saves 541.5 uA. That run was made on the schematic CDAC and took 5.5 CPU-minutes.
 
 ## Mismatch
 
@@ -144,12 +134,13 @@ Since that run the power and powerdown benches simulate the logic's 2,782 kit-ce
 
 ### Simulator settings
 
-The signoff simulations run at `reltol=1e-3` with Gear integration. Four benches set their own step or tolerance in their decks.
+The signoff simulations run at `reltol=1e-3` with Gear integration. Six benches set their own step or tolerance in their decks, and the model bench's sampler fixture uses the sampler bench's.
 
 | Bench | Setting | Reason |
 |---|---|---|
 | comparator | reltol 1e-4, trap integration | Its ramps step by 0.1 mV. The design failure note on the preamp bias time step gives the reason for trap. |
 | sampler | reltol 1e-4, maximum step 250 ps | The harmonics lie some 90 dB below the held sample, so the held values need about 15 uV of accuracy. |
+| power | reltol 3e-3 | The logic's 2,782 transistors make this the longest single run of CI. At reltol 3e-3, `signoff sim signoff/newdip.toml power --corner typ --samples 0 -j 1` on the drawn switch and CDAC gave 1.4317 mW in 856 s. At 1e-3 the first clean-clone run on the drawn CDAC gave 1.4295 mW, and the same bench took 978 s on the schematic CDAC. |
 | stage, thresholds, wakeup | maximum step 1 ns, trtol 7 | ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, as the d_cosim logic is. On a twelve-conversion copy of the CI run's stage deck at typ, run with `ngspice -b` on the extracted switch before the top boost capacitor grew, trtol 7 alone took the time points from 25,582 to 19,695, and with the 1 ns step to 11,561. |
 
 Before the three stage benches moved to the present setting, each was run at both settings on the drawn switch, with `signoff sim signoff/newdip.toml BENCH --corner CORNER --samples 0 -j 1`. At typ, slow and fast the earlier setting's figures are those of the clean-clone CI run before the top boost capacitor grew, and the present setting ran on the same circuits. At cold both runs have the 1 pF top boost capacitor. All figures are extracted.

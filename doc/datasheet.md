@@ -95,15 +95,15 @@ The same run gave these figures at each corner. The stage figures come from the 
 
 ## Supply current
 
-At the typical corner and 10 MS/s the stage draws 1.43 mW from its supplies and references, of which the analog supply vdd takes 1.02 mW and the logic supply vddd 0.40 mW. The power bench runs the logic as its synthesised kit cells at transistor level, starts from zero and averages over conversions 3 and 4, which differ by 0.1%.
+At the typical corner and 10 MS/s the stage draws 1.43 mW from its supplies and references, of which the analog supply vdd takes 1.02 mW and the logic supply vddd 0.41 mW. The power bench runs the logic as its synthesised kit cells at transistor level, starts from zero and averages over conversions 3 and 4, whose power differs by 0.07%.
 
 | Supply | Current at typ (uA) |
 |---|---|
-| vdd | 847.5 |
-| vddd | 337.5 |
-| vrefp | 7.8 |
-| vrefn | -6.8 |
-| vcm | 4.9 |
+| vdd | 848.4 |
+| vddd | 338.6 |
+| vrefp | 7.3 |
+| vrefn | -6.3 |
+| vcm | 5.1 |
 
 In power-down, with the clock running at the fast corner and 100 C, the stage draws 6.11 uA: 5.58 uA into the logic, 0.40 uA into vdd and 0.12 uA into the references. Most of the logic's share is the leakage of its 50 flip-flops, since the clock gate stops the clock at its root. With the gate held open, the logic draws 547 uA (`make review-dr3`).
 
