@@ -29,7 +29,7 @@ Findings of the first review
      - serious
      - A running clock in power-down lets 25 to 50 flip-flops draw 50 to 300 uA against the 10 uA limit.
      - pd stops the clock at the root with the kit's clock-gate cell (``sg13g2_lgcp_1``) and holds the registers in reset, with a synchronised release.
-     - Icarus check ``pd_toggles`` (row ``powerdown_no_toggle``) and the powerdown bench. The gate-level powerdown run waits for synthesis and is pending.
+     - Icarus check ``pd_toggles`` (row ``powerdown_no_toggle``) and the powerdown bench with the logic as its synthesised kit cells on vddd, 6.11 uA at fast and 100 C in the clean-clone CI run of the README's Results. ``make review-dr3`` holds the clock gate open in the same bench, and the stage then draws 547.6 uA (on the schematic CDAC).
    * - DR4
      - serious
      - Back-end hold, amplifier disconnect and reset on one edge let the reset collapse the residue before the back-end opens.
@@ -48,18 +48,18 @@ Findings of the first review
    * - DR7
      - serious
      - The stage deck at 30 us per device and time point takes 24 CPU-minutes or more a corner, beyond signoff's 30-minute default.
-     - The stage bench sets ``minutes = 60``, and planted faults are aimed at short benches.
-     - CPU time of every bench read from the CI run's signoff logs.
+     - The stage bench sets ``minutes = 90``, and planted faults are aimed at short benches.
+     - CPU time of every bench read from the CI run's signoff logs, in the README's CI cost.
    * - DR8
      - minor
      - Clock to Q, an XOR into four mux selects, the mux and the buffer give 1.2 ns after the last decision.
      - Bit 5 is latched already compared with the dither sign, so the path is clock to Q, mux and driver.
-     - The flow's ``decision_to_dac_ns``, not built yet.
+     - The flow's ``decision_to_dac_ns``, 1.574 ns at slow from the clock pin, of which the clock takes 0.53 ns to reach the flip-flop (``doc/flow.md``). After the flip-flop lie the one mux of the DAC select and the flow's placement and port buffers. The 1 ns stretch row is missed.
    * - DR9
      - minor
      - With 0.8 ns of logic and a 2 ns DAC, an 8-LSB step is 0.1 to 0.5 LSB short at the strobe.
      - Clock to DAC pin 0.5 ns or less, DAC time constant 0.25 ns or less, preamp 0.15 ns or less, at slow.
-     - ``make review-dr9`` converts levels 2 mV either side of each of the 31 thresholds at slow, dither on, in two runs of 31 levels that each start with two settling conversions, and prints every level's expected code, code, dithered code, dither and residue. With the drawn switch and its extracted capacitance, every other block as schematic and the preamp as it was before its bleed sources and local mirror, all 62 levels were decided as expected, and the largest residue over both dither signs was 0.358 V at a fitted gain of 7.969 (``signoff sim benches/review/review.toml threshold_sweep --corner slow --at slice=0,1 --samples 0 -j 2``, as the target runs it, 14 minutes of wall time). Row ``threshold_range`` converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 at every corner, and the threshold bench prints ``strobe_settling_lsb``, how far the top plates still move after each strobe.
+     - ``make review-dr9`` converts levels 2 mV either side of each of the 31 thresholds at slow, dither on, in two runs of 31 levels that each start with two settling conversions, and prints every level's expected code, code, dithered code, dither and residue. With the drawn switch and its extracted capacitance, every other block as schematic and the preamp as it was before its bleed sources and local mirror, all 62 levels were decided as expected, and the largest residue over both dither signs was 0.358 V at a fitted gain of 7.969 (``signoff sim benches/review/review.toml threshold_sweep --corner slow --at slice=0,1 --samples 0 -j 2``, as the target runs it, 14 minutes of wall time). Row ``threshold_range`` converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 at every corner, and the threshold bench prints ``strobe_settling_lsb``, how far the top plates still move after each strobe. ``make review-dac-late`` holds the DAC bits back by 0.8 ns against the strobe, as the routed logic drives them, at slow and cold (``doc/flow.md``).
    * - DR10
      - minor
      - beta is 0.080 to 0.086, not 0.1, which leaves 1.6 to 2.6% of settling error at 25 MHz and 60 dB.
