@@ -79,7 +79,7 @@ Findings of the first review
      - minor
      - A switch at 64 dB SFDR and a 4096-sample gain estimate leave SNDR below the 59 dB stretch row.
      - The switch aims at 70 dB and the estimate runs over 2^17 conversions.
-     - The model bench prints ``sndr_db`` and ``sndr_true_gain_db`` at every corner, equal to 0.01 dB, with the estimate within 0.013% of the true gain (``doc/model.md``). ``tests/test_model.py`` holds the two within 0.2 dB.
+     - The model bench prints ``sndr_db`` and ``sndr_true_gain_db`` at every corner, equal to 0.01 dB, with the estimate within 0.016% of the true gain (``doc/model.md``). ``tests/test_model.py`` holds the two within 0.2 dB.
 
 Cases from the second reading
 -----------------------------

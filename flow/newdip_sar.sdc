@@ -40,8 +40,9 @@ set_input_delay {*}$outside -min 0.0 [get_ports comp]
 # Settle the DAC pins 1.7 ns before the strobe reaches the latch
 # A trial bit or the final code leaves a falling-edge register half a cycle before the
 # next strobe. With the DAC bits 0.8 ns later than the other logic outputs, the threshold
-# bench at slow leaves 0.083 LSB of the step at the strobe (the design budget is 0.1 LSB),
-# so the DAC and the preamp settle in 1.7 ns there (doc/flow.md). The budget counts from
+# bench at slow on the schematic CDAC leaves 0.083 LSB of the step at the strobe (the design
+# budget is 0.1 LSB), so the DAC and the preamp settle in 1.7 ns there. The drawn CDAC
+# leaves 0.174 LSB, which signoff/pending lists (doc/flow.md). The budget counts from
 # the strobe at comp_clk, which lags the registers' clock by its gate and buffer, and it
 # holds once the tree is built. en and term switch the same drivers.
 set dac_pins [get_ports {dacp* dacn* term en}]

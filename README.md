@@ -36,7 +36,7 @@ The devices of `newdip_stage` are written once, in `spice/newdip_stage_core.inc`
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of «COMMIT», with ../shared beside it and an empty HOME. Both `signoff run signoff/bootstrap.toml` and `signoff run signoff/newdip.toml` ended SIGNOFF PASS, and the run exited with 0. The benches simulate the drawn bootstrapped switch and the drawn CDAC with their extracted capacitance and every other block as schematic. The power and power-down benches run the logic as its synthesised kit cells, and every other bench runs it as its d_cosim model. The SNDR rows come from the stage model, the logic rows from Icarus and the timing rows from the routed logic in OpenSTA. The worst corner is named where the row runs at several.
+Every figure below comes from one clean-clone `.ci/run` of commit 7450b6d, with ../shared beside it and an empty HOME. Both `signoff run signoff/bootstrap.toml` and `signoff run signoff/newdip.toml` ended SIGNOFF PASS, and the run exited with 0. The benches simulate the drawn bootstrapped switch and the drawn CDAC with their extracted capacitance and every other block as schematic. The power and power-down benches run the logic as its synthesised kit cells, and every other bench runs it as its d_cosim model. The SNDR rows come from the stage model, the logic rows from Icarus and the timing rows from the routed logic in OpenSTA. The worst corner is named where the row runs at several.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
@@ -112,25 +112,36 @@ In a mismatch sample every instance of a kit MOS device, cap_cmim and poly resis
 
 ## CI cost
 
-`.ci/run` prints the time of every simulation from the run folders (`scripts/ci_cost.py`) and the shell's own account of its commands' CPU time. Each run is a single-thread ngspice process, so its time from deck to log is its CPU time. The budget is 180 CPU-minutes and 30 minutes of wall time on 8 cores.
-
-The clean-clone `.ci/run` of the Results ended with exit 0 after 22 minutes of wall time, and its simulations took 147.2 CPU-minutes in 87 runs, as `scripts/ci_cost.py` printed, and the shell counted 147.6 minutes of user time for all of its commands. `signoff run signoff/bootstrap.toml` took about 4 minutes of that and `signoff run signoff/newdip.toml` about 18.
+`.ci/run` prints the time of every simulation from the run folders (`scripts/ci_cost.py`) and the shell's own account of its commands' CPU time. A run's time from its deck, or a command bench's command line, to its log is its CPU time as long as no more runs than cores go at once, since each ngspice run has one thread. The flow bench runs OpenROAD on two threads. The budget is 180 CPU-minutes and 30 minutes of wall time on 8 cores, and the CI run of the Results misses both: it took 30.4 minutes and 197.2 CPU-minutes, as the shell counted, and 197.0 CPU-minutes in 98 runs by `scripts/ci_cost.py`. `signoff/pending` lists it.
 
 | Configuration | Bench | Runs | CPU s | Longest run s |
 |---|---|---|---|---|
-| newdip | sampler | 9 | 2299 | 263 |
-| newdip | stage | 4 | 2000 | 522 |
-| newdip | thresholds | 14 | 1001 | 74 |
-| bootstrap | sampler | 4 | 967 | 247 |
-| newdip | comparator | 34 | 892 | 29 |
-| newdip | wakeup | 4 | 645 | 165 |
-| newdip | loop | 8 | 477 | 67 |
-| newdip | overstress | 4 | 416 | 106 |
-| newdip | power | 1 | 61 | 61 |
-| newdip | startup | 4 | 40 | 10 |
-| newdip | powerdown | 1 | 32 | 32 |
+| newdip | sampler | 9 | 2552 | 294 |
+| newdip | stage | 4 | 2270 | 585 |
+| bootstrap | sampler | 4 | 1181 | 303 |
+| newdip | thresholds | 14 | 1095 | 81 |
+| newdip | model | 8 | 906 | 130 |
+| newdip | comparator | 34 | 866 | 27 |
+| newdip | power | 1 | 834 | 834 |
+| newdip | wakeup | 4 | 777 | 202 |
+| newdip | overstress | 4 | 477 | 126 |
+| newdip | loop | 8 | 441 | 70 |
+| newdip | powerdown | 1 | 291 | 291 |
+| newdip | flow | 1 | 92 | 92 |
+| newdip | startup | 4 | 37 | 10 |
 
-Since that run the power and powerdown benches simulate the logic's 2,782 kit-cell transistors, and their runs in Power with the logic took 16.3 and 4.7 CPU-minutes in place of 61 and 32 s. Added to the clean-clone run's 147.2 CPU-minutes, that makes about 167. The logic's transistors set the cost. Loading their models takes most of the time of every Newton iteration, and the power bench runs five conversions, to 512.5 ns, before its supplies have settled. That settling is the stage's own. Copies of the d_cosim power deck from the signoff run folder, with the extracted switch, were run with `ngspice -b` to 712.5 ns, once as they were, once with the references' decoupling starting charged and once with the bias also starting at its settled vbn and vbp. The analog supply's current changed by 0.24%, 0.12% and 0.16% from conversion 3 to 4, so neither start shortens the run by a conversion.
+The clean-clone run before the model, the gate-level power benches and the drawn CDAC took 147.2 CPU-minutes. The power bench, whose logic adds 2,782 transistors, now takes 14 CPU-minutes where it took 1, the model bench and its planted fault's rerun at the four corners take 15, the stage bench's amplifier fixture takes 2.3 more, and the extracted CDAC adds some 10% to every bench that holds it.
+
+Four attempts to bring the run within the budget are recorded here.
+
+| Attempt | Effect |
+|---|---|
+| The model bench's sampler fixture takes 17 held samples in place of 25 | 47.5 s in place of 66.3 s a run at slow, with the SNDR within 0.02 dB (doc/model.md) |
+| The power bench runs at reltol 3e-3 | 856 s in place of 978 s at typ, with the power within 0.15% (below) |
+| The overstress bench at a 20 ps step in place of 10 ps | The same 0.0841 V at fast in 53 s in place of about 104 s, but at cold the run stopped with a time step too small, so the bench keeps 10 ps |
+| The two configurations run side by side, the switch's with four jobs | A clean-clone run at commit 6e9e1c3 took 40.5 minutes and 281.6 CPU-minutes, as twelve runs shared the eight cores, so `.ci/run` runs them one after the other again |
+
+A clean-clone run of commit f040830, before the first two attempts and with another simulation on the machine, took 34 minutes and 186.5 CPU-minutes. Every figure of the Results comes from the run of commit 7450b6d.
 
 ### Simulator settings
 

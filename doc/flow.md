@@ -109,14 +109,18 @@ Between the flip-flop and the pin lie exactly the one mux of the RTL and the two
 
 The routed logic reaches a DAC pin 1.574 ns after the falling clock edge at the pin and the strobe 0.849 ns after the rising edge, so the DAC bits arrive 0.73 ns later against the strobe than in the d_cosim model, which delays every output alike. `make review-dac-late` converts the threshold levels with the DAC bits held back by 0.8 ns, at slow and cold, with `signoff sim benches/review/review.toml thresholds_late_dac --corner slow,cold -j 2`.
 
-| Corner | Held back (ns) | Top plates' move after a strobe (LSB) | Largest residue (V) |
-|---|---|---|---|
-| slow | 0 | 0.045 | 0.374 |
-| slow | 0.8 | 0.083 | 0.374 |
-| cold | 0 | 0.114 | 0.375 |
-| cold | 0.8 | 0.338 | 0.375 |
+| Corner | CDAC | Held back (ns) | Top plates' move after a strobe (LSB) | Largest residue (V) |
+|---|---|---|---|---|
+| slow | schematic | 0 | 0.045 | 0.374 |
+| slow | schematic | 0.8 | 0.083 | 0.374 |
+| cold | schematic | 0 | 0.114 | 0.375 |
+| cold | schematic | 0.8 | 0.338 | 0.375 |
+| slow | drawn | 0 | 0.038 | 0.388 |
+| slow | drawn | 0.8 | 0.174 | 0.387 |
+| cold | drawn | 0 | 0.107 | 0.389 |
+| cold | drawn | 0.8 | 0.369 | 0.388 |
 
-The rows with 0 come from the clean-clone CI run of the README's Results. Both corners keep the residue within the threshold_range row with the DAC bits late. At cold the pull-downs of the DAC drivers settle slowly, as the design failure note on the CDAC's MSB driver at cold describes, and the top plates still move by 0.338 LSB after a strobe, over the plan's 0.1 LSB. The kit has no Liberty file at 0 C, so the flow cannot time the logic there.
+The rows held back by 0 come from clean-clone CI runs, on the schematic CDAC the run before the model and on the drawn CDAC the run of the README's Results. The rows held back by 0.8 ns come from `make review-dac-late` on each. Every run keeps the residue within the threshold_range row with the DAC bits late. The SDC's 1.7 ns settling budget was taken from the schematic CDAC at slow. On the drawn CDAC, whose MSB plate carries 85 fF of wiring more, the same delay leaves 0.174 LSB at the strobe at slow, over the plan's 0.1 LSB, so the budget is not shown on the drawn CDAC and `signoff/pending` lists it. At cold the pull-downs of the DAC drivers settle slowly, as the design failure note on the CDAC's MSB driver at cold describes. The kit has no Liberty file at 0 C, so the flow cannot time the logic there.
 
 The routed logic fills 65% of its core, and fillers take the rest of its rows. The whole bench took 2.0 CPU-minutes and 1.6 minutes of wall time on two threads, as `flow/bench.py` printed.
 

@@ -60,6 +60,8 @@ Every corner meets the 56 dB row and the 59 dB stretch row, slow by 0.10 dB. The
 
 The amplifier's input-referred noise is 207 to 239 uV against the plan's budget of 150 uV, and larger than the kT/C. With the kT/C and the 282 uV of 10-bit quantization it sets the SNDR near 59 dB. The 56 dB row keeps 3 dB of margin, and the stretch row is met only just at slow.
 
+The datasheet gives the model's figures and its agreement with the transistors at all four corners from the clean-clone CI run of commit 7450b6d, with the drawn CDAC and the sampler fixture's 17 samples: an SNDR of 59.08 to 59.83 dB and an agreement of 0.700 to 0.851 mV rms.
+
 ## Agreement with the transistors
 
 `benches/stage_bench.py` is the command of the `stage` bench. It runs the 64-level deck of `benches/stage.sp` with the d_cosim logic, prints every figure that `benches/stage_post.py` prints and draws `stage_error.png`, then runs the amplifier fixture at the same corner. The model then converts the same input levels with the same dither signs, noise off since the transient has none, and makes its own codes. `model_rms_mv` is the rms difference of the two residues over the 64 levels, and the bench also prints the worst difference, the number of codes that differ and the number of dither signs that differ from the transistor run's applied step where no end flip can hide it. The bench fails if any sign differs.

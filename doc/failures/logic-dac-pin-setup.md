@@ -18,7 +18,7 @@ The flow repairs setup without the buffer moves, which removed the late code_new
 2. Those paths carry the dithered data, which reaches a pin only when the bit-5 flip-flop selects it at F_8, a cycle after the last search bit settles. The SDC gives the paths through the A1 inputs a second cycle for setup. The flip-flop's own paths then missed by 0.469 ns.
 3. The 2 ns settling budget was the plan's estimate and counted from the registers' clock. With the DAC bits 0.8 ns late against the strobe, the threshold bench at slow leaves 0.083 LSB of the step at the strobe, within the plan's 0.1 LSB, so the SDC now gives the DAC and the preamp 1.7 ns and counts it from the strobe at comp_clk, which lags the registers' clock by its gate and buffer. The worst setup slack is then 0.103 ns at slow and 0.501 ns at fast.
 
-At cold the same late DAC bits leave 0.338 LSB at the strobe, and the kit has no Liberty file to time the logic there. doc/flow.md gives both corners.
+Those runs were made on the schematic CDAC. At cold the same late DAC bits left 0.338 LSB at the strobe, and the kit has no Liberty file to time the logic there. On the drawn CDAC they leave 0.174 LSB at slow and 0.369 LSB at cold, so the 1.7 ns budget is not shown there and stays open in `signoff/pending`. doc/flow.md gives every case.
 
 ## Source of the figures
 
