@@ -193,6 +193,8 @@ The logic is routed in the kit's stock OpenROAD flow and timed by OpenSTA at the
 | Clock pin to the worst DAC pin through the bit-5 flip-flop (ns) | 1.574 | 0.667 |
 | Clock pin to the strobe at comp_clk (ns) | 0.849 | |
 
+The slacks and the decision path come from the flow bench of the CI run of the tables above, and the strobe's delay from `signoff sim signoff/newdip.toml flow` on the same RTL and constraints, which gave the same slacks.
+
 The clock takes 0.53 ns to reach the bit-5 flip-flop at slow, so the 1 ns stretch row on the decision path is missed by 0.57 ns. The constraints give the DAC and the preamp 1.7 ns to settle before the strobe, taken from the threshold bench at slow on the schematic CDAC, which left 0.083 LSB at the strobe with the DAC bits 0.8 ns late. On the drawn CDAC the same delay leaves 0.174 LSB at slow and 0.369 LSB at cold, over the plan's 0.1 LSB, while the residue stays within its range (doc/flow.md).
 
 A conventional design that adds the dither to the code after the last decision, synthesised on the same cells, reaches its DAC bits 1.541 ns after the clock pin at slow, against 1.079 ns for the DPCSN, a ratio of 0.70 (`make flow-reference`, synthesised netlists without wiring).
