@@ -236,6 +236,15 @@ HELD_CYCLES = 8
 HELD_SETTLING = 2
 HELD_ORDERS = range(2, 8)
 
+# CDAC at code 16 and the top plates' load, as in the sampler bench
+SAMPLER_LOAD = """xcdac botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn
++ vss vdd vdd vdd vdd vdd vss vss vss vss vss en vrefp vrefn vss newdip_cdac
+xpreampp topp vss cparasitic c=20f
+xpreampn topn vss cparasitic c=20f
+xsummingp topp vss cparasitic c=15f
+xsummingn topn vss cparasitic c=15f
+"""
+
 SAMPLER_DECK = """
 * Supplies and references, from power-on
 vdd vdd 0 pwl(0 0 2n {vdd})
@@ -264,13 +273,7 @@ ren ensource en 50
 
 * Switch, CDAC at code 16 and top-plate load, as in the sampler bench
 xboot vinp vinn botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn vcm sample vdd vss newdip_bootstrap
-xcdac botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn
-+ vss vdd vdd vdd vdd vdd vss vss vss vss vss en vrefp vrefn vss newdip_cdac
-xpreampp topp vss cparasitic c=20f
-xpreampn topn vss cparasitic c=20f
-xsummingp topp vss cparasitic c=15f
-xsummingn topn vss cparasitic c=15f
-.ic v(vrefp)={vrefp} v(vrefn)={vrefn} v(vcm)={vcm}
+{sampler_load}.ic v(vrefp)={vrefp} v(vrefn)={vrefn} v(vcm)={vcm}
 
 .control
 save topp topn xboot.boost_p xboot.base_p xboot.boost_n xboot.base_n xboot.boost_top xboot.base_top
@@ -294,7 +297,7 @@ let held = v(topp) - v(topn)
 wrdata held_wave.txt held
 .endc
 .end
-"""
+""".replace("{sampler_load}", SAMPLER_LOAD)
 
 
 def run_sampler(folder, head):
@@ -356,13 +359,7 @@ einn vinn vcm diff 0 -0.5
 vsample sample 0 {vdd}
 ven en 0 0
 xboot vinp vinn botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 switchp switchn vcm sample vdd vss newdip_bootstrap
-xcdac botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn
-+ vss vdd vdd vdd vdd vdd vss vss vss vss vss en vrefp vrefn vss newdip_cdac
-xpreampp topp vss cparasitic c=20f
-xpreampn topn vss cparasitic c=20f
-xsummingp topp vss cparasitic c=15f
-xsummingn topn vss cparasitic c=15f
-
+{sampler_load}
 * Hold each boost capacitor at the voltage it has late in a track phase
 * A DC operating point cannot charge them, and without these sources the boosted gates float.
 vboostp xboot.boost_p xboot.base_p {boost_p}
@@ -392,7 +389,7 @@ let output_noise_v = onoise_total
 print output_noise_v
 .endc
 .end
-"""
+""".replace("{sampler_load}", SAMPLER_LOAD)
 
 
 def run_sampler_noise(folder, head, boosts):

@@ -6,30 +6,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from newdip.fixtures import EDGE_NS, edge, logic_source, pulse_windows  # noqa: E402
 from newdip.levels import CONVERSION_NS, FIRST_START_NS, level_volts  # noqa: E402
 
 SETTLING = (32, 32, 32)
 MEASURED = (0, 9, 18, 27, 36, 45, 54, 63)
-CYCLE_NS = 5.0
-EDGE_NS = 0.05
 
 
 def forced_code(index):
     """Code of a level, as the search would find it without dither."""
     return index // 2
-
-
-def pulse_windows(windows):
-    """PWL corners of a logic signal that is high in each (start, stop) window, as shares of vdd."""
-    points = [(0.0, 0)]
-    for start, stop in windows:
-        points += [(start, 0), (start + EDGE_NS, 1), (stop, 1), (stop + EDGE_NS, 0)]
-    return points
-
-
-def logic_source(name, node, points):
-    corners = " ".join(f"{time:.3f}n {{{level}*vdd}}" for time, level in points)
-    return f"v{name} {node} 0 pwl({corners})"
 
 
 def main():
@@ -38,9 +24,6 @@ def main():
     starts = [FIRST_START_NS + k * CONVERSION_NS for k in range(len(levels))]
 
     # Place the phases of every conversion
-    def edge(start, cycle, falling=False):
-        return start + cycle * CYCLE_NS + (CYCLE_NS / 2 if falling else 0.0)
-
     phases = {
         "sample": [(s, edge(s, 3)) for s in starts],
         "en": [(edge(s, 3, True), edge(s, 19, True)) for s in starts],
