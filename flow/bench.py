@@ -21,12 +21,14 @@ def fail(message):
 
 
 def run(command, log, env=None):
+    """Run a command into its log, stop the bench if it fails, and give the log's text."""
     with open(log, "w") as out:
         result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env)
     if result.returncode != 0:
         tail = Path(log).read_text().splitlines()[-15:]
         print("\n".join(tail))
         fail(f"{command[0]} stopped with exit {result.returncode}, see {log}")
+    return Path(log).read_text()
 
 
 def figure(text, name):

@@ -3,27 +3,14 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from bench import fail, run
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ["FLOW_HOME"])
 TOPS = ("newdip_dpcsn", "newdip_dpcsn_adder")
-
-
-def fail(message):
-    print(f"reference: {message}")
-    sys.exit(1)
-
-
-def run(command, log, env=None):
-    with open(log, "w") as out:
-        result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env)
-    if result.returncode != 0:
-        print("\n".join(Path(log).read_text().splitlines()[-15:]))
-        fail(f"{command[0]} stopped with exit {result.returncode}, see {log}")
-    return Path(log).read_text()
 
 
 def main():
