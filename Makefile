@@ -129,7 +129,7 @@ CDAC_LAYOUT := build/layout/newdip_cdac.gds
 
 layout: $(LAYOUT) $(CDAC_LAYOUT)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	@echo "layout: drawing $* in Magic"

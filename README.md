@@ -226,7 +226,7 @@ CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and
 | Folder | Contents |
 |---|---|
 | `cells/` | The six leaf cells as wired xschem schematics, with the reason for each size beside the device, and a symbol for each whose pin order is the `.subckt` port order |
-| `layout/` | The Magic Tcl scripts that draw the bootstrapped switch and the CDAC, described in `doc/layout.md` and `doc/cdac_layout.md` |
+| `layout/` | The Magic Tcl scripts that draw the bootstrapped switch and the CDAC, with the drawing procedures they share in `layout/draw.tcl`, described in `doc/layout.md` and `doc/cdac_layout.md` |
 | `spice/` | The hand-written top level `newdip_stage`, its body and the d_cosim wrapper of the logic |
 | `rtl/` | The logic in SystemVerilog and the d_cosim wrapper |
 | `flow/` | The OpenROAD flow of the logic, its constraints and its command bench, described in `doc/flow.md` |

@@ -1,6 +1,6 @@
 # Bootstrapped switch layout
 
-The bootstrapped switch `newdip_bootstrap` is drawn by the Magic Tcl script `layout/newdip_bootstrap.tcl` from the kit's own device generators (Magic's sg13g2 technology). The script places and wires every device by hand and writes `build/layout/newdip_bootstrap.gds`, which is not committed.
+The bootstrapped switch `newdip_bootstrap` is drawn by the Magic Tcl script `layout/newdip_bootstrap.tcl` from the kit's own device generators (Magic's sg13g2 technology). The script places and wires every device by hand and writes `build/layout/newdip_bootstrap.gds`, which is not committed. It reads the drawing procedures that it shares with the CDAC's script, such as the grid rounding, the via cuts and the routing tracks, from `layout/draw.tcl`.
 
 ![Layout of newdip_bootstrap](plots/newdip_bootstrap_layout.png)
 
