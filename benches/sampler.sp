@@ -18,9 +18,20 @@ rcm cmsource vcm 10
 ccm vcm 0 1n
 
 * Full-scale input, 4.9 MHz, 1.0 Vppd about vcm, 50 ohm a side
-vsignalp signalp 0 sin({vcm} 0.25 4.9meg 0 0 0)
+* The tone's phase steps back by 2 pi (8/17 - 0.49) rad at 60 ns of every conversion, in hold,
+* so that the 17 held samples fall on evenly spaced phases, 8 cycles apart, and a 17-point DFT
+* reads each harmonic in its own bin. Each held sample depends only on its own track phase,
+* since the DAC drivers reset the bottom plates and the boost capacitors recharge in hold.
+vphase phase 0 pwl(0 0 60n 0 62n -0.121968 160n -0.121968 162n -0.243935 260n -0.243935
++ 262n -0.365903 360n -0.365903 362n -0.487871 460n -0.487871 462n -0.609839 560n -0.609839
++ 562n -0.731806 660n -0.731806 662n -0.853774 760n -0.853774 762n -0.975742 860n -0.975742
++ 862n -1.097709 960n -1.097709 962n -1.219677 1060n -1.219677 1062n -1.341645 1160n -1.341645
++ 1162n -1.463613 1260n -1.463613 1262n -1.585580 1360n -1.585580 1362n -1.707548 1460n -1.707548
++ 1462n -1.829516 1560n -1.829516 1562n -1.951483 1660n -1.951483 1662n -2.073451 1760n -2.073451
++ 1762n -2.195419 1860n -2.195419 1862n -2.317387)
+bsignalp signalp 0 v = {vcm} + 0.25 * sin(2 * 3.141592653589793 * 4.9e6 * time + v(phase))
 rsignalp signalp vinp 50
-vsignaln signaln 0 sin({vcm} -0.25 4.9meg 0 0 0)
+bsignaln signaln 0 v = {vcm} - 0.25 * sin(2 * 3.141592653589793 * 4.9e6 * time + v(phase))
 rsignaln signaln vinn 50
 
 * Phase clocks at 10 MS/s
@@ -55,9 +66,9 @@ xsummingn topn vss cparasitic c=15f
 .control
 set num_threads=1
 set settle = 2
-set count = 100
+set count = 17
 
-* Run two settling conversions and 100 measured ones
+* Run two settling conversions and 17 measured ones
 * A conversion is 100 ns and each sample is taken 25 ns into it, 7.5 ns after en rises.
 * The run starts from power-on, since the operating point converges only through the
 * transient fallback, with the boost capacitors charging in the first hold phase.
@@ -67,7 +78,7 @@ let stop = ($settle + $count - 1) * 100n + 25n + 1n
 * Set this bench's own tolerance and step
 * The harmonics lie 90 dB below a 0.45 V sample, so the held values need about 15 uV of accuracy.
 * At reltol 1e-4 a 250 ps maximum step reads within 2 dB of a 50 or 100 ps step at cold, in
-* some 60% of the time of a 100 ps step (README, CI cost).
+* some 60% of the time of a 100 ps step (doc/ci_cost.md).
 option reltol=1e-4
 tran 50p $&stop 0 250p uic
 

@@ -8,8 +8,8 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from newdip.spectrum import RecordError, power_spectrum, sfdr_db  # noqa: E402
 
-SAMPLES = 100
-CYCLES = 49
+SAMPLES = 17
+CYCLES = 8
 INPUT_AMPLITUDE_MV = 500.0
 
 
