@@ -30,7 +30,7 @@ module dpcsn_tb;
 
     // Check that the p side carries the complement
     task automatic check_complement(string step, int code);
-        if (dac_complement !== ~dac_code) begin
+        if ($isunknown(dac_complement) || dac_complement !== ~dac_code) begin
             failures++;
             $display("FAIL %s %0d: dac_complement %b, dac_code %b", step, code, dac_complement, dac_code);
         end
@@ -57,7 +57,7 @@ module dpcsn_tb;
                     start      = 1'b1;
                     falling_edge();
                     cases++;
-                    if (dac_code != {code_upper, 1'b0}) begin
+                    if (dac_code !== {code_upper, 1'b0}) begin
                         failures++;
                         $display("FAIL search %0d sign %0d dither_en %0d: dac_code %0d, expected %0d",
                                  code, positive, enabled, dac_code, {code_upper, 1'b0});
@@ -68,7 +68,7 @@ module dpcsn_tb;
                     trial_lsb = 1'b1;
                     falling_edge();
                     cases++;
-                    if (dac_code != {code_upper, 1'b1}) begin
+                    if (dac_code !== {code_upper, 1'b1}) begin
                         failures++;
                         $display("FAIL trial bit 5 %0d sign %0d dither_en %0d: dac_code %0d, expected %0d",
                                  code, positive, enabled, dac_code, {code_upper, 1'b1});
@@ -79,7 +79,7 @@ module dpcsn_tb;
                     last = 1'b1;
                     falling_edge();
                     cases++;
-                    if (dac_code != 5'(expected(code, positive[0], enabled[0])) || code_lsb != code[0]) begin
+                    if (dac_code !== 5'(expected(code, positive[0], enabled[0])) || code_lsb !== code[0]) begin
                         failures++;
                         $display("FAIL code %0d sign %0d dither_en %0d: dac_code %0d, expected %0d, lsb %0d",
                                  code, positive, enabled, dac_code, expected(code, positive[0], enabled[0]), code_lsb);
