@@ -8,6 +8,9 @@ module sar_tb;
     localparam real LSB = 31.25;
     localparam int  VALID_FROM = 3;
 
+    // Reference dither generator, x^15 + x^14 + 1 from the seed 4A5B hex
+    localparam logic [15:1] REFERENCE_SEED = 15'h4A5B;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       pd = 1'b0;
@@ -24,10 +27,27 @@ module sar_tb;
     int  valid_misplacements = 0;
     int  conversion_failures = 0;
     int  conversions_checked = 0;
+    int  dither_mismatches = 0;
+    int  dither_positive = 0;
+    int  dither_negative = 0;
+
+    logic [15:1] reference_state = REFERENCE_SEED;
+    logic        reference_sign;
 
     newdip_sar dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // Advance the reference generator once a conversion
+    // The generator steps at the rising edge on which sample rises, so the sign of a
+    // conversion is the output bit after that step. Only rst_n restarts it.
+    always @(posedge sample)
+        reference_state = {reference_state[14:1], reference_state[15] ^ reference_state[14]};
+
+    always @(negedge rst_n)
+        reference_state = REFERENCE_SEED;
+
+    assign reference_sign = reference_state[15];
 
     // Model the comparator at each strobe
     always @(posedge comp_clk) begin
@@ -56,11 +76,20 @@ module sar_tb;
         repeat (count) @(posedge clk);
     endtask
 
-    // Run conversions and check codes, hold timing and valid
+    // Give the dithered code of a code under a sign
+    function automatic logic [1:5] dithered(logic [1:5] code_in, logic positive, logic enabled);
+        if (!enabled) return code_in;
+        if (code_in == 5'd31 && positive) return 5'd30;
+        if (code_in == 5'd0 && !positive) return 5'd1;
+        return positive ? code_in + 5'd1 : code_in - 5'd1;
+    endfunction
+
+    // Run conversions and check codes, dither, hold timing and valid
     task automatic run_burst(int count, real start_mv);
-        int  conversion;
-        int  edges;
-        int  expected;
+        int          conversion;
+        int          edges;
+        int          level;
+        logic [1:5]  expected, expected_new;
         conversion = 0;
         while (conversion < count) begin
             @(posedge sample);
@@ -89,17 +118,38 @@ module sar_tb;
                 $display("FAIL valid %b on conversion %0d after release", valid, conversion);
             end
 
+            // Check the generator's state one conversion after each release
+            if (conversion == 1 && dut.dither_source.state !== reference_state) begin
+                lfsr_restarts++;
+                $display("FAIL dither state %h after the first conversion, reference %h",
+                         dut.dither_source.state, reference_state);
+            end
+
+            // Check the dither against the reference generator
+            // The sign of the code that was decided is compared, so that a wrong code
+            // does not count as a wrong dither as well.
+            if (dither_en) begin
+                if (code_new === code + 5'd1) dither_positive++;
+                if (code_new === code - 5'd1) dither_negative++;
+            end
+            expected_new = dithered(code, reference_sign, dither_en);
+            if (code_new !== expected_new || dither !== (expected_new > code)) begin
+                dither_mismatches++;
+                $display("FAIL code %0d: code_new %0d, dither %b, reference sign %b, expected code_new %0d",
+                         code, code_new, dither, reference_sign, expected_new);
+            end
+
             // Check the code of the held conversion
-            expected = int'($floor(vin_mv / LSB + 16.0));
-            if (expected < 0) expected = 0;
-            if (expected > 31) expected = 31;
+            level = int'($floor(vin_mv / LSB + 16.0));
+            if (level < 0) level = 0;
+            if (level > 31) level = 31;
+            expected = 5'(level);
             conversions_checked++;
-            if (int'(code) != expected
-                || (dither_en && int'(code_new) != int'(code) + (dither ? 1 : -1))
-                || (!dither_en && code_new != code)) begin
+            if (code !== expected || code_new !== dithered(expected, reference_sign, dither_en)
+                || dither !== (dithered(expected, reference_sign, dither_en) > expected)) begin
                 conversion_failures++;
-                $display("FAIL vin %.2f mV: code %0d expected %0d, code_new %0d, dither %b",
-                         vin_mv, code, expected, code_new, dither);
+                $display("FAIL vin %.2f mV: code %0d expected %0d, code_new %0d, dither %b, reference sign %b",
+                         vin_mv, code, expected, code_new, dither, reference_sign);
             end
         end
     endtask
@@ -144,12 +194,6 @@ module sar_tb;
             #(offset * PERIOD / 10.0) pd = 1'b0;
             $display("burst released %.1f ns after a rising edge", offset * PERIOD / 10.0);
             run_burst(10, -200.0 + offset * 41.0);
-            if (offset == 0) begin
-                if (dut.dither_source.state === 15'h4A5B) begin
-                    lfsr_restarts++;
-                    $display("FAIL dither restarted from its seed after power-down");
-                end
-            end
             @(negedge clk);
             #0.7 pd = 1'b1;
             cycles(3);
@@ -168,6 +212,9 @@ module sar_tb;
         $display("hold_misalignments = %0d", hold_misalignments);
         $display("valid_misplacements = %0d", valid_misplacements);
         $display("conversion_failures = %0d", conversion_failures);
+        $display("dither_mismatches = %0d", dither_mismatches);
+        $display("dither_positive = %0d", dither_positive);
+        $display("dither_negative = %0d", dither_negative);
         $finish;
     end
 
