@@ -30,12 +30,22 @@ set_load 0.067 [get_ports amp_rst]
 # Count the port budgets from the registers' mean clock arrival
 set outside [at_mean_arrival clk]
 
+# Time the comparator's ports from the strobe at comp_clk
+# comp_clk lags the registers' clock by its gate and output buffer, about 0.28 ns at
+# slow, so the comparator's budgets count from a generated clock on the pin. It exists
+# once the tree is built, and before that the registers' clock stands in for it.
+set strobe $outside
+if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+  create_generated_clock -name strobe -source [get_ports clk] -combinational [get_ports comp_clk]
+  set strobe [list -clock strobe]
+}
+
 # Take comp 1 ns after the strobe
 # The StrongARM latch decides within 1 ns of the rising edge that strobes it at the slow
 # corner, and a falling-edge register takes the decision half a cycle later. Its output
 # cannot move before the strobe.
-set_input_delay {*}$outside -max 1.0 [get_ports comp]
-set_input_delay {*}$outside -min 0.0 [get_ports comp]
+set_input_delay {*}$strobe -max 1.0 [get_ports comp]
+set_input_delay {*}$strobe -min 0.0 [get_ports comp]
 
 # Settle the DAC pins 1.7 ns before the strobe reaches the latch
 # A trial bit or the final code leaves a falling-edge register half a cycle before the
@@ -46,13 +56,8 @@ set_input_delay {*}$outside -min 0.0 [get_ports comp]
 # the strobe at comp_clk, which lags the registers' clock by its gate and buffer, and it
 # holds once the tree is built. en and term switch the same drivers.
 set dac_pins [get_ports {dacp* dacn* term en}]
-set dac_reference $outside
-if { [info exists ::clock_tree_built] && $::clock_tree_built } {
-  create_generated_clock -name strobe -source [get_ports clk] -combinational [get_ports comp_clk]
-  set dac_reference [list -clock strobe]
-}
-set_output_delay {*}$dac_reference -max 1.7 $dac_pins
-set_output_delay {*}$dac_reference -min 0.0 $dac_pins
+set_output_delay {*}$strobe -max 1.7 $dac_pins
+set_output_delay {*}$strobe -min 0.0 $dac_pins
 
 # Give the dithered data a whole cycle
 # A select mux's A1 input carries its block's dithered value, which reaches the DAC only
