@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from newdip.levels import THRESHOLD_SETTLING, threshold_sequence  # noqa: E402
 from newdip.records import read_table  # noqa: E402
 from newdip.residue import (decode_rows, fit_gain, ideal_code, msb_attenuation, residue_max_v,  # noqa: E402
-                            strobe_settling_lsb)
+                            strobe_kick_lsb)
 
 COLUMNS = 16
 STROBES = 5
@@ -39,7 +39,9 @@ def main():
         print(f"  vin {c.vin * 1e3:+9.3f} mV code {c.code:2d} ideal {expected:2d} "
               f"code_new {c.code_new:2d} residue {c.residue:+.4f} V")
 
-    # Refer the top plates' settling at each strobe to the input
+    # Refer the top plates' move while each strobe is high to the input
+    # The latch kicks back through the preamp then, so this is no settling figure. The
+    # settling fixture of benches/review/settling.sp holds the latch's clock low for that.
     strobes = tops[skip * STROBES:]
     pairs = [(row[2], row[3]) for row in strobes]
     first_two = [(pairs[k], pairs[k + 1]) for k in range(0, len(pairs), STROBES)]
@@ -48,7 +50,7 @@ def main():
     print(f"fitted gain {gain:.4f}, offset {offset * 1e3:.3f} mV")
     print(f"wrong_decisions = {wrong}")
     print(f"attenuation = {attenuation:.4f}")
-    print(f"strobe_settling_lsb = {strobe_settling_lsb(pairs, attenuation):.4f}")
+    print(f"strobe_kick_lsb = {strobe_kick_lsb(pairs, attenuation):.4f}")
     print(f"residue_max_v = {residue_max_v(measured):.4f}")
 
 

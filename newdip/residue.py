@@ -126,15 +126,68 @@ def msb_attenuation(inputs, top_plates):
     return float(np.mean(steps))
 
 
-def strobe_settling_lsb(top_plates, attenuation):
-    """Largest top-plate change from 0.1 ns before a strobe to 0.1 ns before the next DAC update.
+def strobe_kick_lsb(top_plates, attenuation):
+    """Largest top-plate move from 0.1 ns before a strobe to 0.1 ns before the next DAC update.
 
     top_plates holds (before the strobe, before the update) pairs of the differential
-    top-plate voltage. The change is referred to the stage input through the attenuation
-    and given in stage LSB.
+    top-plate voltage. comp_clk is high over that time, so the move is mostly the latch's
+    kick back through the preamp, with whatever the DAC had still to settle. It is referred
+    to the stage input through the attenuation and given in stage LSB.
     """
     if not top_plates:
-        raise RecordError("no strobes to take the settling from")
+        raise RecordError("no strobes to take the move from")
     if not 0 < attenuation <= 1:
         raise RecordError(f"attenuation {attenuation} outside (0, 1]")
     return float(max(abs(before - after) for before, after in top_plates) / attenuation / STAGE_LSB)
+
+
+SETTLING_LIMIT_LSB = 0.1
+
+
+def input_slope(remainders, finals):
+    """Settled node voltage per volt of input less threshold, fitted over the given updates."""
+    remainders = np.asarray(remainders, dtype=float)
+    finals = np.asarray(finals, dtype=float)
+    if len(remainders) != len(finals) or len(remainders) < 2:
+        raise RecordError("too few settled values to fit a slope")
+    if np.ptp(remainders) == 0:
+        raise RecordError("every settled value has the same remainder")
+    slope, _ = np.polyfit(remainders, finals, 1)
+    return float(slope)
+
+
+def settling_ns(time, wave, edge, end, slope, limit=SETTLING_LIMIT_LSB):
+    """Time from the DAC pin's edge after which a node stays within limit of its final value.
+
+    time and wave are a waveform in seconds and volts. The final value is the wave at end,
+    the last instant before the next update, and the error is referred to the stage input
+    through slope (node volts per input volt) and given in stage LSB. The crossing is
+    interpolated between time points. A node that is still outside the limit after half
+    of its dwell has no trustworthy final value, and the record fails.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) < 2 or time[0] > edge or time[-1] < end:
+        raise RecordError(f"the waveform does not cover {edge * 1e9:.3f} to {end * 1e9:.3f} ns")
+    if slope == 0:
+        raise RecordError("a slope of zero refers nothing to the input")
+    final = np.interp(end, time, wave)
+    inside = (time > edge) & (time < end)
+    points = np.concatenate([[edge], time[inside], [end]])
+    errors = np.abs(np.interp(points, time, wave) - final) / abs(slope) / STAGE_LSB
+    over = np.nonzero(errors > limit)[0]
+    if len(over) == 0:
+        return 0.0
+    last = over[-1]
+    crossing = points[last] + (points[last + 1] - points[last]) * (errors[last] - limit) / (
+        errors[last] - errors[last + 1])
+    if crossing - edge > (end - edge) / 2:
+        raise RecordError(f"still {errors[last]:.3f} LSB from its final value "
+                          f"{(points[last] - edge) * 1e9:.3f} ns after the edge at {edge * 1e9:.3f} ns")
+    return float((crossing - edge) * 1e9)
+
+
+def error_at_lsb(time, wave, edge, end, slope, after_ns):
+    """Signed distance from the final value a given time after the edge, in stage LSB."""
+    final = np.interp(end, time, wave)
+    return float((np.interp(edge + after_ns * 1e-9, time, wave) - final) / abs(slope) / STAGE_LSB)
