@@ -324,9 +324,10 @@ def run_sampler(folder, head):
 def held_harmonics(samples, cycles=HELD_CYCLES, orders=HELD_ORDERS):
     """Each harmonic's amplitude over the fundamental's, signed by its phase.
 
-    The phase of harmonic k is taken against k times the fundamental's. A harmonic
-    that aliases to a negative frequency is conjugated first. The sign is that of its
-    in-phase part, which is what a memoryless Chebyshev term can carry.
+    The phase of harmonic k is taken against k times the fundamental's. Bin k cycles
+    modulo the record's length holds the harmonic's positive-frequency part whether or
+    not it aliases, so no bin is conjugated. The sign is that of its in-phase part,
+    which is what a memoryless Chebyshev term can carry.
     """
     record = np.asarray(samples, dtype=float)
     size = record.size

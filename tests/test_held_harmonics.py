@@ -4,30 +4,47 @@ import numpy as np
 import pytest
 
 from newdip.fixtures import HELD_CYCLES, HELD_SAMPLES, held_harmonics
+from newdip.model import FULL_SCALE_V, StageParameters, sample
 from newdip.records import RecordError
 
+# Harmonics 2 to 7 with both signs and unequal sizes
+HARMONICS = ((2, 1e-4), (3, -3e-5), (4, 2e-6), (5, -4e-6), (6, 7e-7), (7, -1e-6))
 
-def record(levels, phase=0.3):
-    """Held samples of a coherent tone with harmonics of given relative amplitudes."""
+
+def model_record(harmonics, phase=0.3):
+    """Held samples of a full-scale coherent tone, bent by the model's own harmonic terms."""
     n = np.arange(HELD_SAMPLES)
-    angle = 2 * np.pi * HELD_CYCLES * n / HELD_SAMPLES + phase
-    samples = 0.5 * np.sin(angle)
-    for order, level in levels.items():
-        samples = samples + 0.5 * level * np.sin(order * angle)
-    return samples
+    vin = FULL_SCALE_V * np.sin(2 * np.pi * HELD_CYCLES * n / HELD_SAMPLES + phase)
+    return sample(vin, StageParameters(harmonics=tuple(harmonics)), np.random.default_rng(1))
 
 
-def test_harmonics_come_back_with_their_sizes():
-    levels = {2: 1e-4, 3: -3e-5, 5: 2e-6}
-    found = dict(held_harmonics(record(levels)))
-    for order in range(2, 8):
-        assert abs(abs(found[order]) - abs(levels.get(order, 0.0))) < 1e-9
+def test_model_harmonics_come_back_signed():
+    # What the fixture reads is what the model adds back, sign included, at any phase
+    for phase in (0.0, 0.3, 1.1, 2.5, -2.0):
+        found = dict(held_harmonics(model_record(HARMONICS, phase)))
+        for order, level in HARMONICS:
+            assert found[order] == pytest.approx(level, abs=1e-9), (phase, order)
+
+
+def test_a_harmonic_of_the_other_sign_reads_the_other_sign():
+    for order, level in HARMONICS:
+        flipped = [(k, -v if k == order else v) for k, v in HARMONICS]
+        found = dict(held_harmonics(model_record(flipped)))
+        assert found[order] == pytest.approx(-level, abs=1e-9)
+        assert np.sign(found[order]) == -np.sign(level)
+
+
+def test_a_lone_harmonic_leaves_the_others_at_zero():
+    found = dict(held_harmonics(model_record([(3, -5e-5)])))
+    assert found[3] == pytest.approx(-5e-5, abs=1e-9)
+    for order in (2, 4, 5, 6, 7):
+        assert found[order] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_doubled_harmonic_reads_doubled():
-    single = dict(held_harmonics(record({3: 5e-5})))[3]
-    double = dict(held_harmonics(record({3: 1e-4})))[3]
-    assert abs(double) == pytest.approx(2 * abs(single), rel=1e-6)
+    single = dict(held_harmonics(model_record([(3, 5e-5)])))[3]
+    double = dict(held_harmonics(model_record([(3, 1e-4)])))[3]
+    assert double == pytest.approx(2 * single, rel=1e-6)
 
 
 def test_record_without_the_tone_fails():
