@@ -169,7 +169,7 @@ bench: all
 FIRST_RUN := build/first_run
 FIRST_RUN_LOG := $(FIRST_RUN)/spec/first_run/typ
 
-stage: all
+stage: all layout
 	@rm -rf $(FIRST_RUN) $(FIRST_RUN).log && mkdir -p build
 	@echo "stage: converting ten levels at the typical corner, about 2 minutes"
 	@signoff sim benches/first.toml first_run --corner typ --samples 0 -j 1 --out $(FIRST_RUN) \

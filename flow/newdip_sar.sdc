@@ -47,16 +47,15 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
 set_input_delay {*}$strobe -max 1.0 [get_ports comp]
 set_input_delay {*}$strobe -min 0.0 [get_ports comp]
 
-# Settle the DAC pins 1.7 ns before the strobe reaches the latch
+# Settle the DAC pins 1.75 ns before the strobe reaches the latch
 # A trial bit or the final code leaves a falling-edge register half a cycle before the
-# next strobe. With the DAC bits 0.8 ns later than the other logic outputs, the threshold
-# bench at slow on the schematic CDAC leaves 0.083 LSB of the step at the strobe (the design
-# budget is 0.1 LSB), so the DAC and the preamp settle in 1.7 ns there. The drawn CDAC
-# leaves 0.174 LSB, which signoff/pending lists (doc/flow.md). The budget counts from
-# the strobe at comp_clk, which lags the registers' clock by its gate and buffer, and it
-# holds once the tree is built. en and term switch the same drivers.
+# next strobe. With the latch's clock held low, the settling fixture of
+# benches/review/settling.sp puts the preamp's output within 0.1 LSB of its final value
+# 1.72 ns after the DAC pin's edge at slow, the slowest corner that the flow times. At
+# cold the drawn CDAC's small groups take 2.82 ns, more than the half cycle, which
+# signoff/pending lists (doc/flow.md). en and term switch the same drivers.
 set dac_pins [get_ports {dacp* dacn* term en}]
-set_output_delay {*}$strobe -max 1.7 $dac_pins
+set_output_delay {*}$strobe -max 1.75 $dac_pins
 set_output_delay {*}$strobe -min 0.0 $dac_pins
 
 # Give the dithered data a whole cycle
