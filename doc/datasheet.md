@@ -45,7 +45,7 @@ A conversion is 20 cycles of the 5 ns bit clock. R_k is the rising edge that sta
 | Edge | Event |
 |---|---|
 | R_0 | sample rises: top plates to vcm, bottom plates track the input |
-| R_3 | sample falls: the top-plate switches open and set the sampling instant, and the segments open later, 0.7 ns at typ and 1.2 ns at cold on the extracted switch |
+| R_3 | sample falls: the top-plate switches open and set the sampling instant, and the segments open later, 0.7 ns at typ and 1.2 ns at cold on the extracted switch (the corner table below) |
 | F_3 | en rises and the DAC drivers apply code 16 |
 | R_4 to R_8 | comp_clk strobes the comparator for the first half of each cycle |
 | F_4 to F_7 | bits 1 to 4 are latched and the next trial bit is set |
@@ -162,7 +162,7 @@ Run: the clean-clone `.ci/run` of commit 7450b6d.
 
 ## Supply current
 
-At the typical corner and 10 MS/s the stage draws 1.43 mW from its supplies and references, of which the analog supply vdd takes 1.02 mW and the logic supply vddd 0.41 mW. The power bench runs the logic as its synthesised kit cells at transistor level, starts from zero and averages over conversions 3 and 4, whose power differs by 0.07%.
+In the CI run of the tables above, at the typical corner and 10 MS/s, the stage draws 1.43 mW from its supplies and references, of which the analog supply vdd takes 1.02 mW and the logic supply vddd 0.41 mW. The power bench runs the logic as its synthesised kit cells at transistor level, starts from zero and averages over conversions 3 and 4, whose power differs by 0.07%.
 
 | Supply | Current at typ (uA) |
 |---|---|
@@ -172,13 +172,13 @@ At the typical corner and 10 MS/s the stage draws 1.43 mW from its supplies and 
 | vrefn | -6.3 |
 | vcm | 5.1 |
 
-In power-down, with the clock running at the fast corner and 100 C, the stage draws 6.11 uA: 5.58 uA into the logic, 0.40 uA into vdd and 0.12 uA into the references. Most of the logic's share is the leakage of its 50 flip-flops, since the clock gate stops the clock at its root. With the gate held open, the logic draws 547 uA (`make review-dr3`).
+In power-down, with the clock running at the fast corner and 100 C, the stage draws 6.11 uA in the same run. Of that, 5.58 uA go into the logic, 0.40 uA into vdd and 0.12 uA into the references, as recorded at commit 8abefce from the powerdown bench, `signoff sim signoff/newdip.toml powerdown --corner fast --at temp=100 --samples 0 -j 1`. Most of the logic's share is the leakage of its 50 flip-flops, since the clock gate stops the clock at its root. With the gate held open, the logic draws 547 uA (`make review-dr3`, recorded at commit f80e1d4 on the schematic CDAC).
 
 ## Calibration and SNDR
 
 The SNDR rows come from the stage model, `newdip/model.py`, whose parameters the `model` bench takes at each corner from fixture simulations of the drawn switch and CDAC and the schematic amplifier, comparator and bias. doc/model.md describes the model and its fixtures. The model calibrates the residue gain over 2^17 conversions as the section on output coding describes, then converts 4096 samples of a full-scale sine at 2007/4096 of fs, 4.90 MHz.
 
-The model meets the 56 dB row at every corner with about 3 dB to spare. Its noise is set by the residue amplifier, whose input-referred noise, estimated from `.noise` in the amplification configuration, is 207 to 239 uV rms, above the plan's 150 uV. The kT/C noise of the sampling network is 125 to 147 uV rms. The held-output harmonics of the switch lie more than 95 dB below the tone, and the gain estimate lies within 0.016% of the true gain, so the SNDR with the estimated gain equals that with the true gain to 0.01 dB. The table above gives both at each corner.
+The model meets the 56 dB row at every corner with about 3 dB to spare. Its noise is set by the residue amplifier, whose input-referred noise, estimated from `.noise` in the amplification configuration, is 207 to 239 uV rms, above the plan's 150 uV. The kT/C noise of the sampling network is 125 to 147 uV rms. The largest held-output harmonic of the switch, the second at cold, lies 94.31 dB below the tone in the model bench's sampler fixture (`hd2_db` of `signoff sim signoff/newdip.toml model --corner cold --samples 0 -j 1` at commit 8865305). The gain estimate lies within 0.016% of the true gain, so the SNDR with the estimated gain equals that with the true gain to 0.01 dB. The table above gives both at each corner.
 
 The stage bench converts the 64 levels on transistors and with the model at the same corner, with the same dither signs. The model makes the same code at every level, and its residues lie within 0.85 mV rms of the transistors'. The model's gain comes from a fixture on the drawn CDAC, whose units carry about 0.6 fF of coupling each outside the MIM, so the residue gain is 8.25 to 8.33 and the gain error before calibration misses its 3% stretch row (doc/cdac_layout.md). Calibration removes it.
 
@@ -193,11 +193,11 @@ The logic is routed in the kit's stock OpenROAD flow and timed by OpenSTA at the
 | Clock pin to the worst DAC pin through the bit-5 flip-flop (ns) | 1.574 | 0.667 |
 | Clock pin to the strobe at comp_clk (ns) | 0.849 | |
 
-The slacks and the decision path come from the flow bench of the CI run of the tables above, and the strobe's delay from `signoff sim signoff/newdip.toml flow` on the same RTL and constraints, which gave the same slacks.
+The slacks and the decision path come from the flow bench of the CI run of the tables above, and the strobe's delay from `signoff sim signoff/newdip.toml flow` on the same RTL and constraints, which gave the same slacks, recorded at commit 20ea43e. Since that run the constraints time comp from the strobe and give the DAC pins 1.75 ns, and `make flow` at commit 8865305 gives 0.182 and 0.516 ns of setup slack, 0.300 and 0.126 ns of hold slack, 1.471 ns from the clock pin to the worst DAC pin at slow and 0.905 ns to the strobe (doc/flow.md).
 
-The clock takes 0.53 ns to reach the bit-5 flip-flop at slow, so the 1 ns stretch row on the decision path is missed by 0.57 ns. The constraints give the DAC and the preamp 1.7 ns to settle before the strobe, taken from the threshold bench at slow on the schematic CDAC, which left 0.083 LSB at the strobe with the DAC bits 0.8 ns late. On the drawn CDAC the same delay leaves 0.174 LSB at slow and 0.369 LSB at cold, over the plan's 0.1 LSB, while the residue stays within its range (doc/flow.md).
+The clock takes 0.53 ns to reach the bit-5 flip-flop at slow, so the 1 ns stretch row on the decision path is missed by 0.57 ns. The constraints give the DAC and the preamp 1.75 ns to settle before the strobe. With the latch's clock held low, the DAC and the preamp settle to 0.1 LSB 1.17 ns after the DAC pin's edge at typ, 1.72 ns at slow, 2.82 ns at cold and 0.85 ns at fast (`signoff sim benches/review/review.toml settling --corner typ,slow,cold,fast --samples 0 -j 1` at commit aca6e35). At cold that is longer than the half cycle, so the plan's 0.1 LSB is not met there, while the residue stays within its range (doc/flow.md).
 
-A conventional design that adds the dither to the code after the last decision, synthesised on the same cells, reaches its DAC bits 1.541 ns after the clock pin at slow, against 1.079 ns for the DPCSN, a ratio of 0.70 (`make flow-reference`, synthesised netlists without wiring).
+A conventional design that adds the dither to the code after the last decision, synthesised on the same cells, reaches its DAC bits 1.541 ns after the clock pin at slow, against 1.079 ns for the DPCSN, a ratio of 0.70 (`make flow-reference`, synthesised netlists without wiring, recorded at commit c18adf1).
 
 ## Curves
 

@@ -16,10 +16,10 @@ The flow repairs setup without the buffer moves, which removed the late code_new
 
 1. The DAC select instantiates one kit mux for each pin, or an XOR or XNOR for bit 5, so synthesis can no longer merge the mux with the carry logic or invert its output for the p side. On that RTL alone the DAC pins still missed by 0.874 ns at slow, now on paths from the search registers through the muxes' A1 inputs.
 2. Those paths carry the dithered data, which reaches a pin only when the bit-5 flip-flop selects it at F_8, a cycle after the last search bit settles. The SDC gives the paths through the A1 inputs a second cycle for setup. The flip-flop's own paths then missed by 0.469 ns.
-3. The 2 ns settling budget was the plan's estimate and counted from the registers' clock. With the DAC bits 0.8 ns late against the strobe, the threshold bench at slow leaves 0.083 LSB of the step at the strobe, within the plan's 0.1 LSB, so the SDC now gives the DAC and the preamp 1.7 ns and counts it from the strobe at comp_clk, which lags the registers' clock by its gate and buffer. The worst setup slack is then 0.103 ns at slow and 0.501 ns at fast.
+3. The 2 ns settling budget was the plan's estimate and counted from the registers' clock. With the DAC bits 0.8 ns late against the strobe, the threshold bench at slow left 0.083 LSB of the step at the strobe, so the SDC gave the DAC and the preamp 1.7 ns and counted it from the strobe at comp_clk, which lags the registers' clock by its gate and buffer. The worst setup slack was then 0.103 ns at slow and 0.501 ns at fast.
 
-Those runs were made on the schematic CDAC. At cold the same late DAC bits left 0.338 LSB at the strobe, and the kit has no Liberty file to time the logic there. On the drawn CDAC they leave 0.174 LSB at slow and 0.369 LSB at cold, so the 1.7 ns budget is not shown there and stays open in `signoff/pending`. doc/flow.md gives every case.
+That threshold figure was taken while comp_clk was high, so it held the latch's kick through the preamp and was no settling figure. The settling fixture, which holds the latch's clock low, now sets the budget. It gives 0.1 LSB on the preamp's output 1.72 ns after the DAC pin's edge at slow, so the SDC gives 1.75 ns, and comp counts from the strobe as well. The worst setup slack is 0.182 ns at slow and 0.516 ns at fast. At cold the drawn CDAC's small groups need 2.82 ns, more than the half cycle, and the kit has no Liberty file to time the logic there, so that stays open in `signoff/pending`. doc/flow.md gives every case.
 
 ## Source of the figures
 
-`signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final5` before the fix, `--out /work/runs/lead/flow1` on the RTL with the DAC select and the first SDC, `--out /work/runs/lead/flow3` with the present SDC, the threshold figures from `make review-dac-late`, and for the first run `signoff sim signoff/newdip.toml flow --out /work/runs/flow/sim_final` on the commit before the setup move sequence, both on the routed logic with its wiring extracted by OpenRCX.
+The flow figures come from `make flow`, which runs the `flow` bench (`signoff sim signoff/newdip.toml flow` in CI), on the routed logic with its wiring extracted by OpenRCX. What was seen was recorded at commit bf5c584 from the RTL before its DAC select and the first run at the parent of that commit, before the setup move sequence. Steps 1 and 2 and the 1.7 ns budget were recorded at commit c18adf1, with the threshold figures from `make review-dac-late` at that commit and the drawn CDAC's at commit f4be2f7. The settling figures come from `signoff sim benches/review/review.toml settling --corner typ,slow,cold,fast --samples 0 -j 1` at commit aca6e35, and the last slacks from `make flow` at commit 8865305.

@@ -4,7 +4,7 @@
 
 With the first drawn CDAC, whose drivers had fingers of 1.3 um for the pull-downs and 1.5 um for the pull-ups, the threshold bench gave the MSB plate's fall 2.6 times as long as on the schematic at slow, and at cold the top plates still moved by 0.60 LSB after a strobe. The plan asks the DAC and the preamp to settle to 0.1 LSB in the 2 ns before a strobe. Each drawn row below is one version of the script.
 
-| Corner | Pull-down fingers of group 1 | msb_fall_ns | msb_rise_ns | strobe_settling_lsb | residue_max_v |
+| Corner | Pull-down fingers of group 1 | msb_fall_ns | msb_rise_ns | strobe_kick_lsb | residue_max_v |
 |---|---|---|---|---|---|
 | slow | schematic, one of 13 um, no wire loads | 0.482 | 0.430 | 0.066 | 0.3738 |
 | slow | ten of 1.3 um | 1.237 | 0.474 | 0.173 | 0.3876 |
@@ -24,8 +24,8 @@ Two causes add up. The drawn group 1 bottom plate carries 85 fF of wiring capaci
 
 ## Fix
 
-Each pull-down is drawn as the schematic's single finger, 13 um tall for group 1, so it carries the schematic's current. The widths of the schematic are unchanged, and its note on the pull-downs now says that they are drawn as one finger. At cold the top plates still move by 0.107 LSB after a strobe, just over the plan's 0.1 LSB, because of the bottom plate's wiring. This stands open.
+Each pull-down is drawn as the schematic's single finger, 13 um tall for group 1, so it carries the schematic's current. The widths of the schematic are unchanged, and its note on the pull-downs now says that they are drawn as one finger. At cold the top plates still move by 0.107 LSB under a strobe. That move, which the bench printed as ``strobe_settling_lsb`` and now prints as ``strobe_kick_lsb``, is mostly the latch's kick through the preamp. The settling fixture, which holds the latch's clock low, gives 2.82 ns to 0.1 LSB at cold, longer than the half cycle, set by the small groups rather than group 1 (doc/flow.md). This stands open.
 
 ## Source of the figures
 
-The bench figures come from `signoff sim signoff/newdip.toml thresholds --corner CORNER --samples 0 -j 1` on each version of `layout/newdip_cdac.tcl` on the branch where the CDAC was drawn, with the schematic's estimated wire loads already taken out, and for the first row the same with `--schematic`. The currents come from `signoff sim benches/review/review.toml cdac_pulldown --corner cold --samples 0 -j 1`.
+The bench figures come from `signoff sim signoff/newdip.toml thresholds --corner CORNER --samples 0 -j 1` on each version of `layout/newdip_cdac.tcl` on the branch where the CDAC was drawn, with the schematic's estimated wire loads already taken out, and for the first row the same with `--schematic`. The currents come from `signoff sim benches/review/review.toml cdac_pulldown --corner cold --samples 0 -j 1`. The first slow rows were recorded at commit c019e75 and the rest of the table and the currents at commit 04e18f1. Those versions of the script are in no commit but the last, and the settling figure comes from `signoff sim benches/review/review.toml settling --corner cold --samples 0 -j 1` at commit aca6e35.
