@@ -8,7 +8,7 @@ The picture is drawn by `scripts/plot_layout.py` from the GDS of the committed s
 
 ## Floorplan
 
-The drawn cell is 133.1 um wide and 53.5 um high, 7,115 um² by the area figure of `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1`. The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
+The drawn cell is 133.1 um wide and 53.5 um high, 7,115 um² by the area figure of `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1`, recorded at commit 6f78452. The p half lies left of the vertical centre line x = 0 and the n half is its mirror image. Every drawing procedure of the script paints a shape together with its mirror image, so the n half is the p half mirrored net for net, with vinp, topp and botp1 to botp6 renamed vinn, topn and botn1 to botn6.
 
 | Band, bottom to top | Contents |
 |---|---|
@@ -75,19 +75,21 @@ The planted fault `tests/faults/bootstrap_segment_contact.patch` leaves the last
 
 ## Results
 
+The figures of this section were recorded at commit a1d08ff, where the top boost capacitor grew to 1 pF, unless a row names another commit. The later drawing commits, among them 4777a51, which moved the shared procedures to `layout/draw.tcl`, write the same GDS.
+
 | Check | Result | Run |
 |---|---|---|
 | KLayout DRC, one thread | 0 errors | `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1` on the final script |
-| LVS, Magic and netgen | 70 devices and 20 ports match | the same run |
+| LVS, Magic and netgen | 70 devices and 20 ports match | the same run, recorded at commit 28f749c and again at a1d08ff (the design failure note on the cold reconstruction error) |
 | Extracted wiring | 416.0 fF in all, capacitance only | the same run |
-| Planted fault | LVS fails on it | `signoff run signoff/bootstrap.toml --only faults -j 1` |
-| Mirror check | 0 differences over 44 nets | `make check` |
+| Planted fault | LVS fails on it | `signoff run signoff/bootstrap.toml --only faults -j 1`, recorded at commit 28f749c |
+| Mirror check | 0 differences over 44 nets | `make check`, recorded at commit 608509b |
 
 The extracted wiring on the nets that the schematic's estimates once covered, and on the control chain, is given below.
 
 | Net | Extracted wiring | Schematic estimate |
 |---|---|---|
-| gate_p, gate_n | 22.9 fF each | 5 fF each |
+| gate_p, gate_n | 22.9 fF each, recorded at commit 4ce8b68 | 5 fF each |
 | gate_top | 31.6 fF | 3 fF |
 | delay_true, hold, track, late_hold | 31.6, 33.0, 30.0 and 39.0 fF | none |
 | sample_bar, top_track, top_late_hold | 31.5, 21.3 and 32.8 fF | none |

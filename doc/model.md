@@ -34,13 +34,13 @@ The SNDR comes from 4096 samples of a full-scale sine at 2007/4096 of fs, taken 
 | Amplifier noise | Amplifier noise | `.noise` of the amplifier in amplification with the CDAC, preamp, latch and back-end capacitors. Noiseless 1 Gohm ties close both loops at DC. The output noise from 1 kHz to 10 GHz, over the gain at 50 ns, is input-referred. |
 | Comparator offset | Comparator | Preamp and latch on the comparator bench's top-plate source, ramps of 0.1 mV a strobe up and down over +-2 mV, without mismatch. |
 
-The sampler record is short for its cost. 8 cycles in 17 samples put every harmonic from 2 to 7 in a bin of its own, clear of the tone and of DC, and 4.71 MHz lies within 4% of the model's tone at 4.90 MHz. At slow the 17-sample record gave harmonics 2 to 5 within 0.4 dB and 6 and 7 within 2.6 dB of the 25-sample record at 4.8 MHz that the fixture first used (-95.75 against -96.12 dBc for the third, the largest), the same SNDR to 0.02 dB (59.08 against 59.10 dB), and took 47.5 s in place of 66.3 s, with `signoff sim signoff/newdip.toml model --corner slow --samples 0 -j 1` before and after the change. ngspice has no periodic noise analysis, so both noise figures are estimates from `.noise` at an operating point of the phase, not the noise of the clocked circuit. Both fixtures leave KLU for the Sparse solver, since KLU breaks `.noise`. The kit's poly resistors make their kT/C noise in `.noise` on this machine.
+The sampler record is short for its cost. 8 cycles in 17 samples put every harmonic from 2 to 7 in a bin of its own, clear of the tone and of DC, and 4.71 MHz lies within 4% of the model's tone at 4.90 MHz. At slow the 17-sample record gave harmonics 2 to 5 within 0.4 dB and 6 and 7 within 2.6 dB of the 25-sample record at 4.8 MHz that the fixture first used (-95.75 against -96.12 dBc for the third, the largest), the same SNDR to 0.02 dB (59.08 against 59.10 dB), and took 47.5 s in place of 66.3 s on an 8-core Intel Xeon at 2.0 GHz (KVM), with `signoff sim signoff/newdip.toml model --corner slow --samples 0 -j 1` at the parent of commit 514f057 and at that commit, which made the change. ngspice has no periodic noise analysis, so both noise figures are estimates from `.noise` at an operating point of the phase, not the noise of the clocked circuit. Both fixtures leave KLU for the Sparse solver, since KLU breaks `.noise`. The kit's poly resistors make their kT/C noise in `.noise` on this machine.
 
 The model leaves out mismatch, since the sndr row is judged without it. Its CDAC units are exact and its comparator offset is the systematic one alone. It also leaves out the comparator's noise, the amplifier's nonlinearity and slewing, and the back-end's own noise, since the back-end is ideal.
 
 ## Figures at each corner
 
-Each column comes from `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/drawn_model_CORNER`, with the drawn switch and CDAC, each with its extracted capacitance, and every other block as schematic. With the CDAC as schematic the same bench gave 59.31, 59.04, 59.66 and 59.15 dB, with gains at 50 ns of 7.991, 7.967, 7.986 and 7.990 (`--out /work/runs/model/rebased2_model_CORNER`).
+Each column comes from `signoff sim signoff/newdip.toml model --corner CORNER --samples 0 -j 1`, recorded at commit e54df8e, with the drawn switch and CDAC, each with its extracted capacitance, and every other block as schematic. The sampler fixture then took 25 samples. With the CDAC as schematic the same bench, recorded at commit 7bfeae1, gave 59.31, 59.04, 59.66 and 59.15 dB, with gains at 50 ns of 7.991, 7.967, 7.986 and 7.990.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The datasheet gives the model's figures and its agreement with the transistors a
 
 `benches/stage_bench.py` is the command of the `stage` bench. It runs the 64-level deck of `benches/stage.sp` with the d_cosim logic, prints every figure that `benches/stage_post.py` prints and draws `stage_error.png`, then runs the amplifier fixture at the same corner. The model then converts the same input levels with the same dither signs, noise off since the transient has none, and makes its own codes. `model_rms_mv` is the rms difference of the two residues over the 64 levels, and the bench also prints the worst difference, the number of codes that differ and the number of dither signs that differ from the transistor run's applied step where no end flip can hide it. The bench fails if any sign differs.
 
-Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/rebased2_stage_CORNER`, made before the drawn CDAC, with the extracted switch and every other block as schematic.
+Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --samples 0 -j 1`, recorded at commit 7bfeae1 before the CDAC was drawn, with the extracted switch and every other block as schematic.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Each column comes from `signoff sim signoff/newdip.toml stage --corner CORNER --
 
 The model meets the 3 mV row at every corner with more than 20 times margin, and it makes the transistors' codes at all 64 levels. The largest difference, 0.28 mV at fast, is 0.035 mV referred to the input, of the same order as the transistors' own reconstruction error in the table.
 
-With the drawn CDAC, `signoff sim signoff/newdip.toml stage --corner CORNER --out /work/runs/model/drawn_stage_CORNER` gave these figures at typ and slow. The residue gain error misses the 3% stretch row at both, as `doc/cdac_layout.md` describes.
+With the drawn CDAC, `signoff sim signoff/newdip.toml stage --corner CORNER --samples 0 -j 1` gave these figures at typ and slow, recorded at commit 1284531. The residue gain error misses the 3% stretch row at both, as `doc/cdac_layout.md` describes.
 
 | Figure | typ | slow |
 |---|---|---|
@@ -96,7 +96,7 @@ The reconstruction error remains after a fitted gain and offset, and the model, 
 
 ## Cost
 
-Each fixture is a single-thread ngspice run. The fixture times, in CPU seconds, are those that the benches printed in the runs above. A whole bench's time is the user and system time of its `signoff sim`, measured with `/usr/bin/time`.
+Each fixture is a single-thread ngspice run. The fixture times, in CPU seconds, are those that the model and stage benches printed in their runs recorded at commit 7bfeae1, on an 8-core Intel Xeon at 2.0 GHz (KVM). A whole bench's time is the user and system time of its `signoff sim`, measured with `/usr/bin/time`.
 
 | Run | typ | slow | cold | fast |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ Each fixture is a single-thread ngspice run. The fixture times, in CPU seconds, 
 | Amplifier fixture in the stage bench | 36.8 | 31.7 | 36.9 | 33.8 |
 | Whole stage bench | 506.7 | 475.5 | 496.4 | 484.3 |
 
-The model bench costs about 1.9 CPU-minutes a corner, 7.5 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is more than half of it. The stage bench adds the amplifier fixture, 32 to 37 s a corner. Earlier runs of the same benches on this machine took up to 133 s for the model bench and 48 s for the amplifier fixture, so the times move by some 15% with the machine's load. The model bench with the drawn CDAC took 115 to 118 s a corner. The README puts CI at about 167 CPU-minutes once the power benches run the logic as kit cells, before the model. The model bench, its planted fault and the stage bench's fixture add about 17 CPU-minutes to that, to about 184, which is over the 180-minute budget.
+The model bench costs about 1.9 CPU-minutes a corner, 7.5 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is more than half of it. The stage bench adds the amplifier fixture, 32 to 37 s a corner. Earlier runs of the same benches on this machine took up to 133 s for the model bench and 48 s for the amplifier fixture, so the times move by some 15% with the machine's load. The model bench with the drawn CDAC took 115 to 118 s a corner in the runs recorded at commit e54df8e. At that commit the README put CI at about 167 CPU-minutes once the power benches run the logic as kit cells, before the model. The model bench, its planted fault and the stage bench's fixture add about 17 CPU-minutes to that, to about 184, which is over the 180-minute budget. The README's CI cost gives the whole run of a later commit with its machine.
 
 ## Tests
 
@@ -130,7 +130,7 @@ The record, `tests/cases/stage_residues_typ.txt`, holds the 64 measured conversi
 
 ## Planted fault
 
-`tests/faults/resamp_feedback_two_units.patch` builds each feedback capacitor Cf of `newdip_resamp` from two units of Cu in place of four. The residue gain becomes 16, and the dithered residue, up to 1.5 LSB, reaches 0.75 V against the back-end's +-0.5 V. On a copy of the project with the patch applied and `make -s netlist` run, `signoff sim signoff/newdip.toml model --corner CORNER --out /work/runs/model/fault2_CORNER` gave these figures, against the 56 dB row.
+`tests/faults/resamp_feedback_two_units.patch` builds each feedback capacitor Cf of `newdip_resamp` from two units of Cu in place of four. The residue gain becomes 16, and the dithered residue, up to 1.5 LSB, reaches 0.75 V against the back-end's +-0.5 V. On a copy of the project with the patch applied and `make -s netlist` run, `signoff sim signoff/newdip.toml model --corner CORNER --samples 0 -j 1` gave these figures, against the 56 dB row, recorded at commit 7bfeae1 on the schematic CDAC.
 
 | Figure | typ | slow |
 |---|---|---|

@@ -11,3 +11,7 @@ The back-end samples on its bottom plates. Its charge is frozen when its top-pla
 ## Fix
 
 The stage and wakeup benches take the residue as the amplifier output 20 ps after the back-end's track phase falls through half the supply, which is the instant the charge is frozen. The amplifier output 0.2 ns before R_19 is still printed beside it for every level. With this reading the first four conversions agree with the ideal residue within 1.2 mV.
+
+## Source of the figures
+
+The figures come from the stage bench at the typical corner on the schematic, run on the design before the project's first commit, bbfab37, which recorded this note with the fix in place. `signoff sim signoff/newdip.toml stage --corner typ --schematic --samples 0 -j 1` prints both readings of every level today.

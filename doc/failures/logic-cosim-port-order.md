@@ -14,4 +14,4 @@ The d_cosim instance, now in spice/newdip_logic_cosim.spice, lists both vectors 
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the logic's d_cosim model, with the analog blocks as schematics where the stage was simulated.
+The figures come from ngspice runs of the d_cosim model on the design before the project's first commit, bbfab37, which recorded this note with the fix in place, and the note was last changed at commit 1178a42. `signoff sim signoff/newdip.toml stage --corner typ --samples 0 -j 1` runs the same model, and its logic outputs follow the phase plan.

@@ -14,4 +14,4 @@ The RTL gave one code to the DAC and took the p side as its complement, `dacp = 
 
 ## Source of the figures
 
-The figures come from Yosys 0.69 runs of the logic with the kit's typical Liberty file, before and after the change, read by `scripts/check_dac_path.py`.
+The figures were recorded at commit fce74c3. `make synth` runs Yosys 0.69 with the kit's typical Liberty file and `scripts/check_dac_path.py`, and prints `dac_path_failures = 0` at that commit. The count of 9 came from the same synthesis and check of the RTL before its DAC select, a version that no commit holds.

@@ -14,4 +14,4 @@ The generator reloads its seed when it finds itself at zero, on its next step. T
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the logic's d_cosim model, with the analog blocks as schematics where the stage was simulated.
+The figures come from stage and wakeup runs of the d_cosim model on the schematic, on the design before the project's first commit, bbfab37, which recorded this note with the fix in place. `signoff sim signoff/newdip.toml stage --corner typ --samples 0 -j 1` at that commit gives both dither signs. The logic bench `make -s logic-bench` now compares every conversion's dither with a reference generator.

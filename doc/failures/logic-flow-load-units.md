@@ -11,3 +11,7 @@ The SDC set `set_load 10` on every output, meant as 10 fF. An SDC takes its unit
 ## Fix
 
 The SDC gives every load in pF. The analog pins carry the gate charge that flow/pin_loads.sp measures on the schematics, plus 10 fF of wire, and the other outputs carry 10 fF. Timing-driven placement then runs through.
+
+## Source of the figures
+
+The figures come from the flow bench, `make flow` (`signoff sim signoff/newdip.toml flow` in CI), on an SDC with its loads in fF, before commit d79e067 added the flow with loads in pF. That SDC is in no commit, and commit bf5c584 recorded this note. The loads that the SDC now gives come from `make flow-loads`.

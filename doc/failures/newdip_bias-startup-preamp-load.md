@@ -14,4 +14,4 @@ The preamp now mirrors its tail from a local diode. A PMOS of four bias units on
 
 ## Source of the figures
 
-The figures come from `signoff sim signoff/newdip.toml startup --corner cold` on the schematic, with each version of the preamp's netlist, and the last from `signoff sim signoff/newdip.toml comparator startup loop powerdown --corner typ,slow,cold,fast --samples 0 -j 4`.
+The figures come from `signoff sim signoff/newdip.toml startup --corner cold --samples 0 -j 1` on the schematic, with each version of the preamp's netlist, recorded at commit 3a05fa4, and the last from `signoff sim signoff/newdip.toml comparator startup loop powerdown --corner typ,slow,cold,fast --samples 0 -j 4`, recorded at commit 4e60dbf.

@@ -20,4 +20,4 @@ No decoupling is added. The start-up device discharges vbp into vss and is 0.5 u
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the schematic, made while the block was designed.
+The figures come from the startup bench on the schematic, `signoff sim signoff/newdip.toml startup --corner CORNER --samples 0 -j 1`, run while the block was designed, before the project's first commit, bbfab37, which recorded this note. The attempts in the table are in no commit.

@@ -29,4 +29,4 @@ The overstress row (bootstrap_overstress) now gives 0.067 V at typ, 0.068 V at s
 
 ## Source of the figures
 
-Every figure comes from the schematic. The first-cut figures are from the overstress bench at typ and at fast on the first-cut switch. The figures after the fix are from `signoff sim signoff/newdip.toml overstress --corner typ,slow,cold,fast` and `signoff sim signoff/newdip.toml sampler --corner typ,cold` on the repaired switch.
+Every figure comes from the schematic. The figures of the first part, to its fix, were recorded at the project's first commit, bbfab37, from runs of the switch before it. The first-cut overstress figures come from the overstress bench at typ and at fast on the first-cut switch, and the figures after the fix from `signoff sim signoff/newdip.toml overstress --corner typ,slow,cold,fast -j 1` and `signoff sim signoff/newdip.toml sampler --corner typ,cold --samples 0 -j 1` on the repaired switch, all recorded at commit 7e114d4.

@@ -28,4 +28,4 @@ At cold the segments still opened 2.76 ns after the top switches, later than the
 
 ## Source of the figures
 
-The schematic figures come from `signoff sim signoff/newdip.toml sampler --corner typ,cold --schematic -j 2`, the drawn ones from `signoff sim signoff/newdip.toml sampler --corner typ,cold -j 2` on the extracted layout of each version of `layout/newdip_bootstrap.tcl`, and the capacitances from the netlist of `signoff run signoff/bootstrap.toml --only pex`.
+The schematic figures come from `signoff sim signoff/newdip.toml sampler --corner typ,cold --schematic --samples 0 -j 2`, the drawn ones from `signoff sim signoff/newdip.toml sampler --corner typ,cold --samples 0 -j 2` on the extracted layout of each version of `layout/newdip_bootstrap.tcl`, and the capacitances from the netlist of `signoff run signoff/bootstrap.toml --only pex`. The first part was recorded at commit 4ce8b68 and the rest of the fix at commit cfa280e.

@@ -62,3 +62,7 @@ The drawn switch of attempt 7 gives the figures below.
 | sfdr_db, schematic | | | 95.92 | 102.33 | the same run |
 
 The stronger drivers make the schematic, which has none of the wiring, open its segments sooner than before, 550 ps after the top switches at cold against 1163 ps. At fast they still open 270 ps after the top switches.
+
+## Source of the figures
+
+Each figure names its command in its table or paragraph. What was seen and attempts 1 to 7 were recorded at commits 6f78452 and cfa280e, the overstress rows of Results at commit cfa280e, the extracted sampler rows at commit 0bf52d2 and the schematic sampler rows at commit b148d6a. The design failure note on the cold reconstruction error gives the figures of the switch after its top boost capacitor grew.

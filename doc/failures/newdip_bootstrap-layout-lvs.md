@@ -24,4 +24,4 @@ Each strap now sits midway between two devices (the script's `between`), every t
 
 ## Source of the figures
 
-The reports come from Magic's extraction of the drawn layout and the netgen match that `signoff` runs, on successive versions of `layout/newdip_bootstrap.tcl` on the branch where the switch was drawn.
+The reports come from Magic's extraction of the drawn layout and the netgen match that `signoff run signoff/bootstrap.toml --only drc,lvs -j 1` runs, on successive versions of `layout/newdip_bootstrap.tcl` before commit 608509b, which recorded this note. Those versions are in no commit.

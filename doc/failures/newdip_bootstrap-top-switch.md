@@ -18,4 +18,4 @@ You can see the effect without a full run by printing v(topp) and v(topn) just b
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the schematic, made while the block was designed.
+The figures come from the sampler bench on the schematic, `signoff sim signoff/newdip.toml sampler --corner typ,cold --schematic --samples 0 -j 2`, run while the block was designed, before the project's first commit, bbfab37, which recorded this note with the fix in place.

@@ -14,4 +14,4 @@ Each strip is drawn across the whole width and mirrored onto itself, as the swit
 
 ## Source of the figures
 
-The KLayout report of that run on the first version of `layout/newdip_cdac.tcl`.
+The KLayout report of `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1` on the first version of `layout/newdip_cdac.tcl`, before commit c019e75, which recorded this note. That version is in no commit.

@@ -23,4 +23,4 @@ The ring of dummies now stands 6.7 um from the array instead of 5.2 um, so the s
 
 ## Source of the figures
 
-Each row comes from the extracted netlist of `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1` on that version of `layout/newdip_cdac.tcl`. The weight errors are computed from those capacitances with Cu = 15 fF.
+Each row comes from the extracted netlist of `signoff run signoff/bootstrap.toml --only drc,lvs,pex -j 1` on that version of `layout/newdip_cdac.tcl`, recorded at commit c019e75. The weight errors are computed from those capacitances with Cu = 15 fF.

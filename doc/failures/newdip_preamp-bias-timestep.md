@@ -26,4 +26,4 @@ With trap, the comparator bench at the crossed corner of tt transistors at 1.08 
 
 ## Source of the figures
 
-The figures of the first fix come from ngspice runs of the schematic, made while the block was designed. The run with the real bias is `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4` on the schematic. The recurrence figures come from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3` on the schematic, before and after the bench's tolerance changed, and from copies of the failing sample's deck with each change. The third recurrence comes from `signoff sim benches/crossings.toml comparator --corner tt_1v08_0c --samples 0` and copies of its deck, and the runs after the change from the same command at all seven crossed corners and from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4`.
+The figures of the first fix come from ngspice runs of the schematic, made while the block was designed, before the project's first commit, bbfab37, which recorded them. The run with the real bias is `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4` on the schematic, recorded at commit 5d0d3d9. The recurrence figures come from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3` on the schematic, before and after the bench's tolerance changed, and from copies of the failing sample's deck with each change, recorded at commits f95f095 and e2bd60d. The third recurrence comes from `signoff sim benches/crossings.toml comparator --corner tt_1v08_0c --samples 0` and copies of its deck, and the runs after the change from the same command at all seven crossed corners and from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 4`, recorded at commit 4e60dbf.

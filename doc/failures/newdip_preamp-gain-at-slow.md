@@ -27,4 +27,4 @@ Two PMOS sources, M7 and M8, each five units of the bias PMOS at half its length
 
 ## Source of the figures
 
-The gains and time constants come from `signoff sim signoff/newdip.toml comparator --corner slow,cold --samples 0` on the schematic, the sweeps between them from copies of those decks with the preamp's sizes changed, and the offsets from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3`. The power and the phase margins come from `signoff sim signoff/newdip.toml comparator startup loop powerdown --corner typ,slow,cold,fast --samples 0 -j 4` with the final preamp.
+The gains and time constants come from `signoff sim signoff/newdip.toml comparator --corner slow,cold --samples 0 -j 2` on the schematic, the sweeps between them from copies of those decks with the preamp's sizes changed, and the offsets from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3`. The power and the phase margins come from `signoff sim signoff/newdip.toml comparator startup loop powerdown --corner typ,slow,cold,fast --samples 0 -j 4` with the final preamp. The attempts were recorded at commit f95f095, the local tail mirror at commit 3a05fa4, the local bleed diode at commit 4e60dbf and the measured currents at commit f4c2fa9.

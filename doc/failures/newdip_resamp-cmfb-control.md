@@ -28,4 +28,4 @@ At slow the output common mode at the end of amplification settles 44 to 47 mV b
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the schematic, made while the block was designed. The common-mode figures at slow come from `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4` and `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4` on the schematic, after the loop bench took the real preamp.
+The figures of the three versions come from the loop bench at typ on the schematic, `signoff sim signoff/newdip.toml loop --corner typ --samples 0 -j 1`, run while the block was designed, before the project's first commit, bbfab37, which recorded them. The common-mode figures at slow come from `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast -j 4` and `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast -j 4` on the schematic, after the loop bench took the real preamp, recorded at commit e3810db.

@@ -14,4 +14,4 @@ Every bias mirror is drawn in fingers of the bias diode's own width, 2 um for NM
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the schematic, made while the block was designed.
+The figures come from ngspice operating points of the schematic, run while the block was designed, before the project's first commit, bbfab37, which recorded this note. No bench prints the folding currents.

@@ -11,3 +11,7 @@ The reset switches to vcm have about 0.4 V of gate drive at cold, so at their fi
 ## Fix
 
 The summing-node and output reset switches are four times wider (8 and 16 um NMOS, 16 and 32 um PMOS), and the first-stage equaliser is 4 um. In an 8-conversion run of the stage deck at cold on the schematic, the voltage across Cf at F_8 fell below 10 uV, and the residues came within 0.5 mV of ideal.
+
+## Source of the figures
+
+The figures come from the first whole `signoff run signoff/newdip.toml` on the schematic, at the parent of commit 4af3163, and from an 8-conversion copy of the stage deck at cold, run with `ngspice -b` at that commit, which made the fix. `signoff sim signoff/newdip.toml stage wakeup --corner cold --schematic --samples 0 -j 1` runs both benches at cold today.

@@ -14,4 +14,4 @@ An inverter now buffers each latch node, and the SR latch is a NOR pair driven b
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the schematic, made while the block was designed.
+The figures come from the comparator bench at typ without mismatch on the schematic, `signoff sim signoff/newdip.toml comparator --corner typ --samples 0 -j 1`, run while the block was designed, before the project's first commit, bbfab37, which recorded this note.

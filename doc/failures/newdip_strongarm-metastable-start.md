@@ -14,4 +14,4 @@ A bench that holds the clock low, such as the power-down bench, must set the SR 
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the schematic, made while the block was designed.
+The figures come from an ad-hoc run of the schematic at ff, 1.32 V and 100 C with pd high and the comparator's clock held low, made while the block was designed, before the project's first commit, bbfab37, which recorded this note. The powerdown bench, `signoff sim signoff/newdip.toml powerdown --corner fast --at temp=100 --samples 0 -j 1`, holds the comparator in that state today with the `.ic` of the fix.

@@ -14,4 +14,4 @@ The powerdown bench starts the decoupling of vrefp, vrefn and vcm at their volta
 
 ## Source of the figures
 
-The figures come from `signoff sim signoff/newdip.toml powerdown --corner fast --samples 0 -j 1` runs, with the drawn switch extracted and every other block and the kit cells as schematic.
+The figures come from `signoff sim signoff/newdip.toml powerdown --corner fast --at temp=100 --samples 0 -j 1` runs, with the drawn switch extracted and every other block and the kit cells as schematic, recorded at commit f80e1d4.

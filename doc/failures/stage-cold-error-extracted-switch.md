@@ -111,4 +111,4 @@ MBT 2 um with MRT 4 um keeps the schematic under the limit at every corner, 0.09
 
 ## Source of the figures
 
-The top-plate figures come from copies of the CI run's stage deck at cold, cut to ten conversions with the plates saved, one with the extracted switch and one with the schematic switch (`--schematic`). The drive figures before the fix come from the sampler bench at cold in the CI run and in a schematic run of the same bench, `signoff sim signoff/newdip.toml sampler --corner cold --samples 0 -j 1` with and without `--schematic`, which gave 0.73009 and 0.9328 V again on the version before the fix. The hold and tracking voltages across CBT and the wiring shares come from the four-conversion copies of attempt 1. The top-plate figures of the fix come from the decks of the two stage runs of the fix in Runs, cut in the same way and run with `ngspice -b`. The changes under Still open edited the widths of the devices, in the schematic or in both halves of the extracted devices, in copies of the decks of `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with and without `--schematic`, run with `ngspice -b` and read with the bench's own `benches/overstress_post.py`. Every other figure names its run in its table.
+What was seen comes from the clean-clone `.ci/run` of commit 70febbe, and the note's figures were recorded at these commits: What was seen and the first rows of Runs at 9531639, the top plates before the fix in Cause at 271c95c, the two rows of the fix in Runs, Why the wiring costs 0.2 V, Fix, Attempts and Results at a1d08ff, the settled top plates at 40a126d, and Still open at 4038b15. The top-plate figures come from copies of that CI run's stage deck at cold, cut to ten conversions with the plates saved, one with the extracted switch and one with the schematic switch (`--schematic`). The drive figures before the fix come from the sampler bench at cold in the CI run and in a schematic run of the same bench, `signoff sim signoff/newdip.toml sampler --corner cold --samples 0 -j 1` with and without `--schematic`, which gave 0.73009 and 0.9328 V again on the version before the fix. The hold and tracking voltages across CBT and the wiring shares come from the four-conversion copies of attempt 1. The top-plate figures of the fix come from the decks of the two stage runs of the fix in Runs, cut in the same way and run with `ngspice -b`. The changes under Still open edited the widths of the devices, in the schematic or in both halves of the extracted devices, in copies of the decks of `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with and without `--schematic`, run with `ngspice -b` and read with the bench's own `benches/overstress_post.py`. Every other figure names its run in its table.

@@ -16,4 +16,4 @@ The sampler bench, which holds the bootstrapped switch and the CDAC without the 
 
 ## Source of the figures
 
-The figures in this note come from ngspice runs of the stage deck on the schematic, made while the stage was put together. The sampler figures come from `signoff sim signoff/newdip.toml sampler --corner typ -j 1` on the schematic, before and after the change.
+The figures come from runs of the stage deck on the schematic, made while the stage was put together, before the project's first commit, bbfab37, which recorded this note with the fix in place. The sampler figures come from `signoff sim signoff/newdip.toml sampler --corner typ --schematic --samples 0 -j 1` before and after the change, recorded at commit e23a593.
