@@ -30,29 +30,33 @@ set_load 0.067 [get_ports amp_rst]
 # Count the port budgets from the registers' mean clock arrival
 set outside [at_mean_arrival clk]
 
+# Time the comparator's ports from the strobe at comp_clk
+# comp_clk lags the registers' clock by its gate and output buffer, about 0.28 ns at
+# slow, so the comparator's budgets count from a generated clock on the pin. It exists
+# once the tree is built, and before that the registers' clock stands in for it.
+set strobe $outside
+if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+  create_generated_clock -name strobe -source [get_ports clk] -combinational [get_ports comp_clk]
+  set strobe [list -clock strobe]
+}
+
 # Take comp 1 ns after the strobe
 # The StrongARM latch decides within 1 ns of the rising edge that strobes it at the slow
 # corner, and a falling-edge register takes the decision half a cycle later. Its output
 # cannot move before the strobe.
-set_input_delay {*}$outside -max 1.0 [get_ports comp]
-set_input_delay {*}$outside -min 0.0 [get_ports comp]
+set_input_delay {*}$strobe -max 1.0 [get_ports comp]
+set_input_delay {*}$strobe -min 0.0 [get_ports comp]
 
-# Settle the DAC pins 1.7 ns before the strobe reaches the latch
+# Settle the DAC pins 1.75 ns before the strobe reaches the latch
 # A trial bit or the final code leaves a falling-edge register half a cycle before the
-# next strobe. With the DAC bits 0.8 ns later than the other logic outputs, the threshold
-# bench at slow on the schematic CDAC leaves 0.083 LSB of the step at the strobe (the design
-# budget is 0.1 LSB), so the DAC and the preamp settle in 1.7 ns there. The drawn CDAC
-# leaves 0.174 LSB, which signoff/pending lists (doc/flow.md). The budget counts from
-# the strobe at comp_clk, which lags the registers' clock by its gate and buffer, and it
-# holds once the tree is built. en and term switch the same drivers.
+# next strobe. With the latch's clock held low, the settling fixture of
+# benches/review/settling.sp puts the preamp's output within 0.1 LSB of its final value
+# 1.72 ns after the DAC pin's edge at slow, the slowest corner that the flow times. At
+# cold the drawn CDAC's small groups take 2.82 ns, more than the half cycle, which
+# signoff/pending lists (doc/flow.md). en and term switch the same drivers.
 set dac_pins [get_ports {dacp* dacn* term en}]
-set dac_reference $outside
-if { [info exists ::clock_tree_built] && $::clock_tree_built } {
-  create_generated_clock -name strobe -source [get_ports clk] -combinational [get_ports comp_clk]
-  set dac_reference [list -clock strobe]
-}
-set_output_delay {*}$dac_reference -max 1.7 $dac_pins
-set_output_delay {*}$dac_reference -min 0.0 $dac_pins
+set_output_delay {*}$strobe -max 1.75 $dac_pins
+set_output_delay {*}$strobe -min 0.0 $dac_pins
 
 # Give the dithered data a whole cycle
 # A select mux's A1 input carries its block's dithered value, which reaches the DAC only
