@@ -27,7 +27,7 @@ FIGURES = (
     ("stage", "model_rms_mv", "Model against transistors, rms (mV)", "{:.3f}"),
     ("thresholds", "residue_max_v", "Residue range next to the thresholds (V)", "{:.3f}"),
     ("thresholds", "attenuation", "Top-plate attenuation", "{:.3f}"),
-    ("thresholds", "strobe_settling_lsb", "Top plates' move after a strobe (LSB)", "{:.3f}"),
+    ("thresholds", "strobe_kick_lsb", "Top plates' move while the latch is strobed (LSB)", "{:.3f}"),
     ("model", "sndr_db", "SNDR after calibration, model (dB)", "{:.2f}"),
     ("model", "sndr_true_gain_db", "SNDR with the true gain, model (dB)", "{:.2f}"),
     ("model", "gain_estimate_error_pct", "Gain estimate error, model (%)", "{:.4f}"),
