@@ -59,7 +59,7 @@ Findings of the first review
      - minor
      - With 0.8 ns of logic and a 2 ns DAC, an 8-LSB step is 0.1 to 0.5 LSB short at the strobe.
      - Clock to DAC pin 0.5 ns or less, DAC time constant 0.25 ns or less, preamp 0.15 ns or less, at slow.
-     - ``make review-dr9`` converts levels 2 mV either side of each of the 31 thresholds at slow, dither on, in two runs of 31 levels that each start with two settling conversions, and prints every level's expected code, code, dithered code, dither and residue. With the drawn switch and its extracted capacitance, every other block as schematic and the preamp as it was before its bleed sources and local mirror, all 62 levels were decided as expected, and the largest residue over both dither signs was 0.358 V at a fitted gain of 7.969 (``signoff sim benches/review/review.toml threshold_sweep --corner slow --at slice=0,1 --samples 0 -j 2``, as the target runs it, 14 minutes of wall time). Row ``threshold_range`` converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 at every corner, and the threshold bench prints ``strobe_settling_lsb``, how far the top plates still move after each strobe. ``make review-dac-late`` holds the DAC bits back by 0.8 ns against the strobe, as the routed logic drives them, at slow and cold (``doc/flow.md``).
+     - ``make review-dr9`` converts levels 2 mV either side of each of the 31 thresholds at slow, dither on, in two runs of 31 levels that each start with two settling conversions, and prints every level's expected code, code, dithered code, dither and residue. With the drawn switch and its extracted capacitance, every other block as schematic and the preamp as it was before its bleed sources and local mirror, all 62 levels were decided as expected, and the largest residue over both dither signs was 0.358 V at a fitted gain of 7.969 (``signoff sim benches/review/review.toml threshold_sweep --corner slow --at slice=0,1 --samples 0 -j 2``, as the target runs it, 14 minutes of wall time). Row ``threshold_range`` converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 at every corner, and the threshold bench prints ``strobe_kick_lsb``, how far the top plates move while the latch is strobed. The DAC's and the preamp's settling before a strobe is measured with the latch's clock held low by the settling fixture of DR17. ``make review-dac-late`` holds the DAC bits back by 0.8 ns against the strobe, as the routed logic drives them, at slow and cold (``doc/flow.md``).
    * - DR10
      - minor
      - beta is 0.080 to 0.086, not 0.1, which leaves 1.6 to 2.6% of settling error at 25 MHz and 60 dB.
@@ -141,7 +141,7 @@ The first landing of the stage was read again against its benches. The findings 
      - minor
      - Every level of the stage bench sits a quarter LSB from a threshold and every dither is plus or minus one, so ``residue_max_v`` is 0.3125 V by construction and no decision near a threshold is exercised.
      - The threshold bench converts levels 0.05 mV either side of the thresholds of codes 1, 16 and 31 and 0.05 mV inside both ends of the input range, dither on, after two settling conversions. There the residue reaches 1.5 LSB whichever way the comparator decides, so a late threshold or a slow DAC shows up as residue beyond 0.375 V.
-     - Threshold bench ``residue_max_v`` against 0.5 V at every corner (row ``threshold_range``) and on 10 mismatch samples (row ``threshold_mismatch``). The bench also prints how far the top plates move after each strobe (``strobe_settling_lsb``, for DR9) and the MSB drivers' 63% times.
+     - Threshold bench ``residue_max_v`` against 0.5 V at every corner (row ``threshold_range``) and on 10 mismatch samples (row ``threshold_mismatch``). The bench also prints how far the top plates move while each strobe is high (``strobe_kick_lsb``, mostly the latch's kick through the preamp, DR17) and the MSB drivers' 63% times.
    * - f
      - serious
      - The startup bench loaded vbn with ten units of the bias diode for the preamp's tail, which had 28. With the real preamp as load the bias settled 310 ns after pd fell at cold, against 300 ns.
