@@ -21,7 +21,10 @@ ccm vcm 0 2n
 * Clock and controls through 50 ohm
 vclk_source clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rclk clk_source clk 50
-vrst_source rst_source 0 pwl(0 0 2n 0 2.05n {vdd})
+* Pulse rst_n low from high
+* The d_cosim model acts only on an edge, so an rst_n that is low from time zero would leave
+* its registers at zero, unreset. The pulse resets the model and the kit cells alike.
+vrst_source rst_source 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
 rrst rst_source rst_n 50
 vdither_source dither_source 0 {vdd}
 rdither dither_source dither_en 50

@@ -65,20 +65,19 @@ class Conversions:
 
 
 def lfsr_signs(count, seed=LFSR_SEED, skip=0):
-    """Dither signs (+1 or -1) of x^15 + x^14 + 1, one a conversion.
+    """Dither signs (+1 or -1) of x^15 + x^14 + 1, one a conversion from reset.
 
-    The first conversion after reset takes the sign of the seed itself, as the
-    transistor stage shows.
+    As in the logic, reset loads the seed and the generator advances before every
+    sample, the first one included, so the first conversion takes the sign of the
+    seed advanced once.
     """
     state = seed
     signs = np.empty(count, dtype=int)
     for n in range(skip + count):
+        feedback = (state >> 14 ^ state >> 13) & 1
+        state = seed if state == 0 else (state << 1 & LFSR_MASK) | feedback
         if n >= skip:
             signs[n - skip] = 1 if state >> 14 & 1 else -1
-        feedback = (state >> 14 ^ state >> 13) & 1
-        state = (state << 1 & LFSR_MASK) | feedback
-        if state == 0:
-            state = seed
     return signs
 
 

@@ -88,9 +88,9 @@ def test_dither_turns_inward_at_the_ends():
     assert list(dither_code(code, sign, enabled=False)) == list(code)
 
 
-def test_lfsr_starts_with_the_seed_and_repeats():
+def test_lfsr_starts_one_step_past_the_seed_and_repeats():
     signs = lfsr_signs(32767 + 20)
-    assert signs[0] == (1 if 0x4A5B >> 14 & 1 else -1)
+    assert signs[0] == (1 if 0x4A5B >> 13 & 1 else -1)
     assert list(signs[:20]) == list(signs[32767:])
 
 
