@@ -344,6 +344,21 @@ def held_harmonics(samples, cycles=HELD_CYCLES, orders=HELD_ORDERS):
     return tuple(harmonics)
 
 
+# CDAC at code 16 and the top plates' load in track, as in the stage
+# The noise charge frozen when the top switches open is kT times every capacitance on the
+# top plates, and all of it reaches Cf, so the preamp (with its latch in reset) and the
+# amplifier (in reset, behind its open summing-node switches) load them as they do in the
+# stage. The held-spectrum fixture keeps SAMPLER_LOAD, whose linear stand-ins leave the
+# held voltage proportional to the frozen charge.
+SAMPLER_NOISE_LOAD = """xcdac botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 topp topn
++ vss vdd vdd vdd vdd vdd vss vss vss vss vss en vrefp vrefn vss newdip_cdac
+vpd pd 0 0
+xbias pd vbn vbp vdd vss newdip_bias
+xpreamp topn topp prep pren vbp pd vdd vss newdip_preamp
+xlatch prep pren vss compp compn vdd vss newdip_strongarm
+xresamp topp topn resp resn vss vdd vcm vbn vbp pd vdd vss newdip_resamp
+"""
+
 SAMPLER_NOISE_DECK = """
 * Supplies, references and a noiseless differential input
 vdd vdd 0 {vdd}
@@ -359,7 +374,7 @@ einn vinn vcm diff 0 -0.5
 vsample sample 0 {vdd}
 ven en 0 0
 xboot vinp vinn botp1 botp2 botp3 botp4 botp5 botp6 botn1 botn2 botn3 botn4 botn5 botn6 switchp switchn vcm sample vdd vss newdip_bootstrap
-{sampler_load}
+{sampler_noise_load}
 * Hold each boost capacitor at the voltage it has late in a track phase
 * A DC operating point cannot charge them, and without these sources the boosted gates float.
 vboostp xboot.boost_p xboot.base_p {boost_p}
@@ -389,7 +404,7 @@ let output_noise_v = onoise_total
 print output_noise_v
 .endc
 .end
-""".replace("{sampler_load}", SAMPLER_LOAD)
+""".replace("{sampler_noise_load}", SAMPLER_NOISE_LOAD)
 
 
 def run_sampler_noise(folder, head, boosts):
