@@ -1,5 +1,5 @@
 * Newdip stage top level
-* The logic runs as its d_cosim model, which draws no current from vddd.
+* The logic runs as its d_cosim model, behind the kit cells that drive its analog pins on vddd.
 * benches/power.sp and benches/powerdown.sp read newdip_stage_gates.spice instead.
 
 .subckt newdip_stage vinp vinn vrefp vrefn vcm clk rst_n pd dither_en resp resn
