@@ -16,7 +16,7 @@ vin_n_source vin_n_source 0 {vcm-0.05078125}
 rinp vin_p_source vinp 50
 rinn vin_n_source vinn 50
 
-.save v(vdd) v(resp) v(resn) v(xbackend.track) v(xstage.sample) v(valid)
+.save v(vdd) v(resp) v(resn) v(xbackend.track) v(xstage.sample) v(valid) v(vin_p_source) v(vin_n_source)
 + v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code_new1) v(code_new2) v(code_new3) v(code_new4) v(code_new5)
 * Start from power-on with every node at zero and the logic in reset
@@ -31,10 +31,11 @@ rinn vin_n_source vinn 50
 set xtrtol=7
 run
 
-* Sample each conversion held after the release
+* Sample each conversion held after the release, with the source's input
 shell rm -f wake_rows.txt
 let amplifier_out = v(resp) - v(resn)
 let amplifier_common = (v(resp) + v(resn)) / 2
+let source_input = v(vin_p_source) - v(vin_n_source)
 let half = v(vdd)[0] / 2
 meas tran first_sample when v(xstage.sample)=$&half rise=1 td=200n
 let conversion = 1
@@ -46,6 +47,7 @@ while conversion <= 20
   let at_open = hold_time + 20p
   meas tran held find amplifier_out at=$&at_open
   meas tran common find amplifier_common at=$&at_open
+  meas tran held_input find source_input at=$&at_open
   meas tran c1 find v(code1) at=$&code_time
   meas tran c2 find v(code2) at=$&code_time
   meas tran c3 find v(code3) at=$&code_time
@@ -57,7 +59,7 @@ while conversion <= 20
   meas tran n4 find v(code_new4) at=$&code_time
   meas tran n5 find v(code_new5) at=$&code_time
   meas tran vld find v(valid) at=$&code_time
-  echo "$&hold_time $&held $&c1 $&c2 $&c3 $&c4 $&c5 $&n1 $&n2 $&n3 $&n4 $&n5 $&vld $&common" >> wake_rows.txt
+  echo "$&hold_time $&held $&c1 $&c2 $&c3 $&c4 $&c5 $&n1 $&n2 $&n3 $&n4 $&n5 $&vld $&common $&held_input" >> wake_rows.txt
   let conversion = conversion + 1
 end
 echo "wakeup: wrote 20 conversion rows"
