@@ -285,6 +285,19 @@ review-dac-late: all
 	@grep -q '^.param dac_late_ns' build/review/thresholds_late_dac.sp || { echo "review-dac-late: no include to follow"; exit 1; }
 	signoff sim $(REVIEW) thresholds_late_dac --corner slow,cold -j 2
 
+# Convert the 64 levels in an order shuffled from a fixed seed at the four corners (DR27)
+# The stage deck has only ever seen one order of its levels, and a time-step failure can
+# depend on the order, so this run converts them in another.
+.PHONY: review-dr27
+DR27_SEED ?= 27
+DR27_OUT ?= build/signoff/review.sim.stage_order
+
+review-dr27: all layout
+	@mkdir -p build/review
+	$(PYTHON) scripts/make_stage_levels.py build/review/stage_order_levels.inc --seed $(DR27_SEED)
+	signoff sim $(REVIEW) stage_order --corner $(REVIEW_CORNERS) --samples 0 -j 2 --out $(DR27_OUT)
+	$(PYTHON) benches/review/stage_order_compare.py $(DR27_OUT) typ slow cold fast
+
 # Run the logic through the kit's OpenROAD flow and time it
 FLOW_OUT ?= build/flow
 

@@ -15,8 +15,9 @@ from newdip.residue import (decode_rows, error_lsb, fit_gain, gain_error_pct,  #
 COLUMNS = 16
 
 
-def load(run_dir, vdd):
-    levels = sequence()
+def load(run_dir, vdd, levels=None):
+    if levels is None:
+        levels = sequence()
     table = read_table(run_dir / "stage_rows.txt", COLUMNS, rows=len(levels))
     conversions, amplifier = decode_rows(table, [level_volts(index) for index in levels], vdd)
     return levels, conversions, amplifier
@@ -38,11 +39,11 @@ def plot_errors(path, conversions, errors):
     plt.close(figure)
 
 
-def main():
+def main(levels=None):
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     print(f"stage post: reading {run_dir / 'stage_rows.txt'}")
-    levels, conversions, amplifier = load(run_dir, vdd)
+    levels, conversions, amplifier = load(run_dir, vdd, levels)
 
     # Keep the measured conversions after settling
     skip = len(SETTLING)

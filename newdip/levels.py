@@ -1,5 +1,8 @@
 """Input levels of the stage and threshold benches."""
 
+import random
+from pathlib import Path
+
 STAGE_LSB = 1.0 / 32
 LEVELS = 64
 LEVEL_STEP = 1.0 / LEVELS
@@ -11,6 +14,7 @@ CONVERSION_NS = 100.0
 FIRST_START_NS = 12.5
 CHANGE_NS = 50.0
 RAMP_NS = 1.0
+ORDER_LINE = "* Level order: "
 
 # First run: both ends of the range and both sides of the transitions into codes 8, 16
 # and 24, after the stage bench's settling conversions
@@ -40,10 +44,27 @@ def level_volts(index):
     return -0.5 + (index + 0.5) * LEVEL_STEP
 
 
-def sequence():
-    """Level index of every conversion: the settling ones, then each level once."""
+def sequence(seed=None):
+    """Level index of every conversion: the settling ones, then each level once.
+
+    The levels follow a stride of 37, or with a seed an order shuffled from it.
+    """
     measured = [(ORDER_STRIDE * j) % LEVELS for j in range(LEVELS)]
+    if seed is not None:
+        random.Random(seed).shuffle(measured)
     return list(SETTLING) + measured
+
+
+def read_order(path):
+    """Level order that a generated level file records on its order line."""
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(ORDER_LINE):
+            fields = line[len(ORDER_LINE):].split()
+            try:
+                return [int(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}: garbled level order") from None
+    raise ValueError(f"{path}: no level order")
 
 
 def first_run_sequence():

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Write the input sources of the stage and threshold benches."""
 
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from newdip.levels import (FIRST_START_NS, first_run_sequence, level_volts, pwl_points,  # noqa: E402
-                           sequence, threshold_sequence)
+from newdip.levels import (FIRST_START_NS, ORDER_LINE, first_run_sequence, level_volts,  # noqa: E402
+                           pwl_points, sequence, threshold_sequence)
 
 
 def source(name, node, points):
@@ -19,9 +20,13 @@ def source(name, node, points):
 
 
 def main():
-    target = Path(sys.argv[1])
-    thresholds = "--thresholds" in sys.argv[2:]
-    first_run = "--first-run" in sys.argv[2:]
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("target", type=Path)
+    parser.add_argument("--thresholds", action="store_true")
+    parser.add_argument("--first-run", action="store_true")
+    parser.add_argument("--seed", type=int, help="shuffle the 64 levels with this seed")
+    arguments = parser.parse_args()
+    target, thresholds, first_run = arguments.target, arguments.thresholds, arguments.first_run
 
     # Pick the conversion inputs
     if thresholds:
@@ -29,10 +34,12 @@ def main():
         title = "Threshold bench input levels"
         order = "* Differential inputs (mV): " + " ".join(f"{volts * 1e3:.2f}" for volts in inputs)
     else:
-        levels = first_run_sequence() if first_run else sequence()
+        levels = first_run_sequence() if first_run else sequence(arguments.seed)
         inputs = [level_volts(index) for index in levels]
         title = "First-run input levels" if first_run else "Stage bench input levels"
-        order = "* Level order: " + " ".join(str(index) for index in levels)
+        if arguments.seed is not None:
+            title += f", shuffled with seed {arguments.seed}"
+        order = ORDER_LINE + " ".join(str(index) for index in levels)
 
     text = [
         f"* {title}",
