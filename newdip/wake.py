@@ -31,20 +31,22 @@ def residue_gain(residues, remainders):
     The ideal 8 would count the amplifier's static gain error, 3 to 4% with the drawn
     CDAC, as unsettled, so the gain is taken from the record itself. It is the slope
     over the last few conversions of each coarse remainder, which the two dither signs
-    set a whole LSB apart. An offset does not move that slope, so holding each residue
+    set a whole LSB apart. A remainder that occurs less often, such as that of a
+    first conversion decided before the bias settles, is only checked. An offset does
+    not move that slope, so holding each residue
     to the gain times its own remainder, with no offset, still fails a stage that comes
     to rest with an offset, a wrong code, a DAC bit that disagrees with its code or a
     clipped output. A gain more than 10% off 8 is no residue gain of this stage.
     """
-    tails = []
+    tails, used = [], 0
     for remainder in sorted(set(remainders)):
         tail = [k for k, x in enumerate(remainders) if x == remainder][-SETTLED_TAIL:]
-        if len(tail) < SETTLED_TAIL:
-            raise RecordError(f"only {len(tail)} conversions at a remainder of "
-                              f"{remainder * 1e3:+.2f} mV to take the gain from")
-        tails += tail
-    if len(set(remainders)) < 2:
-        raise RecordError("every conversion has one remainder, so the dither gives no gain")
+        if len(tail) == SETTLED_TAIL:
+            tails += tail
+            used += 1
+    if used < 2:
+        raise RecordError(f"fewer than two remainders occur {SETTLED_TAIL} times, "
+                          "so the dither gives no gain")
     x = np.array([remainders[k] for k in tails])
     y = np.array([residues[k] for k in tails])
     gain = float(np.polyfit(x, y, 1)[0])

@@ -50,6 +50,14 @@ def test_expected_residues_of_the_known_input():
     assert expected[1] == pytest.approx(-GAIN * 1.25 * STAGE_LSB, rel=1e-9)
 
 
+def test_first_conversion_with_another_code_is_checked_not_fitted():
+    hold, residues, codes, codes_new, valid = burst(settle_from=0, valid_from=2, unsettled=1.0)
+    codes[0], codes_new[0], residues[0] = CODE + 1, CODE, -0.0085
+    wake, unsettled, gain = figures((hold, residues, codes, codes_new, valid))
+    assert gain == pytest.approx(GAIN * 1.001, rel=1e-9)
+    assert (wake, unsettled) == (205.0, 0)
+
+
 def test_residue_off_by_one_percent_at_the_end_is_unsettled():
     hold, residues, codes, codes_new, valid = burst(settle_from=0, valid_from=2, unsettled=1.0)
     residues[-1] *= 1.02
