@@ -16,6 +16,17 @@ The gain G is the slope of the residue against the coarse remainder Vin - (c_new
 
 The pytest cases in `tests/test_wake.py` hold a known answer, a steady 5 mV offset, a steady clipped output, a steady state at another input and a gain off by 2, which must fail, and garbled codes, a residue that is not a number and a truncated record, which must fail too.
 
+## Result
+
+At every corner the first conversion after the release, decided while the bias settles, is off its expected residue, the second is within 0.08% and every valid residue within 0.09%. The gain from the dither lies 0.3% from the amplifier fixture's gain at 50 ns at typ (8.332 against 8.301).
+
+| Corner | Gain from the dither | wake_ns | valid_unsettled | Largest valid residue off expected (%) |
+|---|---|---|---|---|
+| typ | 8.332 | 307.9 | 0 | 0.082 |
+| slow | 8.276 | 307.9 | 0 | 0.038 |
+| cold | 8.294 | 307.9 | 0 | 0.083 |
+| fast | 8.371 | 307.9 | 0 | 0.088 |
+
 ## Source of the figures
 
-The wake-up figures come from `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast --samples 0 -j 1`, with the drawn switch and CDAC extracted and every other block as schematic.
+The wake-up figures come from `signoff sim signoff/newdip.toml wakeup --corner typ,slow,cold,fast --samples 0 -j 1` at commit 658f719, with the drawn switch and CDAC extracted and every other block and the kit cells on the logic's pins as schematic. The amplifier fixture's gain comes from `signoff sim signoff/newdip.toml model --corner typ --samples 0 -j 1`.
