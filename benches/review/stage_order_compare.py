@@ -13,7 +13,8 @@ from newdip.simulate import read_prints  # noqa: E402
 
 ROWS = 68
 FIGURES = ("code_errors", "dither_mismatches", "error_lsb", "residue_max_v", "gain_error_pct", "hold_step_mv")
-CPU_LINE = re.compile(r"Total CPU time \(seconds\) = ([0-9.]+)")
+# ngspice prints its rusage totalcputime under either label
+CPU_LINE = re.compile(r"Total (?:CPU|elapsed) time \(seconds\) = ([0-9.]+)")
 
 
 def corner_result(folder):
@@ -43,7 +44,7 @@ def main():
     # Print each corner's figures
     failures = 0
     print("corner, ended, wrong codes, dither mismatches, error_lsb, residue_max_v, gain_error_pct, "
-          "hold_step_mv, CPU s")
+          "hold_step_mv, run time s")
     for corner in arguments.corners:
         folder = arguments.runs / "spec" / "stage_order" / corner
         try:
