@@ -19,6 +19,10 @@ The d_cosim model acts only on events at its inputs. The stage benches held rst_
 | RTL in Icarus, and d_cosim with the pulse | -1 | -1 | +1 | -1 | +1 | -1 | -1 | +1 | -1 | +1 |
 | d_cosim with rst_n low from time zero | +1 | -1 | -1 | +1 | -1 | +1 | -1 | -1 | +1 | -1 |
 
+## Gate-level logic
+
+The power and power-down benches read the same rst_n. A run of the synthesised logic alone on kit cells at typ, with a toggling comparator input and pd low, gave the same codes and dither signs in its first two conversions with the pulse and with rst_n low from time zero (22 to 21 and 27 to 26, so -1 and -1, as the RTL and the d_cosim run), its first sample at 13.4 ns in both, and the same vddd current from 150 to 212.5 ns, 323.95 uA. With pd high, as in the power-down bench, vddd drew 2.806 uA with the pulse and 2.804 uA without it over the same window. In both starts sample and en rise to 0.96 V and 0.75 V for some 100 ps at time zero, as the cells come up from zero before any reset, so the pulse adds nothing there.
+
 ## Source of the figures
 
-The Icarus sequence comes from `python3 -m pytest tests/test_lfsr_signs.py`. The d_cosim sequence with the pulse comes from an ngspice run of the logic's d_cosim model alone, with the cells on its analog pins, at typ, and the sequence with rst_n low from time zero is the model's sequence before the change, which the stage bench at commit 4955edb confirmed with no dither mismatch.
+The Icarus sequence comes from `python3 -m pytest tests/test_lfsr_signs.py`. The gate-level runs are `ngspice -b` decks of `build/synth/newdip_logic_gates.spice` with `benches/sources.inc`, 212.5 ns at typ, with the kit cells as schematic. The d_cosim sequence with the pulse comes from an ngspice run of the logic's d_cosim model alone, with the cells on its analog pins, at typ, and the sequence with rst_n low from time zero is the model's sequence before the change, which the stage bench at commit 4955edb confirmed with no dither mismatch.
