@@ -159,3 +159,78 @@ Preamp input pair
 The preamp's input pair keeps its 25 um^2. What matters at the stage input is the offset at the preamp divided by the top plates' attenuation a, which the threshold bench measures as the top-plate step of the first decision over its ideal 0.25 V (``attenuation``). At typ a is 0.611, so each top plate carries about 306 fF beside the CDAC's 480 fF, most of it the preamp's input. A smaller pair raises a but also the offset at the preamp. By arithmetic on these figures, halving the pair would raise a to about 0.73, while the pair's share of the offset (1.35 mV by the cell's sizing note of that time) would grow by the square root of 2 and the offset sigma at the preamp would go from 1.75 mV to about 2.2 mV. The offset at the stage input would then stay near 3 mV, while the row ``comparator_offset``, which is taken at the preamp, would lose margin and the preamp would lose gain. The amplifier does not need the higher feedback factor, since its margins and settling hold with the present pair.
 
 The preamp later reached its gain of 5 at slow and its 0.15 ns time constant at cold through PMOS bleed sources beside its loads, with the pair unchanged, as the design failure note on the preamp's gain at slow describes. A minimum-length pair of 10.4 um^2 met both targets too, but raised the offset sigma at the preamp to 3.74 mV, which confirms the choice above. Rows ``preamp_gain`` and ``preamp_time_constant`` now hold both targets at every corner.
+
+Findings on the third landing
+-----------------------------
+
+The landing with the bootstrapped switch and the CDAC drawn was read again against its netlists, benches, logic, model and documents, with short runs. Each finding below names the run that shows its fix, or stands in ``signoff/pending`` with its figure. DR15, the amplifier's feedback capacitors, is mended with the drawn amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR16
+     - serious
+     - The model's sampling-noise fixture loaded the top plates with 35 fF of stand-ins, while the noise charge frozen when the top switches open is kT(Cs + Cp) and all of it reaches Cf. The kT/C estimate was 18 to 33% low (137.3 uV at typ).
+     - The fixture puts the preamp, biased from newdip_bias, on the top plates with its latch in reset, and the amplifier in reset behind its open summing-node switches. The held-harmonics fixture keeps its linear load, since the preamp's voltage-dependent gate capacitance would add a distortion that the stage does not see.
+     - Model bench ``sampling_noise_uv`` and ``sndr_db`` at every corner, ``signoff sim signoff/newdip.toml model --corner typ,slow,cold,fast --samples 0 -j 2``. At commit b6b6b73, on the earlier preamp, the estimate rose to 153.1 to 187.7 uV and the SNDR fell to 58.69 to 59.49 dB, under the 59 dB stretch row at slow. The figures on the present preamp are those of the README's run.
+   * - DR17
+     - minor
+     - The threshold bench took the top plates' "after" sample while comp_clk was still high, so its settling figure held the latch's kick through the preamp (0.134 LSB at typ, 0.038 at slow, 0.122 at fast), in no settling order. The SDC's DAC budget rested on it.
+     - A settling fixture, built from the forced-code fixture, steps the DAC through the search with the latch's clock held low and reads how far the preamp's output still is from its final value after each DAC edge. The SDC gives the DAC pins 1.75 ns before the strobe, from slow. The threshold bench's figure is now named ``strobe_kick_lsb``.
+     - ``signoff sim benches/review/review.toml settling --corner typ,slow,cold,fast --samples 0 -j 1`` at commit aca6e35 gave 1.165, 1.719, 2.822 and 0.853 ns to 0.1 LSB at typ, slow, cold and fast, and ``make flow`` at commit 8865305 closes the 1.75 ns with 0.213 ns of slack on the DAC pins. At cold the drawn CDAC's 1 and 2 LSB steps need more than the 2.5 ns half cycle, so ``dac_settling_budget`` stays in ``signoff/pending``.
+   * - DR18
+     - minor
+     - In the stage, threshold and wake-up benches the d_cosim bridges drove sample, en, comp_clk, amp, amp_rst and the ten DAC driver gates with zero impedance and 50 ps edges, and compp fed a bridge with no load.
+     - Behind each bridge output the kit cell that synthesis places on the pin, at transistor level on vddd: a mux on DAC bits 1 to 4, an XOR or XNOR on bit 5, an AND on amp, a NOR on comp_clk, an inverter on amp_rst and hold, and the two output inverters of the kit flip-flop on sample, en and term. compp drives the five cell inputs that it drives in the synthesised logic.
+     - The stage, threshold and wake-up benches at every corner in CI. At typ the cells took the stage bench from 1101 to 1759 CPU-seconds and the wake-up bench from 343 to about 591 (``signoff sim signoff/newdip.toml stage --corner typ --samples 0 -j 1`` at commits 4955edb and 6061f42, on the 8-core Xeon at 2.0 GHz of ``doc/ci_cost.md``). error_lsb went from 0.1604 to 0.1559 LSB and residue_max_v stayed at 0.3259 V.
+   * - DR19
+     - minor
+     - The wake-up check took "settled" as the mean of the run's own last three conversions, so a stage that woke into a steady wrong state passed.
+     - Each residue is held within 1% of G (Vin - (c_new - 15.5) LSB), with Vin read from the source and G the slope of the residue against the remainder over the conversions whose remainder recurs, which the two dither signs put a whole LSB apart. A gain more than 10% from 8 fails.
+     - ``tests/test_wake.py`` with a known answer, steady offset, clipped, other-input and halved-gain states that must fail, and garbled records. Wakeup bench rows ``wake_time`` and ``valid_settled`` at every corner.
+   * - DR20
+     - serious
+     - ``tb/dpcsn_tb.sv`` compared outputs with ``!=``, so an unknown output passed. Copies of the DPCSN with ``end_code = 1'bx`` or ``lsb_match <= 1'bx`` gave no failure.
+     - Every comparison is ``!==``.
+     - ``bash tests/cases/logic_mutants.sh`` runs the logic benches on mutant copies in ``build/mutants``. With ``end_code`` unknown the DPCSN bench now counts 64 failures and the sequencer bench 59, where both counted 0. With ``lsb_match`` unknown they count 256 and 124, where they counted 0 and 66.
+   * - DR21
+     - serious
+     - No bench checked the dither sign against the generator. With the sign tied to 1 every counter stayed 0, and the check for a generator restarted by a burst could never fire.
+     - ``tb/sar_tb.sv`` runs a reference generator of its own (x^15 + x^14 + 1 from the seed) and compares every conversion's dither and dithered code with it, counts both signs, and compares the generator's state one conversion after each release.
+     - Rows ``dither_sign``, ``dither_positive`` and ``dither_negative`` on the logic bench. By ``bash tests/cases/logic_mutants.sh``, a sign tied to 1 gives 57 conversion failures, 57 sign mismatches and no negative sign, a generator reset in power-down gives 12 restarts where it gave 1, and one reset synchronously at each release gives 11 where it gave 0.
+   * - DR22
+     - minor
+     - The stage benches held rst_n low from time zero, which the d_cosim model never sees as an edge, so its generator started unreset. The model's sign sequence and the stage bench's sign check followed the co-simulation, one step off the circuit.
+     - rst_n starts high and is pulsed low from 0.5 to 2 ns, and ``newdip.model.lfsr_signs`` advances the seed before the first sample, as the RTL does.
+     - ``tests/test_lfsr_signs.py`` compares 300 signs with those of the RTL in Icarus (``tb/lfsr_signs_tb.sv``). The stage bench's ``dither_mismatches`` is 0 with no offset of a step.
+   * - DR23
+     - minor
+     - The SDC timed comp from the registers' clock arrival, not from the strobe, about 0.28 ns optimistic.
+     - comp is timed from a generated clock on comp_clk once the clock tree is built, as the DAC pins are.
+     - ``make flow``: at commit 8865305 setup slack 0.182 ns at slow and 0.516 ns at fast, hold slack 0.300 and 0.126 ns, no routing violation.
+   * - DR24
+     - minor
+     - The held-harmonics test compared magnitudes only, so a harmonic of the wrong sign passed.
+     - The test asserts signed harmonics on records bent by the model's own Chebyshev terms, at five phases and with each sign flipped.
+     - ``python3 -m pytest -q tests/test_held_harmonics.py``. A copy of the reader without the sign fails 3 of its 5 cases and a copy that conjugates aliased bins fails 2, where the earlier test passed both.
+   * - DR25
+     - minor
+     - ``make stage``, the README's first command, failed in a fresh clone with no file ``build/layout/newdip_bootstrap.gds``.
+     - ``make stage`` draws the layout first, and the netlist rule makes ``$HOME/.xschem`` itself.
+     - ``make stage`` in a fresh clone with an empty HOME, as the README's first run gives it.
+   * - DR26
+     - minor
+     - Documents cited run folders of one machine, README figures named no run, the datasheet put the switch's harmonics more than 95 dB below the tone where the model's fixture gave -94.31 dB at cold, and the pending row on the schematic overstress gave 0.072 V where both runs gave 0.071 V.
+     - Every figure names its run as a command at a commit, and CPU figures name the machine.
+     - The documents themselves. ``doc/ci_cost.md`` holds the CI cost and the simulator settings.
+   * - DR27
+     - serious
+     - A copy of the stage deck with another input sequence stopped at cold with "timestep too small" at vrefp, 126 ns in, under a 1 ns maximum step and trtol 7.
+     - No cause was found, so the decks' step, tolerance and reference path are unchanged. 51 runs at cold of the two conversions before 126 ns, with other levels, steps of 2 and 4 ns, trtol 20 and larger bench decoupling, all ended.
+     - ``make review-dr27`` converts the 64 levels in an order shuffled from seed 27 at the four corners. At commit 038a1d3 every corner ended with the right codes, error_lsb 0.1499 to 0.1594 LSB and residue_max_v 0.3237 to 0.3273 V. ``stage_deck_timestep`` stays in ``signoff/pending``.
