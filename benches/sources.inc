@@ -19,13 +19,8 @@ rcm vcm_source vcm 10
 ccm vcm 0 2n
 
 * Clock and controls through 50 ohm
-* The 200 MHz clock crosses half the supply at 2.525 ns and every 2.5 ns after, as a pulse
-* source with 50 ps edges does, with tanh edges of 50 ps from 10 to 90%. A behavioural source
-* sets no breakpoints, where each corner of a pulse source made ngspice restart its step at a
-* tenth, about a third of the stage decks' time points (doc/ci_cost.md).
-bclk_source clk_source 0 v = time < 1n ? 0 : {vdd} / 2 * (1 + tanh(35 * sin(2 * 3.141592653589793 * 200e6 * (time - 2.525n))))
+vclk_source clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rclk clk_source clk 50
-
 * Pulse rst_n low from high
 * The d_cosim model acts only on an edge, so an rst_n that is low from time zero would leave
 * its registers at zero, unreset. The pulse resets the model and the kit cells alike.
