@@ -152,14 +152,14 @@ N -600 260 -600 400 {}
 N -600 230 -590 230 {}
 N -590 230 -590 270 {}
 C {lab_pin.sym} -590 270 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -360 230 0 1 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -380 200 -380 170 {}
-N -380 170 -600 170 {}
-C {lab_pin.sym} -380 260 0 0 {name=l25 sig_type=std_logic lab=vss}
-N -380 230 -390 230 {}
-N -390 230 -390 260 {}
-N -390 260 -380 260 {}
-C {lab_pin.sym} -340 230 0 1 {name=l26 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 230 0 1 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -360 200 -360 170 {}
+N -360 170 -600 170 {}
+C {lab_pin.sym} -360 260 0 0 {name=l25 sig_type=std_logic lab=vss}
+N -360 230 -370 230 {}
+N -370 230 -370 260 {}
+N -370 260 -360 260 {}
+C {lab_pin.sym} -320 230 0 1 {name=l26 sig_type=std_logic lab=pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 120 0 0 {name=M13 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 230 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -220 90 -220 70 {}
@@ -172,7 +172,7 @@ N -260 160 -220 160 {}
 N -220 150 -220 160 {}
 N -220 160 -220 175 {}
 N -220 175 -220 200 {}
-N -380 170 -300 170 {}
+N -360 170 -300 170 {}
 N -300 170 -300 230 {}
 N -300 230 -260 230 {}
 C {lab_pin.sym} -300 170 0 1 {name=l28 sig_type=std_logic lab=mirror}
@@ -191,46 +191,54 @@ N -40 150 -40 175 {}
 N -40 175 -140 175 {}
 N -140 175 -220 175 {}
 C {lab_pin.sym} -140 175 0 0 {name=l32 sig_type=std_logic lab=bleed}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 230 0 0 {name=M18 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=M19 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 120 90 120 70 {}
-C {lab_pin.sym} 120 70 0 1 {name=l33 sig_type=std_logic lab=vdd}
-N 120 120 130 120 {}
-N 130 120 130 90 {}
-N 130 90 120 90 {}
-C {lab_pin.sym} 80 120 0 0 {name=l34 sig_type=std_logic lab=bleed}
-N 120 150 120 170 {}
-N 120 170 120 200 {}
-N 80 230 80 170 {}
-N 80 170 120 170 {}
-N 120 260 120 275 {}
-N 120 275 120 290 {}
-N 80 320 80 275 {}
-N 80 275 120 275 {}
-C {lab_wire.sym} 120 275 0 0 {name=l35 sig_type=std_logic lab=cascmid}
-N 120 350 120 400 {}
-N 120 230 130 230 {}
-N 130 230 130 270 {}
-C {lab_pin.sym} 130 270 0 1 {name=l36 sig_type=std_logic lab=vss}
-N 120 320 130 320 {}
-N 130 320 130 360 {}
-C {lab_pin.sym} 130 360 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 230 0 1 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 320 200 320 170 {}
-N 320 170 210 170 {}
-N 210 170 120 170 {}
-C {lab_pin.sym} 320 260 0 0 {name=l38 sig_type=std_logic lab=vss}
-N 320 230 310 230 {}
-N 310 230 310 260 {}
-N 310 260 320 260 {}
-C {lab_pin.sym} 360 230 0 1 {name=l39 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 210 170 0 0 {name=l40 sig_type=std_logic lab=casc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 120 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 230 0 0 {name=M18 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 320 0 0 {name=M19 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 200 90 200 70 {}
+C {lab_pin.sym} 200 70 0 1 {name=l33 sig_type=std_logic lab=vdd}
+N 200 120 210 120 {}
+N 210 120 210 90 {}
+N 210 90 200 90 {}
+C {lab_pin.sym} 160 120 0 0 {name=l34 sig_type=std_logic lab=bleed}
+N 200 150 200 170 {}
+N 200 170 200 200 {}
+N 160 230 160 170 {}
+N 160 170 200 170 {}
+N 200 260 200 275 {}
+N 200 275 200 290 {}
+N 160 320 160 275 {}
+N 160 275 200 275 {}
+C {lab_wire.sym} 200 275 0 0 {name=l35 sig_type=std_logic lab=cascmid}
+N 200 350 200 400 {}
+N 200 230 210 230 {}
+N 210 230 210 270 {}
+C {lab_pin.sym} 210 270 0 1 {name=l36 sig_type=std_logic lab=vss}
+N 200 320 210 320 {}
+N 210 320 210 360 {}
+C {lab_pin.sym} 210 360 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 230 0 1 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 400 200 400 170 {}
+N 400 170 290 170 {}
+N 290 170 200 170 {}
+C {lab_pin.sym} 400 260 0 0 {name=l38 sig_type=std_logic lab=vss}
+N 400 230 390 230 {}
+N 390 230 390 260 {}
+N 390 260 400 260 {}
+C {lab_pin.sym} 440 230 0 1 {name=l39 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 290 170 0 0 {name=l40 sig_type=std_logic lab=casc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 310 320 0 0 {name=M21 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 290 320 290 170 {}
+N 330 290 340 290 {}
+N 340 290 340 350 {}
+N 340 350 330 350 {}
+N 330 320 340 320 {}
+N 330 350 330 370 {}
+C {lab_pin.sym} 330 370 0 1 {name=l41 sig_type=std_logic lab=vss}
 N -600 400 -220 400 {}
-N -220 400 120 400 {}
-N 120 400 300 400 {}
-N 300 400 500 400 {}
-C {lab_wire.sym} 300 400 0 0 {name=l41 sig_type=std_logic lab=cut}
+N -220 400 200 400 {}
+N 200 400 400 400 {}
+N 400 400 500 400 {}
+C {lab_wire.sym} 400 400 0 0 {name=l42 sig_type=std_logic lab=cut}
 T {M7, M8: bleed sources, eight units of M13 at half length. Each carries} -880 -400 0 0 0.2 0.2 {}
 T {72 uA of its side's 182 uA at typ, so the loads can be larger for the} -880 -384 0 0 0.2 0.2 {}
 T {same drop.} -880 -368 0 0 0.2 0.2 {}
@@ -245,8 +253,8 @@ T {input together with the amplifier's share, and L = 0.35u keeps the} -880 -98 
 T {length mismatch low.} -880 -82 0 0 0.2 0.2 {}
 T {M3: tail, 39 units of the local diode,} 620 110 0 0 0.2 0.2 {}
 T {365 uA at typ for gm over output capacitance} 620 126 0 0 0.2 0.2 {}
-T {M4: minimum length, cut switch for power-down,} 620 440 0 0 0.2 0.2 {}
-T {shared by M3, M10, M12 and M19} 620 456 0 0 0.2 0.2 {}
+T {M4: minimum length, cut switch for power-down,} 640 440 0 0 0.2 0.2 {}
+T {shared by M3, M10, M12 and M19} 640 456 0 0 0.2 0.2 {}
 T {C1, C2: output wire estimates} 900 -140 0 0 0.2 0.2 {}
 T {M5, M6: pd inverter,} -880 440 0 0 0.2 0.2 {}
 T {minimum size} -880 456 0 0 0.2 0.2 {}
@@ -261,10 +269,13 @@ T {M13: bleed gate diode, one unit of the bias} -280 456 0 0 0.2 0.2 {}
 T {PMOS, keeps the latch's kick off vbp} -280 472 0 0 0.2 0.2 {}
 T {M14: pulls the bleed gates to vdd in} -280 488 0 0 0.2 0.2 {}
 T {power-down, minimum size} -280 504 0 0 0.2 0.2 {}
-T {M17: cascode gate source, as M13} 60 440 0 0 0.2 0.2 {}
-T {M18, M19: stacked diodes. Below about 1.1 V} 60 456 0 0 0.2 0.2 {}
-T {M17 leaves saturation and the cascode gates} 60 472 0 0 0.2 0.2 {}
-T {follow vdd less 40 mV, which keeps 0.18 V or} 60 488 0 0 0.2 0.2 {}
-T {more across the pair and the cascodes} 60 504 0 0 0.2 0.2 {}
-T {M20: holds the cascode gates at zero in} 60 520 0 0 0.2 0.2 {}
-T {power-down, minimum size} 60 536 0 0 0.2 0.2 {}
+T {M17: cascode gate source, as M13} 140 440 0 0 0.2 0.2 {}
+T {M18, M19: stacked diodes. Below about 1.1 V} 140 456 0 0 0.2 0.2 {}
+T {M17 leaves saturation and the cascode gates} 140 472 0 0 0.2 0.2 {}
+T {follow vdd less 40 mV, which keeps 0.18 V or} 140 488 0 0 0.2 0.2 {}
+T {more across the pair and the cascodes} 140 504 0 0 0.2 0.2 {}
+T {M20: holds the cascode gates at zero in} 140 520 0 0 0.2 0.2 {}
+T {power-down, minimum size} 140 536 0 0 0.2 0.2 {}
+T {M21: 4u/4u of gate, about 200 fF, holds the} 140 552 0 0 0.2 0.2 {}
+T {cascode gates within 25 mV of their bias} 140 568 0 0 0.2 0.2 {}
+T {against the latch's kick} 140 584 0 0 0.2 0.2 {}
