@@ -226,14 +226,10 @@ N 390 230 390 260 {}
 N 390 260 400 260 {}
 C {lab_pin.sym} 440 230 0 1 {name=l39 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 290 170 0 0 {name=l40 sig_type=std_logic lab=casc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 310 320 0 0 {name=M21 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 290 320 290 170 {}
-N 330 290 340 290 {}
-N 340 290 340 350 {}
-N 340 350 330 350 {}
-N 330 320 340 320 {}
-N 330 350 330 370 {}
-C {lab_pin.sym} 330 370 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 290 300 0 0 {name=C3 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+N 290 270 290 170 {}
+N 290 330 290 350 {}
+C {lab_pin.sym} 290 350 0 1 {name=l41 sig_type=std_logic lab=vss}
 N -600 400 -220 400 {}
 N -220 400 200 400 {}
 N 200 400 400 400 {}
@@ -276,6 +272,5 @@ T {follow vdd less 40 mV, which keeps 0.18 V or} 140 488 0 0 0.2 0.2 {}
 T {more across the pair and the cascodes} 140 504 0 0 0.2 0.2 {}
 T {M20: holds the cascode gates at zero in} 140 520 0 0 0.2 0.2 {}
 T {power-down, minimum size} 140 536 0 0 0.2 0.2 {}
-T {M21: 4u/4u of gate, about 200 fF, holds the} 140 552 0 0 0.2 0.2 {}
-T {cascode gates within 25 mV of their bias} 140 568 0 0 0.2 0.2 {}
-T {against the latch's kick} 140 584 0 0 0.2 0.2 {}
+T {C3: 200 fF, holds the cascode gates within} 140 552 0 0 0.2 0.2 {}
+T {25 mV of their bias against the latch's kick} 140 568 0 0 0.2 0.2 {}

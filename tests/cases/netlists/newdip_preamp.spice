@@ -1,8 +1,8 @@
 * Reference netlist of newdip_preamp
 * Written by xschem 3.4.7 (make netlist) from cells/newdip_preamp.sch when the input pair got
-* its cascodes M15 and M16 with their gate bias M17 to M21, and each half of the pair became
-* two units (M1A, M1B and M2A, M2B) for a common centroid. The schematic check compares the
-* netlist of the cell with this one; change it only with the cell itself.
+* its cascodes M15 and M16 with their gate bias M17 to M20 and C3, and each half of the pair
+* became two units (M1A, M1B and M2A, M2B) for a common centroid. The schematic check compares
+* the netlist of the cell with this one; change it only with the cell itself.
 .subckt newdip_preamp inp inn outp outn vbp pd vdd vss
 *.PININFO vdd:B vss:B outn:O outp:O inp:I inn:I pd:I vbp:I
 XR1 vdd outn vss rppd w=1u l=11u m=1 b=0
@@ -31,5 +31,5 @@ XM17 casc bleed vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XM18 casc casc cascmid vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM19 cascmid cascmid cut vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 XM20 casc pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XM21 vss casc vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1
+XC3 casc vss cap_cmim w=11.5u l=11.5u m=1
 .ends
