@@ -73,9 +73,11 @@ let preamp_tau_ns = 1e9 / (2 * pi * bandwidth)
 print preamp_gain preamp_tau_ns
 
 * Run the slow ramps
-* The 0.5 ns output step also caps the time step. On that grid strobe k sits at index 2 + 10 k.
+* Strobe k sits at index 2 + 10 k of the 0.5 ns output grid. The time step is capped at
+* 0.25 ns, because with the cascoded preamp a sample could stop at a clock edge with a time
+* step too small at vbn when the step before the edge was 0.5 ns.
 save v(inp) v(inn) v(outp) i(vmetersa)
-tran 0.5n 1300n
+tran 0.5n 1300n 0 0.25n
 
 * Measure the latch power over the ramps
 meas tran latchcurrent avg i(vmetersa) from=61n to=1281n
