@@ -45,9 +45,10 @@ def test_changed_width_fails(tmp_path):
 
 
 def test_changed_fingers_fail(tmp_path):
-    result = planted(tmp_path, "w=100u l=0.25u ng=10 m=1", "w=100u l=0.25u ng=5 m=1")
+    result = planted(tmp_path, "XM1A drainn inp tail vss sg13_lv_nmos w=36u l=0.35u ng=4 m=1",
+                     "XM1A drainn inp tail vss sg13_lv_nmos w=36u l=0.35u ng=2 m=1")
     assert result.returncode == 1
-    assert "XM1 parameters" in result.stdout
+    assert "XM1A parameters" in result.stdout
 
 
 def test_renamed_device_fails(tmp_path):
