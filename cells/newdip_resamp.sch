@@ -77,8 +77,8 @@ C {ipin.sym} -2620 320 0 0 {name=p9 lab=vbp}
 C {ipin.sym} -2620 -590 0 0 {name=p10 lab=pd}
 C {iopin.sym} -2660 -820 0 1 {name=p11 lab=vdd}
 C {iopin.sym} -2660 420 0 1 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -470 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -470 0 1 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -470 0 0 {name=M1 l=1u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -470 0 1 {name=M2 l=1u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -350 0 0 {name=M3 l=1u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 0 0 {name=M4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -700 0 0 {name=M5 l=1u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -5,8 +5,8 @@
 * The schematic check compares the netlist of the cell with this one; change it only with the cell itself.
 .subckt newdip_resamp inp inn outp outn amp rst vcm vbn vbp pd vdd vss
 *.PININFO inp:I inn:I outp:O outn:O amp:I rst:I vcm:I vbn:I vbp:I pd:I vdd:B vss:B
-XM1 fold1 sump tail vss sg13_lv_nmos w=40u l=1u ng=4 m=1
-XM2 fold2 sumn tail vss sg13_lv_nmos w=40u l=1u ng=4 m=1
+XM1 fold1 sump tail vss sg13_lv_nmos w=40u l=1u ng=2 m=1
+XM2 fold2 sumn tail vss sg13_lv_nmos w=40u l=1u ng=2 m=1
 XM3 tail vbn tailcut vss sg13_lv_nmos w=30u l=1u ng=15 m=1
 XM4 tailcut pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 XM5 fold1 vbp vdd vdd sg13_lv_pmos w=44u l=1u ng=11 m=1
