@@ -171,7 +171,7 @@ FIRST_RUN_LOG := $(FIRST_RUN)/spec/first_run/typ
 
 stage: all layout
 	@rm -rf $(FIRST_RUN) $(FIRST_RUN).log && mkdir -p build
-	@echo "stage: converting ten levels at the typical corner, about 2 minutes"
+	@echo "stage: converting ten levels at the typical corner, some 5 to 8 minutes"
 	@signoff sim benches/first.toml first_run --corner typ --samples 0 -j 1 --out $(FIRST_RUN) \
 	  > $(FIRST_RUN).log 2>&1 & pid=$$!; \
 	  until [ -f $(FIRST_RUN_LOG)/run.log ] || ! kill -0 $$pid 2> /dev/null; do sleep 1; done; \

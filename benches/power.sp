@@ -25,7 +25,7 @@ rinn vin_n_source vinn 50
 
 * Loosen the tolerance for this bench's CPU time
 * The logic's 2,782 transistors make this the longest single run of CI. At reltol 3e-3 the
-* power came out 0.15% above the run at 1e-3, in 12% less time (README, simulator settings).
+* power came out 0.15% above the run at 1e-3, in 12% less time (doc/ci_cost.md).
 option reltol=3e-3
 run
 

@@ -27,7 +27,7 @@ rinn vin_n_source vinn 50
 
 * Restore ngspice's default truncation tolerance
 * ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present. Set back to 7, with
-* the 1 ns maximum step, it halves the time points of the stage decks (README, CI cost).
+* the 1 ns maximum step, it halves the time points of the stage decks (doc/ci_cost.md).
 set xtrtol=7
 run
 

@@ -49,7 +49,7 @@ Findings of the first review
      - serious
      - The stage deck at 30 us per device and time point takes 24 CPU-minutes or more a corner, beyond signoff's 30-minute default.
      - The stage bench sets ``minutes = 90``, and planted faults are aimed at short benches.
-     - CPU time of every bench read from the CI run's signoff logs, in the README's CI cost.
+     - CPU time of every bench read from the CI run's signoff logs, in doc/ci_cost.md.
    * - DR8
      - minor
      - Clock to Q, an XOR into four mux selects, the mux and the buffer give 1.2 ns after the last decision.
@@ -160,6 +160,8 @@ The preamp's input pair keeps its 25 um^2. What matters at the stage input is th
 
 The preamp later reached its gain of 5 at slow and its 0.15 ns time constant at cold through PMOS bleed sources beside its loads, with the pair unchanged, as the design failure note on the preamp's gain at slow describes. A minimum-length pair of 10.4 um^2 met both targets too, but raised the offset sigma at the preamp to 3.74 mV, which confirms the choice above. Rows ``preamp_gain`` and ``preamp_time_constant`` now hold both targets at every corner.
 
+DR14 below then measured the pair's input capacitance and found most of it to be Miller capacitance. The pair is now cascoded, so the argument above no longer holds: with the Miller part gone, the attenuation rose to about 0.66 and a pair of the same area gave nearly the least offset at the stage input, as the design failure note on the preamp's input capacitance describes.
+
 Findings on the third landing
 -----------------------------
 
@@ -174,21 +176,26 @@ The landing with the bootstrapped switch and the CDAC drawn was read again again
      - Failing case
      - Fix
      - Test or run
+   * - DR14
+     - serious
+     - The preamp's input pair, 100 um by 0.25 um a side, drove its loads directly, so each top plate saw its gate-drain capacitance times one plus the preamp's gain of 5 to 6.6. The input capacitance was 350 to 428 fF a side, 59 to 65% of it Miller, and the top plates' small-signal attenuation was 0.490 to 0.581. The comparator's 1.84 mV offset sigma at the preamp was 3.2 mV at the stage input, and the amplifier's feedback factor fell to 0.049 at fast.
+     - NMOS cascodes of 20 um by 0.13 um above the pair, with their gates on a local diode branch decoupled by a 200 fF cap_cmim. The pair was sized again for the least offset at the stage input, two units of 36 um by 0.35 um a half. The amplifier's input pair grew from 20 to 40 um, in two fingers of 20 um. The design failure notes on the preamp's input capacitance and on the cascode gates' kick give the sizing and the figures a corner.
+     - ``signoff sim benches/review/review.toml preamp_input --corner typ,slow,cold,fast -j 3`` and ``top_plate`` at commit e12fc74 give an input capacitance of 206 to 232 fF a side, of which 49 to 57 fF is Miller, and an attenuation of 0.622 to 0.686. The comparator bench's offset sigma at the preamp is 1.55 mV over 30 samples at typ (``signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3`` at commit 08a672c), 2.36 mV at the stage input. The residue's 3-sigma budget below uses these figures.
    * - DR16
      - serious
      - The model's sampling-noise fixture loaded the top plates with 35 fF of stand-ins, while the noise charge frozen when the top switches open is kT(Cs + Cp) and all of it reaches Cf. The kT/C estimate was 18 to 33% low (137.3 uV at typ).
      - The fixture puts the preamp, biased from newdip_bias, on the top plates with its latch in reset, and the amplifier in reset behind its open summing-node switches. The held-harmonics fixture keeps its linear load, since the preamp's voltage-dependent gate capacitance would add a distortion that the stage does not see.
-     - Model bench ``sampling_noise_uv`` and ``sndr_db`` at every corner, ``signoff sim signoff/newdip.toml model --corner typ,slow,cold,fast --samples 0 -j 2``. At commit b6b6b73, on the earlier preamp, the estimate rose to 153.1 to 187.7 uV and the SNDR fell to 58.69 to 59.49 dB, under the 59 dB stretch row at slow. The figures on the present preamp are those of the README's run.
+     - Model bench ``sampling_noise_uv`` and ``sndr_db`` at every corner, ``signoff sim signoff/newdip.toml model --corner typ,slow,cold,fast --samples 0 -j 2``. At commit b6b6b73, on the earlier preamp, the estimate rose to 153.1 to 187.7 uV and the SNDR fell to 58.69 to 59.49 dB, under the 59 dB stretch row at slow. With the cascoded preamp of DR14 the clean-clone CI run of commit 2ef17d8 gives 142 to 177 uV and 59.03 to 59.84 dB, so the stretch row holds at every corner.
    * - DR17
      - minor
      - The threshold bench took the top plates' "after" sample while comp_clk was still high, so its settling figure held the latch's kick through the preamp (0.134 LSB at typ, 0.038 at slow, 0.122 at fast), in no settling order. The SDC's DAC budget rested on it.
      - A settling fixture, built from the forced-code fixture, steps the DAC through the search with the latch's clock held low and reads how far the preamp's output still is from its final value after each DAC edge. The SDC gives the DAC pins 1.75 ns before the strobe, from slow. The threshold bench's figure is now named ``strobe_kick_lsb``.
-     - ``signoff sim benches/review/review.toml settling --corner typ,slow,cold,fast --samples 0 -j 1`` at commit aca6e35 gave 1.165, 1.719, 2.822 and 0.853 ns to 0.1 LSB at typ, slow, cold and fast, and ``make flow`` at commit 8865305 closes the 1.75 ns with 0.213 ns of slack on the DAC pins. At cold the drawn CDAC's 1 and 2 LSB steps need more than the 2.5 ns half cycle, so ``dac_settling_budget`` stays in ``signoff/pending``.
+     - ``signoff sim benches/review/review.toml settling --corner typ,slow,cold,fast --samples 0 -j 1`` at commit aca6e35 gave 1.165, 1.719, 2.822 and 0.853 ns to 0.1 LSB at typ, slow, cold and fast, and ``make flow`` at commit 8865305 closes the 1.75 ns with 0.213 ns of slack on the DAC pins. With the cascoded preamp of DR14 the same command at commit 2ef17d8 gave 1.174, 1.739, 2.857 and 0.878 ns. At cold the drawn CDAC's 1 and 2 LSB steps need more than the 2.5 ns half cycle, so ``dac_settling_budget`` stays in ``signoff/pending``.
    * - DR18
      - minor
      - In the stage, threshold and wake-up benches the d_cosim bridges drove sample, en, comp_clk, amp, amp_rst and the ten DAC driver gates with zero impedance and 50 ps edges, and compp fed a bridge with no load.
      - Behind each bridge output the kit cell that synthesis places on the pin, at transistor level on vddd: a mux on DAC bits 1 to 4, an XOR or XNOR on bit 5, an AND on amp, a NOR on comp_clk, an inverter on amp_rst and hold, and the two output inverters of the kit flip-flop on sample, en and term. compp drives the five cell inputs that it drives in the synthesised logic.
-     - The stage, threshold and wake-up benches at every corner in CI. At typ the cells took the stage bench from 1101 to 1759 CPU-seconds and the wake-up bench from 343 to about 591 (``signoff sim signoff/newdip.toml stage --corner typ --samples 0 -j 1`` at commits 4955edb and 6061f42, on the 8-core Xeon at 2.0 GHz of ``doc/ci_cost.md``). error_lsb went from 0.1604 to 0.1559 LSB and residue_max_v stayed at 0.3259 V.
+     - The stage, threshold and wake-up benches at every corner in CI. At typ the cells took the stage bench from 1101 to 1759 CPU-seconds and the wake-up bench from 343 to about 591 (``signoff sim signoff/newdip.toml stage --corner typ --samples 0 -j 1`` at commits 4955edb and 6061f42, on the 8-core Xeon at 2.0 GHz of ``doc/ci_cost.md``). error_lsb went from 0.1604 to 0.1559 LSB and residue_max_v stayed at 0.3259 V. The cells also delay the strobe. At cold comp_clk rises 0.5 ns after its clock edge, so the threshold bench's ``strobe_kick_lsb``, whose first sample lies 0.1 ns before the clock edge, reads the top plates 0.6 ns before the strobe, while they still settle from the first DAC step, and gives about 1.2 LSB. At the strobe itself the plates lie within 1 mV, 0.04 LSB at the input, of their final value, in a copy of that bench's deck that records them over the first two conversions at cold (``ngspice -b`` on the deck of ``signoff sim signoff/newdip.toml thresholds --corner cold --samples 0 -j 1`` at commit 2ef17d8).
    * - DR19
      - minor
      - The wake-up check took "settled" as the mean of the run's own last three conversions, so a stage that woke into a steady wrong state passed.
@@ -233,4 +240,34 @@ The landing with the bootstrapped switch and the CDAC drawn was read again again
      - serious
      - A copy of the stage deck with another input sequence stopped at cold with "timestep too small" at vrefp, 126 ns in, under a 1 ns maximum step and trtol 7.
      - No cause was found, so the decks' step, tolerance and reference path are unchanged. 51 runs at cold of the two conversions before 126 ns, with other levels, steps of 2 and 4 ns, trtol 20 and larger bench decoupling, all ended.
-     - ``make review-dr27`` converts the 64 levels in an order shuffled from seed 27 at the four corners. At commit 038a1d3 every corner ended with the right codes, error_lsb 0.1499 to 0.1594 LSB and residue_max_v 0.3237 to 0.3273 V. ``stage_deck_timestep`` stays in ``signoff/pending``.
+     - ``make review-dr27`` converts the 64 levels in an order shuffled from seed 27 at the four corners. At commit 038a1d3 every corner ended with the right codes, error_lsb 0.1499 to 0.1594 LSB and residue_max_v 0.3237 to 0.3273 V. The fault came back in the CI run of commit 6ae76ba, where the threshold bench at cold stopped at 726.07 ns. That run is reproduced on this machine, and the same deck with the cascoded preamp of DR14 ran to the end, as did copies of the failing deck with a 0.5 ns step or trtol 3 (the design failure note on the stage deck's time step). ``stage_deck_timestep`` stays in ``signoff/pending``.
+
+Residue under mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+The threshold bench's levels 0.05 mV from a threshold put the residue next to its largest value whichever way the comparator decides. Mismatch adds two terms to it. The comparator's offset moves every threshold by the same voltage, so the residue there grows by the residue gain times that offset at the stage input. The amplifier's offset adds at its output as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Term at typ
+     - Residue (mV)
+     - Source
+   * - Nominal residue next to the thresholds
+     - 389.6
+     - Row ``threshold_range`` at typ in the README's CI run, the clean-clone ``.ci/run`` of commit 2ef17d8
+   * - Comparator offset, 3 sigma
+     - 58.8
+     - 1.55 mV sigma at the preamp (DR14), over the small-signal attenuation of 0.655 at typ (``top_plate`` at commit e12fc74), times the residue gain of 8.3
+   * - Amplifier offset, 3 sigma
+     - 73.4
+     - 24.45 mV sigma at the output, 1.33 mV at the input, over 30 samples, ``signoff sim benches/review/review.toml amp_offset --corner typ --samples 30 -j 3`` at commit 9cd9410
+   * - Both offsets, 3 sigma of their sum
+     - 94.0
+     - The two terms are independent, so their sigmas add in quadrature
+   * - Largest residue, 3 sigma
+     - 483.6
+     - Against the row's 0.5 V
+
+The residue's 3-sigma budget is 0.484 V, 16 mV under the 0.5 V row. Both 3-sigma terms added in full would reach 0.522 V, so the budget holds only because the two offsets are independent. The row ``threshold_mismatch`` draws both offsets at once on 10 samples, and its largest residue in the README's CI run is 0.4313 V, against 0.4994 V on the earlier preamp and amplifier in the clean-clone CI run of commit 7450b6d.

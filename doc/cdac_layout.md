@@ -68,7 +68,7 @@ With Cu = 15 fF the top-plate couplings move the weight of group 1 by 0.004 LSB 
 
 Every stage bench of `signoff/newdip.toml` and the sampler bench of `signoff/bootstrap.toml` simulate the extracted CDAC through its `[[cell]]` entry with `parasitics = "c"`. Its netlist keeps each unit as its own cap_cmim, so the mismatch samples still draw one mismatch for each unit. The schematic no longer carries the estimated wire loads.
 
-The figures below are extracted for the switch and the CDAC, with every other block as schematic. The earlier figures, with the schematic CDAC and its wire loads, are those of the README's Results.
+The figures below are extracted for the switch and the CDAC, with every other block as schematic. The earlier figures, with the schematic CDAC and its wire loads, are those of the clean-clone CI run of commit 5008d4b.
 
 | Bench and corner | Figure | Schematic CDAC | Drawn CDAC | Run | CPU time |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The figures below are extracted for the switch and the CDAC, with every other bl
 | loop, fast | pm_deg, cm_pm_deg | 74.4, 62.3 | 74.4, 62.3 | `signoff sim signoff/newdip.toml loop --corner fast --samples 0 -j 1` | 52 s |
 | overstress, fast | overstress_v | 0.084 | 0.0841 | `signoff sim signoff/newdip.toml overstress --corner fast --samples 0 -j 1` | 109 s |
 
-The schematic CDAC's MSB times and settling come from the design failure note on the MSB driver at cold. The CPU times are those of single runs on the shared 8-core Intel Xeon at 2.0 GHz (KVM), recorded with the loop and overstress rows at commit 742733a. With the schematic CDAC the same runs took 241 s for the sampler at cold, 75 s for the thresholds at cold and 461 s for the stage at cold, as the README's simulator settings give, so the extracted CDAC adds about 7 to 16% to each. The held-output SFDR row of `signoff/bootstrap.toml` is now judged on the drawn switch and the drawn CDAC, and `signoff run signoff/bootstrap.toml -j 2` met it at every corner, from 96.32 dB at cold to 106.12 dB at fast, in 20 CPU-minutes on the same machine, recorded at commit f26564b.
+The schematic CDAC's MSB times and settling come from the design failure note on the MSB driver at cold. The CPU times are those of single runs on the shared 8-core Intel Xeon at 2.0 GHz (KVM), recorded with the loop and overstress rows at commit 742733a. With the schematic CDAC the same runs took 241 s for the sampler at cold, 75 s for the thresholds at cold and 461 s for the stage at cold, as the simulator settings of doc/ci_cost.md give, so the extracted CDAC adds about 7 to 16% to each. The held-output SFDR row of `signoff/bootstrap.toml` is now judged on the drawn switch and the drawn CDAC, and `signoff run signoff/bootstrap.toml -j 2` met it at every corner, from 96.32 dB at cold to 106.12 dB at fast, in 20 CPU-minutes on the same machine, recorded at commit f26564b.
 
 The drawn units carry about 0.6 fF each from bottom to top plate outside the MIM, through the top-plate sheet over the bottom plate's margin and the gaps, 19.1 fF on the 480 fF of a half, or 4% more than the schematic's units. The amplifier's feedback capacitors are still the schematic's units, so the residue gain rises, and the stretch row on the residue gain error, 3% or less, is missed at cold with 3.425%. The other groups' couplings differ from group 1's by up to 0.05 fF per unit, which gives the weight errors above, up to 0.10 LSB. The reconstruction error at cold rose to 0.157 LSB, of the size of those weight errors and within its limit of 1 LSB. The gain error stands open until the amplifier's feedback capacitors are drawn from the same unit under the same sheet.
 

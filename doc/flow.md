@@ -126,21 +126,21 @@ Between a trial-bit update at F_k and the next strobe at R_(k+1) lie 2.5 ns, in 
 
 `benches/review/settling_post.py` takes each node's final value 0.1 ns before the next update and refers its distance from it to the stage input. The top plates are referred through the attenuation fitted over every update, and the preamp's differential output through its own slope, fitted over the updates that end near balance, so the figures hold for any preamp. It then gives the time after the DAC pin's mid-swing from which each node stays within 0.1 LSB: for the top plates over every step, and for the preamp's output over the steps that end near balance, where the next decision is made.
 
-`signoff sim benches/review/review.toml settling --corner typ,slow,cold,fast --samples 0 -j 1` at commit aca6e35 gave these figures, with the switch and the CDAC extracted and every other block as schematic. The four runs took 22.1 CPU-minutes on an 8-core Intel Xeon at 2.0 GHz (KVM) that other runs shared.
+`signoff sim benches/review/review.toml settling --corner CORNER --samples 0 -j 1` at commit 2ef17d8, with the cascoded preamp, gave these figures, with the switch and the CDAC extracted and every other block as schematic. The four runs, made side by side, took 302 to 348 s each on an 8-core Intel Xeon at 2.0 GHz under KVM. The same bench on the earlier preamp at commit aca6e35 gave 1.165, 1.719, 2.822 and 0.853 ns, so the DAC sets these times and the preamp barely moves them.
 
 | Figure | typ | slow | cold | fast |
 |---|---|---|---|---|
-| DAC and preamp to 0.1 LSB, worst step (ns), `preamp_settling_ns` | 1.165 | 1.719 | 2.822 | 0.853 |
-| Its step | 8 LSB down | 8 LSB down | 1 LSB down | 8 LSB down |
-| Top plates to 0.1 LSB, worst step (ns), `top_settling_ns` | 1.213 | 1.573 | 2.621 | 0.944 |
-| Top-plate attenuation | 0.561 | 0.596 | 0.617 | 0.515 |
-| Preamp gain near balance | 5.71 | 5.00 | 5.27 | 6.31 |
+| DAC and preamp to 0.1 LSB, worst step (ns), `preamp_settling_ns` | 1.174 | 1.739 | 2.857 | 0.878 |
+| Its step | 8 LSB down | 8 LSB down | 1 LSB down | en, midscale |
+| Top plates to 0.1 LSB, worst step (ns), `top_settling_ns` | 1.114 | 1.588 | 2.682 | 0.804 |
+| Top-plate attenuation | 0.655 | 0.666 | 0.705 | 0.625 |
+| Preamp gain near balance | 7.87 | 7.20 | 6.84 | 8.53 |
 
-At cold the 1 and 2 LSB steps settle slowest, with 0.14 LSB still left 2.5 ns after the 1 LSB step down and 0.08 LSB after the 1 LSB step up. The drivers of the small groups pull their plates down slowly there, and the drawn bottom plates of groups 5 and 6 carry 21 and 18 fF of wiring beside their 15 fF units (doc/cdac_layout.md). At cold the DAC and the preamp alone need more than the half cycle, so no logic delay meets the plan's 0.1 LSB there, and `signoff/pending` lists it. The threshold bench's residues stay within their row at cold, because the stage's redundancy takes the late decisions.
+At cold the 1 and 2 LSB steps settle slowest, with 0.14 LSB still left 2.5 ns after the 1 LSB step down and 0.09 LSB after the 1 LSB step up. The drivers of the small groups pull their plates down slowly there, and the drawn bottom plates of groups 5 and 6 carry 21 and 18 fF of wiring beside their 15 fF units (doc/cdac_layout.md). At cold the DAC and the preamp alone need more than the half cycle, so no logic delay meets the plan's 0.1 LSB there, and `signoff/pending` lists it. The threshold bench's residues stay within their row at cold, because the stage's redundancy takes the late decisions.
 
-The SDC gives the DAC pins 1.75 ns before the strobe, from the slow corner, the slowest that the flow times. In the run of the Results the bit-5 flip-flop reaches the worst DAC pin 1.471 ns after the falling clock edge at the clock pin and the strobe reaches comp_clk 0.905 ns after the rising edge, so the DAC and the preamp have 1.93 ns at slow, 0.21 ns more than they need. The kit has no Liberty file at 0 C, so the flow cannot time the logic at cold.
+The SDC gives the DAC pins 1.75 ns before the strobe, from the slow corner, the slowest that the flow times. In the run of the Results the bit-5 flip-flop reaches the worst DAC pin 1.471 ns after the falling clock edge at the clock pin and the strobe reaches comp_clk 0.905 ns after the rising edge, so the DAC and the preamp have 1.93 ns at slow, 0.19 ns more than they need. The kit has no Liberty file at 0 C, so the flow cannot time the logic at cold.
 
-The threshold bench's `strobe_kick_lsb` is the top plates' move from 0.1 ns before a strobe to 0.1 ns before the next update, while comp_clk is high. It is mostly the latch's kick back through the preamp, so it reads 0.134 LSB at typ, 0.038 at slow, 0.107 at cold and 0.122 at fast (the clean-clone CI run of commit 7450b6d, as `strobe_settling_lsb`), in no settling order, and it is no settling figure. The same bench of a copy with the DAC bits held back by 0.8 ns, `make review-dac-late`, gave these figures before the settling fixture, with the earlier SDC.
+The threshold bench's `strobe_kick_lsb` is the top plates' move from 0.1 ns before a strobe to 0.1 ns before the next update, while comp_clk is high. With ideal bridges on the logic's pins it was mostly the latch's kick back through the preamp, and read 0.134 LSB at typ, 0.038 at slow, 0.107 at cold and 0.122 at fast (the clean-clone CI run of commit 7450b6d, as `strobe_settling_lsb`), in no settling order. With the kit cells behind the bridges the strobe comes up to 0.5 ns after the clock edge, so the first sample can fall while the top plates still settle from the first DAC step, and the clean-clone CI run of commit 2ef17d8 gives 0.046, 0.398, 1.226 and 0.120 LSB (DR18 of the design review). It is no settling figure. The same bench of a copy with the DAC bits held back by 0.8 ns, `make review-dac-late`, gave these figures before the settling fixture, with the earlier SDC.
 
 | Corner | CDAC | Held back (ns) | Top plates' move while the latch is strobed (LSB) | Largest residue (V) |
 |---|---|---|---|---|

@@ -94,7 +94,7 @@ The extracted wiring on the nets that the schematic's estimates once covered, an
 | delay_true, hold, track, late_hold | 31.6, 33.0, 30.0 and 39.0 fF | none |
 | sample_bar, top_track, top_late_hold | 31.5, 21.3 and 32.8 fF | none |
 
-The control chain is sized for these loads on the edges that set the segment delay, and CG keeps the top boost base held until the drawn gate_top has risen. CBT, 1.035 pF, is sized for the drawn gate_top, so that the top switches' gate drive at cold is 1.004 V on the extracted switch and 1.049 V on the schematic (`top_drive_v` of the sampler bench at cold). The overstress row comes from `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with the extracted switch, and with `--schematic` on the schematic. The held-output SFDR and the segment delay come from `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` with the extracted switch, all on the final script. These sampler runs used the bench's earlier setting, reltol 1e-3 and a 100 ps maximum step. The README's Results give the figures of the present bench.
+The control chain is sized for these loads on the edges that set the segment delay, and CG keeps the top boost base held until the drawn gate_top has risen. CBT, 1.035 pF, is sized for the drawn gate_top, so that the top switches' gate drive at cold is 1.004 V on the extracted switch and 1.049 V on the schematic (`top_drive_v` of the sampler bench at cold). The overstress row comes from `signoff sim signoff/newdip.toml overstress --corner CORNER -j 1`, with the extracted switch, and with `--schematic` on the schematic. The held-output SFDR and the segment delay come from `signoff sim signoff/newdip.toml sampler --corner CORNER --samples 0 -j 1` with the extracted switch, all on the final script. These sampler runs used the bench's earlier setting, reltol 1e-3 and a 100 ps maximum step. doc/ci_cost.md gives the sampler's present bench.
 
 | Corner | Overstress, schematic | Overstress, extracted | sfdr_db, extracted | segment_delay_ps, extracted |
 |---|---|---|---|---|

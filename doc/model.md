@@ -16,7 +16,7 @@ A conversion passes through these steps, each a function of `newdip/model.py`.
 | Calibrate | G_est from the correlation of the back-end's output with the applied step, over codes 1 to 30 of a separate run of 2^17 conversions |
 | Correct | (c_new - 15.5) LSB + D_be / G_est |
 
-The first conversion after reset takes the sign of the seed itself. The stage bench's 68 conversions show that order, and the stage bench checks it on every run.
+Reset loads the seed and the generator advances before every sample, so the first conversion after reset takes the sign of the seed advanced once, as in the RTL. The stage benches pulse rst_n low after the start so that the d_cosim model sees the reset, and the stage bench checks every one of its 68 signs against this sequence. `tests/test_lfsr_signs.py` compares 300 signs with an Icarus run of the RTL.
 
 The SNDR comes from 4096 samples of a full-scale sine at 2007/4096 of fs, taken after the calibration run, with a coherent spectrum and no window. Every noise draw has a fixed seed. The model also reports the SNDR with the true gain in place of G_est and the error of G_est, which DR13 asks for. A whole figure takes under a second.
 
@@ -30,7 +30,7 @@ The SNDR comes from 4096 samples of a full-scale sine at 2007/4096 of fs, taken 
 | Settling time constant | Amplifier | The last conversion amplifies for 150 ns. A log-linear fit of its approach to the final value, between 30% and 1% of the step and before the back-end's hold, gives tau. The static gain is the gain at 50 ns over 1 - exp(-50 ns / tau). |
 | Top-plate attenuation | Amplifier | The top plates' difference just before R_9 against the remainder. It only refers the comparator's offset to the stage input. |
 | Held harmonics 2 to 7 | Sampler | The sampler bench's switch, CDAC and top-plate load with reltol 1e-4 and a 250 ps step, two settling conversions and 17 held samples of a 4.71 MHz full-scale sine. |
-| kT/C noise | Sampler noise | `.noise` of the switch in track, with each boost capacitor held at the voltage the sampler fixture printed late in its last track phase. The top switches' currents are integrated on 1 pF, which gives the charge that the top plates keep when the switches open. Its output noise over its gain at 1 kHz is the input-referred kT/C. |
+| kT/C noise | Sampler noise | `.noise` of the switch in track, with each boost capacitor held at the voltage the sampler fixture printed late in its last track phase, and the top plates loaded as in the stage: the preamp biased from newdip_bias with its latch in reset, and the amplifier in reset behind its open summing-node switches. The top switches' currents are integrated on 1 pF, which gives the charge that the top plates keep when the switches open. Its output noise over its gain at 1 kHz is the input-referred kT/C. |
 | Amplifier noise | Amplifier noise | `.noise` of the amplifier in amplification with the CDAC, preamp, latch and back-end capacitors. Noiseless 1 Gohm ties close both loops at DC. The output noise from 1 kHz to 10 GHz, over the gain at 50 ns, is input-referred. |
 | Comparator offset | Comparator | Preamp and latch on the comparator bench's top-plate source, ramps of 0.1 mV a strobe up and down over +-2 mV, without mismatch. |
 
@@ -60,7 +60,7 @@ Every corner meets the 56 dB row and the 59 dB stretch row, slow by 0.10 dB. The
 
 The amplifier's input-referred noise is 207 to 239 uV against the plan's budget of 150 uV, and larger than the kT/C. With the kT/C and the 282 uV of 10-bit quantization it sets the SNDR near 59 dB. The 56 dB row keeps 3 dB of margin, and the stretch row is met only just at slow.
 
-The datasheet gives the model's figures and its agreement with the transistors at all four corners from the clean-clone CI run of commit 7450b6d, with the drawn CDAC and the sampler fixture's 17 samples: an SNDR of 59.08 to 59.83 dB and an agreement of 0.700 to 0.851 mV rms.
+The datasheet gives the model's present figures and its agreement with the transistors at all four corners from the clean-clone CI run of commit 2ef17d8, with the drawn CDAC, the sampler fixture's 17 samples, the sampling-noise fixture loaded by the preamp and the cascoded preamp: an SNDR of 59.03 to 59.84 dB, an agreement of 0.668 to 0.838 mV rms, a kT/C estimate of 142 to 177 uV and an amplifier noise of 189 to 221 uV. The preamp's load raised the kT/C estimate from the table's figures to 153 to 188 uV with the earlier preamp (DR16 of the design review), and the cascoded preamp, whose input capacitance is about half the earlier one's, took back part of that rise, so the stretch row holds at slow by 0.03 dB.
 
 ## Agreement with the transistors
 
@@ -110,7 +110,7 @@ Each fixture is a single-thread ngspice run. The fixture times, in CPU seconds, 
 | Amplifier fixture in the stage bench | 36.8 | 31.7 | 36.9 | 33.8 |
 | Whole stage bench | 506.7 | 475.5 | 496.4 | 484.3 |
 
-The model bench costs about 1.9 CPU-minutes a corner, 7.5 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is more than half of it. The stage bench adds the amplifier fixture, 32 to 37 s a corner. Earlier runs of the same benches on this machine took up to 133 s for the model bench and 48 s for the amplifier fixture, so the times move by some 15% with the machine's load. The model bench with the drawn CDAC took 115 to 118 s a corner in the runs recorded at commit e54df8e. At that commit the README put CI at about 167 CPU-minutes once the power benches run the logic as kit cells, before the model. The model bench, its planted fault and the stage bench's fixture add about 17 CPU-minutes to that, to about 184, which is over the 180-minute budget. The README's CI cost gives the whole run of a later commit with its machine.
+The model bench costs about 1.9 CPU-minutes a corner, 7.5 for the four corners, and as much again when the planted fault reruns it. The sampler fixture is more than half of it. The stage bench adds the amplifier fixture, 32 to 37 s a corner. Earlier runs of the same benches on this machine took up to 133 s for the model bench and 48 s for the amplifier fixture, so the times move by some 15% with the machine's load. The model bench with the drawn CDAC took 115 to 118 s a corner in the runs recorded at commit e54df8e. At that commit the README put CI at about 167 CPU-minutes once the power benches run the logic as kit cells, before the model. The model bench, its planted fault and the stage bench's fixture add about 17 CPU-minutes to that, to about 184, which is over the 180-minute budget. doc/ci_cost.md gives the whole run of a later commit with its machine.
 
 ## Tests
 

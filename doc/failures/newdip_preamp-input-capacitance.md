@@ -47,4 +47,4 @@ The largest remaining term of the amplifier's offset is its first-stage loads M9
 
 ## Source of the figures
 
-The input capacitance, the Miller share, the gain at the input bench's drive and the drain-source voltages come from `signoff sim benches/review/review.toml preamp_input --corner typ,slow,cold,fast -j 3`, and the small-signal attenuation from `signoff sim benches/review/review.toml top_plate --corner typ,slow,cold,fast -j 3`, both on the schematic preamp with the drawn switch and CDAC extracted, at commit 1634e6e before the change and at commit e12fc74 after it. The bench's first version held the outputs, which then were the pair's drains. The gains, time constants and power after the change come from `signoff sim signoff/newdip.toml comparator --corner typ,slow,cold,fast --samples 0 -j 3` and the offset from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3`, both at commit 08a672c. The feedback factors come from `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast --samples 0 -j 3`, the amplifier's offset from `signoff sim benches/review/review.toml amp_offset --corner typ --samples 30 -j 3` and the residue next to the thresholds from `signoff sim signoff/newdip.toml thresholds --corner typ --samples 10 -j 3`, at commit e12fc74 after the change. The amplifier's offset and feedback factors before it come from the same amp_offset and loop benches run on the cells of commit 1634e6e, and the residue before it from the README's Results. The offset split of the amplifier and the candidate pairs come from ngspice runs of the schematic made while the block was designed.
+The input capacitance, the Miller share, the gain at the input bench's drive and the drain-source voltages come from `signoff sim benches/review/review.toml preamp_input --corner typ,slow,cold,fast -j 3`, and the small-signal attenuation from `signoff sim benches/review/review.toml top_plate --corner typ,slow,cold,fast -j 3`, both on the schematic preamp with the drawn switch and CDAC extracted, at commit 1634e6e before the change and at commit e12fc74 after it. The bench's first version held the outputs, which then were the pair's drains. The gains, time constants and power after the change come from `signoff sim signoff/newdip.toml comparator --corner typ,slow,cold,fast --samples 0 -j 3` and the offset from `signoff sim signoff/newdip.toml comparator --corner typ --samples 30 -j 3`, both at commit 08a672c. The feedback factors come from `signoff sim signoff/newdip.toml loop --corner typ,slow,cold,fast --samples 0 -j 3`, the amplifier's offset from `signoff sim benches/review/review.toml amp_offset --corner typ --samples 30 -j 3` and the residue next to the thresholds from `signoff sim signoff/newdip.toml thresholds --corner typ --samples 10 -j 3`, at commit e12fc74 after the change. The amplifier's offset and feedback factors before it come from the same amp_offset and loop benches run on the cells of commit 1634e6e, and the residue before it from the clean-clone CI run of commit 7450b6d. The offset split of the amplifier and the candidate pairs come from ngspice runs of the schematic made while the block was designed.

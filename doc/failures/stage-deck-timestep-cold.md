@@ -37,6 +37,19 @@ Every corner ended, with every code equal to that of an ideal search and every d
 
 The same order at cold on the decks of commit 4955edb ended too, with error_lsb 0.1526 and residue_max_v 0.3244 V.
 
+## Recurrence in the threshold bench
+
+The CI run of commit 6ae76ba stopped the threshold bench at cold with "Timestep too small; time = 7.2607e-07, timestep = 1.25e-21: cause unrecorded". The same command on this machine stopped at the same time. The step of 1.25e-21 s is one eighth of the 1e-20 s minimum, the last cut that ngspice makes after a Newton failure, and no node is named. The wake-up bench's stop at cold in the design failure note on the wake-up bench ended the same way at 326.07 ns.
+
+| Deck at cold | Result | CPU time (s) |
+|---|---|---|
+| Threshold bench of commit 6ae76ba, 1 ns step, trtol 7 | Stopped at 726.07 ns | 226 up to the stop |
+| The same deck, trtol 3 | Ended | 346 |
+| The same deck, 0.5 ns step | Ended | 304 |
+| Threshold bench with the cascoded preamp, commit 2ef17d8 | Ended, residue_max_v 0.3894 V | not recorded |
+
+The decks keep their step, since every change of the circuit or of the step moves the failure and none removes its cause. The fault stays listed as `stage_deck_timestep`.
+
 ## Source of the figures
 
-The search decks were written from the stage deck and run with `ngspice -b` at cold with the corner's header and cells from a `signoff sim` run of commit 4955edb. The shuffled order at commit 4955edb comes from `signoff sim benches/review/review.toml stage_order --corner cold --samples 0 -j 1` on a copy of that commit with the bench added. The table above comes from `make review-dr27` at commit 038a1d3. All runs have the drawn switch and CDAC extracted and every other block as schematic, on this 8-core Intel Xeon at 2.0 GHz under KVM.
+The search decks were written from the stage deck and run with `ngspice -b` at cold with the corner's header and cells from a `signoff sim` run of commit 4955edb. The shuffled order at commit 4955edb comes from `signoff sim benches/review/review.toml stage_order --corner cold --samples 0 -j 1` on a copy of that commit with the bench added. The table above comes from `make review-dr27` at commit 038a1d3. All runs have the drawn switch and CDAC extracted and every other block as schematic, on this 8-core Intel Xeon at 2.0 GHz under KVM. The recurrence comes from `signoff sim signoff/newdip.toml thresholds --corner cold --samples 0 -j 1` at commits 6ae76ba and 2ef17d8, and its two variants from copies of the first run's deck with `set xtrtol=3` or a 0.5 ns maximum step, run with `ngspice -b` on the same machine.
