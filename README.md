@@ -64,7 +64,7 @@ The plot shows the reconstruction error of the 64 levels at the typical corner, 
 
 ## Sign-off
 
-The project needs `signoff`, the installed sign-off command, which judges every bench and check against the locked limits in `signoff/newdip.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the installed sign-off command, which judges every bench and check against the locked limits in `signoff/*.limits.toml`. The limits of the comparator, the residue amplifier and the bias generator wait for their drawn configurations, which `signoff/pending` lists. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 

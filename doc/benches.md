@@ -24,7 +24,7 @@ The powerdown bench also runs the logic as its kit cells. It holds pd high with 
 
 In the same run, at fast and 100 C, the logic drew 5.59 uA, the analog supply 0.35 uA and the references 0.13 uA, and the slices lay within 0.48%.
 
-`make review-dr3` runs the same bench with the clock gate's enable tied to vddd, so that the clock reaches all 50 flip-flops while they are held in reset. The logic then draws 547.1 uA and the stage 547.6 uA at fast and 100 C, so the clock gate saves 541.5 uA. That run was made on the schematic CDAC and took 5.5 CPU-minutes.
+`make review-dr3` runs the same bench with the clock gate's enable tied to vddd, so that the clock reaches all 50 flip-flops while they are held in reset. The logic then draws 547.1 uA and the stage 547.6 uA at fast and 100 C, so the clock gate saves 541.5 uA. That run was recorded at commit f80e1d4 on the schematic CDAC and took 5.5 CPU-minutes.
 
 ## Mismatch
 
