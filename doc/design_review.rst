@@ -245,7 +245,7 @@ The landing with the bootstrapped switch and the CDAC drawn was read again again
 Residue under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The threshold bench's levels 0.05 mV from a threshold put the residue next to its largest value whichever way the comparator decides. Mismatch adds two terms to it. The comparator's offset moves every threshold by the same voltage, so the residue there grows by the residue gain times that offset at the stage input. The amplifier's offset adds at its output as it stands.
+The threshold bench's levels 0.05 mV from a threshold put the residue next to its largest value whichever way the comparator decides. Mismatch adds two terms to it. The nominal residue comes from the threshold bench with the switch and CDAC extracted, and both offsets from the schematic preamp, latch and amplifier. The comparator's offset moves every threshold by the same voltage, so the residue there grows by the residue gain times that offset at the stage input. The amplifier's offset adds at its output as it stands.
 
 .. list-table::
    :header-rows: 1

@@ -49,7 +49,7 @@ Every figure below comes from one `.ci/run` in a clean clone of commit 2ef17d8, 
 | Residue gain error before calibration, stretch | 3% or less | 4.36%, missed | fast | extracted |
 | Last decision to the DAC pin, stretch | 1 ns or less | 1.471 ns, missed | slow Liberty | routed logic |
 
-1. The offset at the stage input is the offset at the preamp divided by the top plates' attenuation, 0.650 at typ in the threshold bench, so the offset sigma at the stage input is 2.38 mV. `doc/design_review.rst` gives the residue's 3-sigma budget under mismatch.
+1. The offset at the stage input is the offset at the preamp divided by the top plates' small-signal attenuation, so the offset sigma at the stage input is 2.36 mV at typ (DR14 of `doc/design_review.rst`, schematic preamp with the switch and CDAC extracted). `doc/design_review.rst` gives the residue's 3-sigma budget under mismatch.
 2. The power and power-down benches also count the benches' back-end sampler, which is not a part of the stage. `doc/benches.md` gives each supply's share.
 
 Two stretch rows are missed. The drawn CDAC's units carry about 0.6 fF each of coupling outside the MIM, 4% more than the amplifier's schematic feedback capacitors see, so the residue gain is high before calibration (doc/cdac_layout.md), and the calibration takes it out. The decision path counts from the clock pin, and the clock tree alone takes 0.54 ns of it at slow (doc/flow.md).

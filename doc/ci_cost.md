@@ -52,9 +52,9 @@ Each attempt was kept only where the figures it touches held at every corner.
 | The power bench runs at reltol 3e-3 | 856 s in place of 978 s at typ, with the power within 0.15%, at commit f4be2f7 | yes |
 | The overstress bench at a 20 ps step in place of 10 ps | The same 0.0841 V at fast in 53 s in place of about 104 s at commit f4be2f7, but at cold the run stopped with a time step too small | no |
 | Both configurations side by side | The run of 6e9e1c3 above | no |
-| The sampler bench takes 17 held samples on evenly spaced phases in place of 100 | See below. 94 to 250 s a run at typ in place of 535 s, with every SFDR within 1 dB | yes |
+| The sampler bench takes 17 held samples on evenly spaced phases in place of 100 | See below. 94 to 250 s a run at typ in place of 535 s, with every SFDR within 1 dB, in `signoff sim signoff/newdip.toml sampler --corner typ --samples 0 -j 1` at commit 182757c and its parent, on the machine above under varying load | yes |
 | The benches' clock from a smooth source with 50 ps edges in place of the pulse source, which sets breakpoints at every edge | The threshold bench took about 32% less time, but the stage deck at typ stopped with a time step too small at 512.7 ns. The d_cosim model cannot take back a time step, and without the source's breakpoints the steps ran past its 200 ps output delay, which is the likely cause (the design failure note on the smooth clock). Commit 98b50af, reverted in 4700808 | no |
-| Looser tolerances on the stage decks | vntol and abstol ten times looser took the threshold bench at typ from 319 s to 315 and 300 s. reltol 2e-3 stopped with a time step too small, and so did the power bench with a maximum step of 250 ps, 500 ps or 1 ns at clk, vrefp or rst_n | no |
+| Looser tolerances on the stage decks, in `signoff sim signoff/newdip.toml BENCH --corner typ --samples 0 -j 1` on copies of the benches at commit 658f719 | vntol and abstol ten times looser took the threshold bench at typ from 319 s to 315 and 300 s. reltol 2e-3 stopped with a time step too small, and so did the power bench with a maximum step of 250 ps, 500 ps or 1 ns at clk, vrefp or rst_n | no |
 | The configuration's benches listed with the longest runs first | The power and stage runs start at once and no longer set the end of the run alone | yes |
 
 The sampler change was checked against the 100-sample record of the clean-clone CI run of commit 7450b6d, with `signoff sim signoff/newdip.toml sampler --corner typ,slow,cold,fast -j 4` and `signoff sim signoff/newdip.toml sampler --corner typ --samples 5 -j 5` at commit 182757c, on the drawn switch and CDAC extracted.

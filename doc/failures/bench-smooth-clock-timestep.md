@@ -14,4 +14,4 @@ The clock comes from the pulse source again, and CI keeps its cost. The attempt 
 
 ## Source of the figures
 
-The smooth source is commit 98b50af and its revert commit 4700808. The stop comes from `signoff sim signoff/newdip.toml stage --corner typ --samples 0 -j 1` at commit 98b50af, and the threshold bench's times from `signoff sim signoff/newdip.toml thresholds --corner typ --samples 0 -j 1` on copies of the bench with either source, on an 8-core Intel Xeon at 2.0 GHz under KVM that other runs shared.
+The smooth source is commit 98b50af and its revert commit 4700808. The stop comes from `signoff sim signoff/newdip.toml stage --corner typ --samples 0 -j 1` at commit 98b50af, and the threshold bench's times from `signoff sim signoff/newdip.toml thresholds --corner typ --samples 0 -j 1` on copies of the bench at commit 658f719 with either source, with the switch and CDAC extracted, on an 8-core Intel Xeon at 2.0 GHz under KVM that other runs shared.
