@@ -106,7 +106,7 @@ Cases from the second reading
      - Logic bench ``lfsr_restarts`` (row ``dither_continues``).
    * - R4
      - valid may flag an eighth conversion whose residue is still settling.
-     - valid rises at R_19 of the third conversion after the release, together with that conversion's codes. The wakeup bench finds every residue within 1% of settled from the second conversion on, at the four corners and the seven crossed corners, so the third leaves one conversion of margin.
+     - valid rises at R_19 of the third conversion after the release, together with that conversion's codes. At the wakeup bench's one input, a quarter LSB into code 19's bin, every residue lies within 1% of settled from the second conversion on, at the four corners and the seven crossed corners.
      - Logic bench ``valid_misplacements`` and wakeup bench ``valid_unsettled``, which counts residues flagged valid but outside 1% of settled (row ``valid_settled``).
    * - R5
      - The range row sees each level with one dither sign only, so a late threshold can hide behind the sign that was drawn.

@@ -21,9 +21,7 @@ module newdip_sar (
     output logic       valid
 );
 
-    // Flag valid from the third conversion after the release
-    // At every corner and crossing the residue stays within 1% of settled from the second
-    // conversion on, and the third leaves one conversion of margin.
+    // Raise valid with the third conversion after the release
     localparam logic [3:0] VALID_FROM = 4'd3;
 
     logic       gated_clk;

@@ -43,6 +43,12 @@ NO_CORNERS = {
 }
 
 
+# Back-end load behind the figures that depend on it
+LOADS = {
+    "loop": "back-end 100 fF a side",
+}
+
+
 class TableError(ValueError):
     """Values that are missing or garbled."""
 
@@ -101,7 +107,7 @@ def readable(where):
     return ", ".join([words[0], " ".join(words[1:])]) if len(words) > 1 else words[0]
 
 
-def conditions(bench, figures):
+def covered(bench, figures):
     """Corners or samples that a row's figures cover."""
     if bench in NO_CORNERS:
         return NO_CORNERS[bench]
@@ -111,6 +117,11 @@ def conditions(bench, figures):
     if all(" sample " in where for where in wheres):
         return f"{corner_of(wheres[0])}, {len(wheres)} mismatch samples"
     return ", ".join(wheres)
+
+
+def conditions(bench, figures):
+    """Corners or samples of a row's figures, and the load they assume."""
+    return ", ".join(part for part in (covered(bench, figures), LOADS.get(bench)) if part)
 
 
 def number(value):

@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from make_datasheet_table import (BEGIN, END, SOURCES, TableError, load_rows, load_values,  # noqa: E402
-                                  table_lines, write_table)
+from make_datasheet_table import (BEGIN, END, SOURCES, TableError, conditions, load_rows,  # noqa: E402
+                                  load_values, table_lines, write_table)
 
 CASE = ROOT / "tests" / "cases" / "datasheet_values.csv"
 
@@ -39,6 +39,12 @@ def test_unmeasured_row_is_shown_as_such():
     lines = table_lines(load_rows(ROOT), load_values([CASE]), SOURCES)
     cells = line_of(lines, "Residue amplifier differential loop phase margin")
     assert cells[7] == "not measured" and cells[2:5] == ["", "", ""]
+
+
+def test_loop_rows_name_the_back_end_load():
+    figures = [("typ", 71.7, "deg"), ("slow", 76.0, "deg"), ("cold", 80.0, "deg"), ("fast", 66.3, "deg")]
+    assert conditions("loop", figures) == "typ, slow, cold, fast, back-end 100 fF a side"
+    assert conditions("stage", figures) == "typ, slow, cold, fast"
 
 
 def test_garbled_value_fails(tmp_path):

@@ -35,7 +35,7 @@ Every figure below comes from one `.ci/run` in a clean clone of commit 2ef17d8, 
 | Comparator offset sigma at the preamp input, 30 mismatch samples (1) | 4 mV or less | 1.55 mV | typ only | schematic |
 | Preamp gain | 5 or more | 7.09 | cold | schematic |
 | Preamp output time constant | 0.15 ns or less | 0.127 ns | slow | schematic |
-| Amplifier phase margin, differential and common mode | 60 and 45 degrees or more | 66.3 and 61.8 degrees | fast | schematic |
+| Amplifier phase margin, differential and common mode, back-end 100 fF a side | 60 and 45 degrees or more | 66.3 and 61.8 degrees | fast | schematic |
 | Bias start-up after power-down | 300 ns or less | 253 ns | slow | schematic |
 | Power at 10 MS/s (2) | 4 mW or less | 1.43 mW | typ only | extracted, logic as kit cells |
 | Power-down current (2) | 10 uA or less | 6.07 uA | fast, 100 C | extracted, logic as kit cells |

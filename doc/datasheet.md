@@ -26,7 +26,7 @@ Newdip is the 5-bit first stage of a 10-bit, 10 MS/s pipelined SAR ADC, a hard m
 | vrefp, vrefn, vcm | input | References (0.9 V and 0.4 V) and common mode (0.65 V) from the system |
 | clk | input | Bit clock, 200 MHz, 20 cycles a conversion |
 | rst_n | input | Asynchronous reset, active low; also resets the dither generator |
-| pd | input | Power-down, active high; stops the logic clock and opens every analog branch |
+| pd | input | Power-down, active high, driven to vdd; stops the logic clock and opens every analog branch |
 | dither_en | input | Dither on when high; with it low the dithered code equals the code |
 | resp, resn | output | Residue, 8 (Vin - (code_new - 15.5) LSB), LSB = 31.25 mV |
 | code1 to code5 | output | Code of the conversion, MSB first |
@@ -34,9 +34,9 @@ Newdip is the 5-bit first stage of a 10-bit, 10 MS/s pipelined SAR ADC, a hard m
 | dither | output | High when the applied dither was +1 |
 | valid | output | High from the third conversion after pd or rst_n is released |
 | hold | output | Rises at R_19 of every conversion and falls at R_9; the back-end holds the residue on its rising edge |
-| vdd, vddd, vss | supply | Analog supply, logic supply, ground |
+| vdd, vddd, vss | supply | Analog supply, logic supply at the same voltage as vdd, ground |
 
-The codes, dither and valid change at R_19, with the hold edge of the conversion that they describe. Clock your back-end's sampling switch from hold.
+The codes, dither and valid change at R_19, with the hold edge of the conversion that they describe. Clock your back-end's sampling switch from hold. The residue amplifier is sized for a back-end of up to 100 fF a side, and every figure here assumes that load. With 480 fF a side its differential phase margin at fast is below 60 degrees.
 
 ## Conversion
 
@@ -72,7 +72,7 @@ When pd falls, the clock gate opens on the next low phase of clk, and the releas
 
 ![Wake-up](plots/wake.png)
 
-The held residue of each conversion after pd falls at the typical corner, against the residue that the known input and the applied dither sign call for at the gain fitted over the run, drawn by the wakeup bench in the CI run of the tables above. The valid output rises with the third conversion, whose hold edge comes 307.9 ns after pd falls at every corner, and every residue from the second conversion on lies within 1% of its expected value.
+The held residue of each conversion after pd falls at the typical corner, against the residue that the known input and the applied dither sign call for at the gain fitted over the run, drawn by the wakeup bench in the CI run of the tables above. The valid output rises with the third conversion, whose hold edge comes 307.9 ns after pd falls at every corner. Residues are within 1% of their expected value from the conversion that valid flags. At cold the second conversion can lie outside 1%.
 
 ## Electrical characteristics
 
@@ -101,8 +101,8 @@ Run: the clean-clone `.ci/run` of commit 2ef17d8, on an 8-core Intel Xeon at 2.0
 | Model against transistors, rms residue difference over 64 levels | typ, slow, cold, fast | 0.668 | 0.745 | 0.838 | mV | 3 or less | fast | schematic, switch and CDAC extracted |
 | Worst input reconstruction error, 10-bit LSB (transistors, typical) | typ | 0.1544 | 0.1544 | 0.1544 | LSB | 1.0 or less |  | schematic, switch and CDAC extracted |
 | Worst input reconstruction error, 10-bit LSB (transistors) | typ, slow, cold, fast | 0.1412 | 0.1544 | 0.1741 | LSB | 1.0 or less | fast | schematic, switch and CDAC extracted |
-| Residue amplifier differential loop phase margin, amplification phase | typ, slow, cold, fast | 66.31 | 71.72 | 79.96 | deg | 60 or more | fast | schematic |
-| Residue amplifier common-mode loop phase margin, amplification phase | typ, slow, cold, fast | 61.84 | 69.82 | 79.54 | deg | 45 or more | fast | schematic |
+| Residue amplifier differential loop phase margin, amplification phase | typ, slow, cold, fast, back-end 100 fF a side | 66.31 | 71.72 | 79.96 | deg | 60 or more | fast | schematic |
+| Residue amplifier common-mode loop phase margin, amplification phase | typ, slow, cold, fast, back-end 100 fF a side | 61.84 | 69.82 | 79.54 | deg | 45 or more | fast | schematic |
 | Bias current within 1% of final after power-down is released, from zero current | typ, slow, cold, fast | 210.4 | 221.3 | 253.5 | ns | 300 or less | slow | schematic |
 | DPCSN against code plus dither, 32 codes, both signs, end flips | Icarus, no corner | 0 | 0 | 0 |  | 0 |  | RTL in Icarus |
 | Unknown output bits after reset | Icarus, no corner | 0 | 0 | 0 |  | 0 |  | RTL in Icarus |
