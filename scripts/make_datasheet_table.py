@@ -43,7 +43,7 @@ NO_CORNERS = {
 }
 
 
-# Back-end load behind the figures that depend on it
+# Back-end load named in the conditions of a bench's rows
 LOADS = {
     "loop": "back-end 100 fF a side",
 }
